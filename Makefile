@@ -1,0 +1,58 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/nudgebody.toml
+CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1
+TIMED := scripts/timed
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+SOURCES := $(wildcard nudgebody/*.py)
+
+.PHONY: all venv gds lef extract views unit signoff test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: gds lef extract
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(TIMED) install sh -c '$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -e ".[test]"'
+	touch $@
+
+# LAYOUT
+gds: $(GDS)
+
+build/gds/%.gds: cells/$$*/layout.py cells/$$*/$$*.spice $(SOURCES) $(VENV)/installed
+	$(TIMED) layout $(PY) -m nudgebody.build gds $*
+
+# LEF
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v scripts/write_lef.tcl
+	$(TIMED) lef $(PY) -m nudgebody.build lef $*
+
+# EXTRACTION
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%/%.spice)
+	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
+
+# copies the rebuilt views over the committed ones
+views: lef
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+unit: venv
+	$(TIMED) unit $(PY) -m pytest -q
+
+signoff: all
+	$(TIMED) signoff signoff run $(CONFIG)
+
+test: unit signoff
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+"""Builds the layouts of the library's cells."""
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+
+from .drawing import write_gds
+from .views import write_lef
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generator(cell):
+    path = ROOT / "cells" / cell / "layout.py"
+    if not path.exists():
+        raise SystemExit(f"{path}: no layout generator")
+    spec = importlib.util.spec_from_file_location(f"cells.{cell}.layout", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("view", choices=["gds", "lef"])
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    build = Path(args.build)
+    for cell in args.cells:
+        if args.view == "gds":
+            layout = generator(cell).draw()
+            write_gds([layout], build / "gds" / f"{cell}.gds")
+            print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um")
+        else:
+            write_lef(cell, build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

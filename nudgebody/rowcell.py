@@ -1,0 +1,406 @@
+"""Single-height cells drawn as gate columns over one n and one p diffusion row.
+
+Each column is one gate. Contact columns sit between the gates; a contact column whose
+strap crosses the channel is spaced wider so that the gate pads beside it stay clear.
+Horizontal connections run on met1 tracks in the channel, short ones on li1 beside the
+diffusion.
+"""
+
+from dataclasses import dataclass, field
+
+from .drawing import Layout
+from .schematic import read
+from .template import ROW, rules
+
+BREAK = "|"
+SUPPLY = {"n": "VGND", "p": "VPWR"}
+BODY = {"n": "VNB", "p": "VPB"}
+
+NORMAL_GAP = 230
+WIDE_GAP = 345
+DIFF_END = 125
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Plan:
+    n: list                                   # device names left to right, BREAK between runs
+    p: list
+    tracks: dict = field(default_factory=dict)    # net: met1 track index in y
+    pins: dict = field(default_factory=dict)      # net: track index in y of its li1 pin
+    jumpers: dict = field(default_factory=dict)   # "n" or "p": nets joined on li1 beside the diffusion
+    start: int = 460                          # x of the first contact column, nm
+    flip: set = field(default_factory=set)    # single-device runs drawn drain first
+
+
+@dataclass
+class Mid:
+    x: int
+    node: dict        # side: net or None
+    kind: dict        # side: supply, internal, jumper or channel
+    end: str = ""     # "left" or "right" at the outer ends of the row
+    left: "Column" = None
+    right: "Column" = None
+
+    @property
+    def neighbours(self):
+        return [c for c in (self.left, self.right) if c]
+
+
+@dataclass
+class Column:
+    x: int
+    device: dict      # side: Device
+
+
+def _run_nodes(devices, run, side, plan):
+    """Left-to-right diffusion nodes of one run of devices that share their diffusion."""
+    nodes = [None] * (len(run) + 1)
+    for index, (left, right) in enumerate(zip(run, run[1:]), 1):
+        a, b = devices[left], devices[right]
+        shared = {a.drain, a.source} & {b.drain, b.source}
+        if not shared:
+            raise LayoutError(f"{left} and {right} share no diffusion node")
+        if len(shared) == 1:
+            nodes[index] = shared.pop()
+    if not any(nodes):
+        first = devices[run[0]]
+        nodes[0] = first.drain if run[0] in plan.flip else first.source
+    for _ in run:
+        for index, name in enumerate(run):
+            if nodes[index] and not nodes[index + 1]:
+                nodes[index + 1] = devices[name].other(nodes[index])
+            if nodes[index + 1] and not nodes[index]:
+                nodes[index] = devices[name].other(nodes[index + 1])
+    for name, left, right in zip(run, nodes, nodes[1:]):
+        if {left, right} != {devices[name].drain, devices[name].source} or left == right:
+            raise LayoutError(f"{name} does not join {left} and {right} ({side} side)")
+    return nodes
+
+
+class RowCell:
+    def __init__(self, name, schematic, plan):
+        self.name = name
+        self.circuit = read(schematic, name)
+        self.devices = self.circuit.devices
+        self.plan = plan
+        self.rules = rules()
+        self._columns()
+
+    # COLUMNS AND CONTACTS
+    def _runs(self, side):
+        runs, current = [], []
+        for entry in getattr(self.plan, side):
+            if entry == BREAK:
+                runs.append(current)
+                current = []
+            else:
+                if entry not in self.devices or self.devices[entry].kind != side:
+                    raise LayoutError(f"{self.name}: {entry} is not an {side}-side device of the schematic")
+                current.append(entry)
+        runs.append(current)
+        return runs
+
+    def _columns(self):
+        runs = {side: self._runs(side) for side in "np"}
+        if [len(r) for r in runs["n"]] != [len(r) for r in runs["p"]]:
+            raise LayoutError(f"{self.name}: n and p runs differ in length")
+        placed = {name for side in "np" for run in runs[side] for name in run}
+        missing = set(self.devices) - placed
+        if missing:
+            raise LayoutError(f"{self.name}: devices not placed: {sorted(missing)}")
+
+        mids, columns = [], []
+        nodes = {side: [_run_nodes(self.devices, run, side, self.plan) for run in runs[side]]
+                 for side in "np"}
+        count = {side: {} for side in "np"}
+        for side in "np":
+            for run_nodes in nodes[side]:
+                for node in run_nodes:
+                    count[side][node] = count[side].get(node, 0) + 1
+        gate_nets = {d.gate for d in self.devices.values()}
+        ports = set(self.circuit.ports)
+
+        def kind(side, node):
+            if node == SUPPLY[side]:
+                return "supply"
+            attached = [d for d in self.devices.values() if node in (d.drain, d.source)]
+            other = "p" if side == "n" else "n"
+            if (count[side][node] == 1 and node not in ports and node not in gate_nets
+                    and node not in count[other] and len(attached) == 2):
+                return "internal"
+            if node in self.plan.jumpers.get(side, ()):
+                return "jumper"
+            return "channel"
+
+        x = self.plan.start
+        run_count = len(runs["n"])
+        for index in range(run_count):
+            run_nodes = {side: nodes[side][index] for side in "np"}
+            last = len(run_nodes["n"]) - 1
+            for position in range(last + 1):
+                node = {side: run_nodes[side][position] for side in "np"}
+                mid = Mid(0, node, {side: kind(side, node[side]) for side in "np"})
+                if index == 0 and position == 0:
+                    mid.end = "left"
+                if index == run_count - 1 and position == last:
+                    mid.end = "right"
+                gap = WIDE_GAP if "channel" in mid.kind.values() and not mid.end else NORMAL_GAP
+                if position > 0:
+                    x += gap
+                    mid.left = columns[-1]
+                elif index > 0:
+                    previous_end = max(mids[-1].x + DIFF_END, columns[-1].x + 75 + self.rules.diff_past_gate)
+                    x = previous_end + self.rules.diff_space + DIFF_END
+                mid.x = x
+                mids.append(mid)
+                if position < last:
+                    x += gap
+                    columns.append(Column(x, {side: self.devices[runs[side][index][position]]
+                                              for side in "np"}))
+                    mid.right = columns[-1]
+        self.mids, self.columns = mids, columns
+
+    # GEOMETRY
+    def _diff_span(self, side, device):
+        if side == "n":
+            return ROW.ndiff_bottom, ROW.ndiff_bottom + round(device.w * 1000)
+        return ROW.pdiff_top - round(device.w * 1000), ROW.pdiff_top
+
+    def build(self):
+        r = self.rules
+        columns, mids = self.columns, self.mids
+        right_extent = mids[-1].x + DIFF_END
+        self.width = -(-(right_extent + 135) // ROW.site) * ROW.site
+        layout = Layout(self.name, self.width, ROW.height)
+        self.layout = layout
+
+        # DIFFUSION
+        for side in "np":
+            for mid in mids:
+                for column in mid.neighbours:
+                    y0, y1 = self._diff_span(side, column.device[side])
+                    x0, x1 = sorted((mid.x, column.x))
+                    if not mid.left:
+                        x0 = min(mid.x - DIFF_END, column.x - 75 - r.diff_past_gate)
+                    if not mid.right:
+                        x1 = max(mid.x + DIFF_END, column.x + 75 + r.diff_past_gate)
+                    layout.rect("diff", x0, y0, x1, y1)
+
+        # CONTACTS
+        self.straps = {}
+        for index, mid in enumerate(mids):
+            for side in "np":
+                if mid.kind[side] == "internal":
+                    continue
+                spans = [self._diff_span(side, c.device[side]) for c in mid.neighbours]
+                low = max(s[0] for s in spans) + r.diff_enclose_contact_end
+                high = min(s[1] for s in spans) - r.diff_enclose_contact_end
+                count = max(1, (high - low + r.contact_space) // (r.contact + r.contact_space))
+                used = count * r.contact + (count - 1) * r.contact_space
+                y = low + (high - low - used) // 2
+                first = y
+                for _ in range(count):
+                    layout.rect("licon", mid.x - 85, y, mid.x + 85, y + r.contact)
+                    y += r.contact + r.contact_space
+                last = y - r.contact_space
+                self.straps[(index, side)] = [first - r.li_enclose_contact_end, last + r.li_enclose_contact_end]
+
+        # JUMPER LEVELS
+        n_tops = [self.straps[(i, "n")][1] for i, m in enumerate(mids) if m.kind["n"] in ("supply", "jumper")]
+        p_bottoms = [self.straps[(i, "p")][0] for i, m in enumerate(mids) if m.kind["p"] in ("supply", "jumper")]
+        self.jumper_y = {
+            "n": (max(n_tops or [0]) + r.li_space, max(n_tops or [0]) + r.li_space + r.li_width),
+            "p": (min(p_bottoms or [ROW.height]) - r.li_space - r.li_width, min(p_bottoms or [ROW.height]) - r.li_space),
+        }
+
+        self._gates()
+        self._straps()
+        self._tracks()
+        self._bands()
+        self._ports()
+        return layout
+
+    def _pad_y(self, net):
+        if net in self.plan.tracks:
+            return ROW.track_y(self.plan.tracks[net])
+        if net in self.plan.pins:
+            return ROW.track_y(self.plan.pins[net])
+        raise LayoutError(f"{self.name}: gate net {net} has neither a track nor a pin")
+
+    def _gates(self):
+        r, layout = self.rules, self.layout
+        n_bottom = ROW.ndiff_bottom - r.poly_endcap
+        p_top = ROW.pdiff_top + r.poly_endcap
+        self.pads = []
+        for column in self.columns:
+            n_net, p_net = column.device["n"].gate, column.device["p"].gate
+            x0, x1 = column.x - r.gate_length // 2, column.x + r.gate_length // 2
+            if n_net == p_net:
+                layout.rect("poly", x0, n_bottom, x1, p_top)
+                self.pads.append((column.x, self._pad_y(n_net), n_net))
+            else:
+                n_y, p_y = self._pad_y(n_net), self._pad_y(p_net)
+                if n_y + 165 + r.poly_space > p_y - 165:
+                    raise LayoutError(f"{self.name}: split gate at x={column.x} needs its n pad below its p pad")
+                layout.rect("poly", x0, n_bottom, x1, n_y)
+                layout.rect("poly", x0, p_y, x1, p_top)
+                self.pads.append((column.x, n_y, n_net))
+                self.pads.append((column.x, p_y, p_net))
+
+        for x, y, net in self.pads:
+            layout.rect("poly", x - 135, y - 165, x + 135, y + 165)
+            layout.rect("licon", x - 85, y - 85, x + 85, y + 85)
+            layout.rect("li", x - 85, y - 165, x + 85, y + 165)
+        ordered = sorted(self.pads)
+        for (xa, ya, neta), (xb, yb, netb) in zip(ordered, ordered[1:]):
+            gap = (xb - 135) - (xa + 135)
+            if ya == yb and gap < r.poly_space:
+                if neta != netb:
+                    raise LayoutError(f"{self.name}: pads of {neta} and {netb} collide at y={ya}")
+                layout.rect("poly", xa, ya - 165, xb, ya + 165)
+        low = min(y for _, y, _ in self.pads) - 85 - r.npc_enclose_contact
+        high = max(y for _, y, _ in self.pads) + 85 + r.npc_enclose_contact
+        layout.rect("npc", 135, low, self.width - 135, high)
+
+    def _channel_x(self, index):
+        mid = self.mids[index]
+        if not mid.end:
+            return mid.x
+        step = ROW.site
+        if mid.end == "left":
+            gate = self.columns[0].x
+            x = max(t for t in range(ROW.site // 2, self.width, step) if t <= gate - WIDE_GAP)
+        else:
+            gate = self.columns[-1].x
+            x = min(t for t in range(ROW.site // 2, self.width, step) if t >= gate + WIDE_GAP)
+        if x - 85 < 85 or x + 85 > self.width - 85:
+            raise LayoutError(f"{self.name}: no room for the {mid.end} output strap")
+        return x
+
+    def _straps(self):
+        r, layout = self.rules, self.layout
+        self.vias = {}
+        self.strap_x = {}
+        for index, mid in enumerate(self.mids):
+            for side in "np":
+                if mid.kind[side] == "internal":
+                    continue
+                y0, y1 = self.straps[(index, side)]
+                x = mid.x
+                if mid.kind[side] == "supply":
+                    if side == "n":
+                        y0 = -ROW.li_rail // 2
+                    else:
+                        y1 = ROW.height + ROW.li_rail // 2
+                elif mid.kind[side] == "jumper":
+                    jy = self.jumper_y[side]
+                    y0, y1 = (y0, jy[1]) if side == "n" else (jy[0], y1)
+                layout.rect("li", x - 85, y0, x + 85, y1)
+                self.straps[(index, side)] = [y0, y1]
+
+            # CHANNEL STRAP
+            channel = [s for s in "np" if mid.kind[s] == "channel"]
+            if not channel:
+                continue
+            x = self._channel_x(index)
+            same = mid.node["n"] == mid.node["p"] and len(channel) == 2
+            spans = []
+            if same:
+                spans.append((self.straps[(index, "n")][0], self.straps[(index, "p")][1], mid.node["n"]))
+            else:
+                for side in channel:
+                    net = mid.node[side]
+                    if net not in self.plan.tracks:
+                        raise LayoutError(f"{self.name}: {net} ({side} side) needs a track")
+                    y = ROW.track_y(self.plan.tracks[net])
+                    if side == "n":
+                        spans.append((self.straps[(index, "n")][0], y + 85, net))
+                    else:
+                        spans.append((y - 85, self.straps[(index, "p")][1], net))
+            for y0, y1, net in spans:
+                layout.rect("li", x - 85, y0, x + 85, y1)
+                self.strap_x.setdefault(net, []).append((x, y0, y1))
+                if net in self.plan.tracks:
+                    self.vias.setdefault(net, []).append(x)
+            if x != mid.x:
+                for side in "np":
+                    y0, y1 = self.straps[(index, side)]
+                    if mid.kind[side] == "channel":
+                        layout.rect("li", min(x, mid.x) - 85, y0, max(x, mid.x) + 85, y1)
+
+        # JUMPERS
+        for side, nets in self.plan.jumpers.items():
+            jy = self.jumper_y[side]
+            for net in nets:
+                xs = [m.x for m in self.mids if m.node[side] == net]
+                if len(xs) < 2:
+                    raise LayoutError(f"{self.name}: jumper {net} ({side} side) joins one column")
+                layout.rect("li", min(xs) - 85, jy[0], max(xs) + 85, jy[1])
+
+    def _tracks(self):
+        r, layout = self.rules, self.layout
+        for x, y, net in self.pads:
+            if net in self.plan.tracks:
+                self.vias.setdefault(net, []).append(x)
+        for net, xs in self.vias.items():
+            y = ROW.track_y(self.plan.tracks[net])
+            if len(xs) < 2:
+                raise LayoutError(f"{self.name}: track of {net} has one via")
+            for x in xs:
+                layout.rect("mcon", x - 85, y - 85, x + 85, y + 85)
+                layout.rect("m1", x - 145, y - 115, x + 145, y + 115)
+            layout.rect("m1", min(xs), y - 70, max(xs), y + 70)
+
+    def _bands(self):
+        layout, width = self.layout, self.width
+        draw_row_frame(layout)
+        layout.rect("lvtn", 0, 0, width, ROW.lvtn_top)
+
+    def _ports(self):
+        layout = self.layout
+        tracks_x = set(range(ROW.site // 2, self.width, ROW.site))
+        for port in self.circuit.ports:
+            if port in ("VPWR", "VGND", "VPB", "VNB"):
+                continue
+            if port in self.strap_x:
+                if port not in self.plan.pins:
+                    raise LayoutError(f"{self.name}: output {port} has no pin track")
+                y = ROW.track_y(self.plan.pins[port])
+                for x, y0, y1 in self.strap_x[port]:
+                    if x in tracks_x and y0 + 85 <= y <= y1 - 85:
+                        break
+                else:
+                    raise LayoutError(f"{self.name}: no strap of {port} crosses a track at y={y}")
+            else:
+                places = [(x, y) for x, y, net in self.pads if net == port and x in tracks_x]
+                if not places:
+                    raise LayoutError(f"{self.name}: input {port} has no pad on a track")
+                x, y = places[0]
+            layout.pin("li", port, x - 85, y - 85, x + 85, y + 85)
+
+
+def draw_row_frame(layout, tapped=False):
+    """Rails, n-well and implant bands of a single-height cell."""
+    width = layout.width
+    rail = ROW.rail // 2
+    layout.rect("m1", 0, -rail, width, rail)
+    layout.rect("m1", 0, ROW.height - rail, width, ROW.height + rail)
+    layout.rect("li", 0, -ROW.li_rail // 2, width, ROW.li_rail // 2)
+    layout.rect("li", 0, ROW.height - ROW.li_rail // 2, width, ROW.height + ROW.li_rail // 2)
+    for x in range(ROW.site // 2, width, ROW.site):
+        layout.square("mcon", x, 0, 170)
+        layout.square("mcon", x, ROW.height, 170)
+    layout.pin("m1", "VGND", 0, -rail, width, rail)
+    layout.pin("m1", "VPWR", 0, ROW.height - rail, width, ROW.height + rail)
+    layout.rect("nwell", 0, ROW.well_edge, width, ROW.height)
+    if not tapped:
+        layout.rect("nsdm", 0, 0, width, ROW.well_edge)
+        layout.rect("psdm", 0, ROW.well_edge, width, ROW.height)
+    layout.rect("nwell.pin", 145, ROW.height - 170, 315, ROW.height)
+    layout.label("nwell.label", "VPB", 230, ROW.height - 85)
+    layout.rect("pwell.pin", 145, 0, 315, 170)
+    layout.label("pwell.label", "VNB", 230, 85)

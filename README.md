@@ -1,0 +1,90 @@
+# nudgebody
+
+nudgebody is a SKY130 standard-cell library for a sensor-node accumulator that runs between
+0.3 V and 0.5 V. Its centre is a mirror full adder with gate-level body biasing (GLBB), its
+zero-body-bias (ZBB) twin and the cells of an 8 by 16 latch register file. Every cell is drawn
+from a hand-written schematic, signed off with `signoff`, and characterised from its extracted
+netlist with our own ngspice runs.
+
+## Getting started
+
+On a fresh machine, from the project root:
+
+```
+make          # layout, LEF and extracted netlists of every cell
+make test     # unit tests, signoff run signoff/nudgebody.toml, then the open items
+```
+
+Both targets first create `.venv` and install the Python packages of `pyproject.toml` into it.
+`make views` copies the rebuilt LEF files over the committed ones in `cells/`.
+
+## Tools
+
+The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off of every cell; only a last line of `SIGNOFF PASS` is signed off |
+| ngspice 45 | characterisation, sizing and studies |
+| Magic 8.3 | LEF abstracts (`lef write`), and inside `signoff` for DRC, extraction and LVS |
+| Netgen 1.5 | LVS inside `signoff` |
+| KLayout 0.30 | the kit's DRC deck inside `signoff` |
+| OpenROAD 26Q2 and Yosys 0.69 | the routed block |
+| sky130A under `$PDK_ROOT` | device models, rule decks, Magic technology |
+
+`signoff run` ends in `SIGNOFF OPEN` while `signoff/pending` holds rows. That list names every
+check, cell, study and fault of the specification that is not met or not built yet.
+
+## Template
+
+The template is a PDKMaster technology from c4m-pdk-sky130 (0.2.7, with pdkmaster 0.12.1) and a
+c4m-flexcell 0.4.7 `StdCellCanvas`, built in `nudgebody/template.py`. The cell generators take
+their rule values from that canvas.
+
+| item | value |
+|---|---|
+| row height | 6.12 um, 18 tracks of 0.34 um |
+| sites | `nb_core` 0.46 by 6.12 um, `nb_dbl` 0.46 by 12.24 um (`lib/nb_sites.lef`) |
+| rails | met1, 0.48 um, centred on the cell edges, VGND at y = 0 |
+| n-well edge | 2.9 um above VGND in every single-height cell |
+| pins | li1, centred on tracks at x = 0.23 + 0.46 i, y = 0.17 + 0.34 j |
+| devices | `nfet_01v8_lvt` and `pfet_01v8`, L = 0.15 um |
+
+flexcell's own cells do not pass the kit's decks on this canvas. Built with 0.48 um rails, its
+inverter had 10 markers in the kit's KLayout deck (licon.1, licon.3, licon.5, nsdm/psdm overlap)
+and 17 in Magic's full rules. We therefore draw every cell with gdstk on the canvas's values
+(`nudgebody/rowcell.py`, `cells/NAME/layout.py`). No cell is exported through PDKMaster.
+
+## Cells
+
+| cell | function | size (um) | state |
+|---|---|---|---|
+| `nb_inv_1` | inverter | 1.38 x 6.12 | drawn checks pass |
+| `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
+| `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn checks pass |
+
+Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
+sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
+written by Magic from the built GDS (`scripts/write_lef.tcl`). Device widths follow a three to
+one NMOS to PMOS ratio until the sizing script rewrites them.
+
+The full adder is one diffusion row for each polarity, in the Euler order of
+`cells/nb_fa_zbb_1/layout.py`. Inputs meet on met1 tracks in the channel, and the parallel
+nodes of each gate are joined on li1 beside the diffusion. ZBB cells bring their bodies out as
+VPB and VNB, and `nb_tap_1` ties them. The tap cell is two sites wide, so that its n-well meets
+the 0.84 um minimum width on its own.
+
+## CI
+
+`.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
+each stage with the core count. Its last run here (8 cores) took:
+
+| stage | seconds |
+|---|---|
+| install | to be filled |
+| layout | |
+| lef | |
+| extract | |
+| unit | |
+| signoff | |
+| total | |
