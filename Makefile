@@ -12,7 +12,6 @@ SOURCES := $(wildcard nudgebody/*.py)
 
 .PHONY: all venv gds lef extract views unit signoff test clean
 .DELETE_ON_ERROR:
-.SECONDEXPANSION:
 
 all: gds lef extract
 
@@ -25,19 +24,19 @@ $(VENV)/installed: pyproject.toml
 # LAYOUT
 gds: $(GDS)
 
-build/gds/%.gds: cells/$$*/layout.py cells/$$*/$$*.spice $(SOURCES) $(VENV)/installed
-	$(TIMED) layout $(PY) -m nudgebody.build gds $*
+$(GDS) &: $(foreach c,$(CELLS),cells/$(c)/layout.py cells/$(c)/$(c).spice) $(SOURCES) $(VENV)/installed
+	$(TIMED) layout $(PY) -m nudgebody.build gds $(CELLS)
 
 # LEF
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v scripts/write_lef.tcl
-	$(TIMED) lef $(PY) -m nudgebody.build lef $*
+$(LEF) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).v) scripts/write_lef.tcl
+	$(TIMED) lef $(PY) -m nudgebody.build lef $(CELLS)
 
 # EXTRACTION
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%/%.spice)
+$(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
 
 # copies the rebuilt views over the committed ones
