@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/nudgebody.toml
-CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1
+CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1 nb_fa_glbb_1
 TIMED := scripts/timed
 
 GDS := $(CELLS:%=build/gds/%.gds)

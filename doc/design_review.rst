@@ -24,7 +24,10 @@ covers it now. Where the covering test does not exist yet, the last column names
      - high
      - GLBB cells are placed FIXED in datapath columns by a floorplan script before the tap step.
        CLASS BLOCK with ``row = false`` is the fallback.
-     - pending ``block:acc16`` and ``cell:nb_fa_glbb_1``
+     - ``studies/double_height/run.sh``: OpenROAD placed double-height probes FIRM before
+       ``tapcell`` and ``check_placement`` passed, and ``signoff`` passed drc, abutment, lvs and lef
+       on them. ``nb_fa_glbb_1`` came out 31.28 um wide, so it is a CORE cell on ``nb_dbl`` that the
+       block must place FIXED; pending ``block:acc16``
    * - 2
      - The CI budget did not close: about 2,550 delay transients a corner on a 7 by 7 grid plus
        constraint searches came to 31 to 70 minutes a corner.
@@ -86,13 +89,55 @@ covers it now. Where the covering test does not exist yet, the last column names
      - medium
      - Every n-well run between GLBB cells or a row end holds a tap, and no row segment beside
        them is under 14 um.
-     - pending ``nudgebody:routed`` and ``block:acc16``
+     - ``nb_fa_glbb_1`` (``signoff run``, drc and abutment in every pair and flip): its ring reaches
+       the left edge over the single-height well band, so a ZBB run on its left shares the ring's
+       VPWR taps, while a run on its right meets no n-well of the cell and needs a tap of its own;
+       the routed check is pending ``nudgebody:routed`` and ``block:acc16``
    * - 11
      - Internal energy over a window that waits for the body nets is a small difference of large
        leakage terms, and comes out negative at FF.
      - medium
      - The window is fixed at H for the characteriser and for sign-off.
      - pending ``nudgebody:arcs``
+
+A second review read the plan and the specification without simulating. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Word 5, x 1, we 1 and raddr equal to waddr: at the falling clk, ``nb_inv_4`` opens the master
+       row while ``nb_icg_1`` and ``nb_buf_8`` are still closing the word, so the next sum (7) can
+       be stored in place of 6. Both paths are a few gates long and a 15 mV threshold offset moves
+       a gate's delay by about 1.4 times at 0.3 V.
+     - high
+     - The master row opens only after the gated clocks have fallen, and the hold check covers
+       Monte Carlo mismatch at 0.3 V and 0.5 V.
+     - pending ``block:acc16`` and ``study:hold_race``
+   * - 13
+     - The schematic holds only MOS devices, so an LVS-clean extraction of a GLBB cell carries no
+       well junction on its body nets. A 4 by 4 um island adds a few fF, which the BBG moves by
+       tens of mV only in tens of us, so delay, history loss and body swing come out optimistic.
+     - medium
+     - Confirmed on ``nb_fa_glbb_1``: ``signoff extract`` gives vb_carry 2.6 fF to VPWR and 1.8 fF
+       to VGND in all, against about 11 fF and 5 fF of junction from the kit's diode models. The
+       studies add the kit's well diodes with the drawn area and perimeter, and the GLBB derate
+       includes them.
+     - pending ``study:well_junctions``
+   * - 14
+     - The GLBB derate comes from the alternating case only, whose last edges are falling carries.
+       Rising carries use the other networks, whose body bias differs, so 0x5555 + 0x5555 then
+       0xFFFF + 0x0001 may miss the clock while OpenSTA passes.
+     - medium
+     - 0x5555 + 0x5555 then 0xFFFF + 0x0001 is a second required case at both corners, and the
+       derate is set from the larger excess.
+     - pending ``study:timing``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

@@ -34,7 +34,8 @@ def main(argv=None):
             write_gds([layout], build / "gds" / f"{cell}.gds")
             print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um")
         else:
-            write_lef(cell, build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef")
+            site = getattr(generator(cell), "SITE", "nb_core")
+            write_lef(cell, build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef", site)
 
 
 if __name__ == "__main__":

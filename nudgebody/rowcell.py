@@ -358,7 +358,7 @@ class RowCell:
     def _bands(self):
         layout, width = self.layout, self.width
         draw_row_frame(layout)
-        layout.rect("lvtn", 0, 0, width, ROW.lvtn_top)
+        layout.rect("lvtn", 0, ROW.edge_clear, width, ROW.lvtn_top)
 
     def _ports(self):
         layout = self.layout
@@ -397,9 +397,11 @@ def draw_row_frame(layout, tapped=False):
     layout.pin("m1", "VGND", 0, -rail, width, rail)
     layout.pin("m1", "VPWR", 0, ROW.height - rail, width, ROW.height + rail)
     layout.rect("nwell", 0, ROW.well_edge, width, ROW.height)
+    # Implants stop 0.19 um short of the cell's top and bottom, so that two cells meeting at a
+    # corner across a rail keep 0.38 um between them whatever sits beside them.
     if not tapped:
-        layout.rect("nsdm", 0, 0, width, ROW.well_edge)
-        layout.rect("psdm", 0, ROW.well_edge, width, ROW.height)
+        layout.rect("nsdm", 0, ROW.edge_clear, width, ROW.well_edge)
+        layout.rect("psdm", 0, ROW.well_edge, width, ROW.height - ROW.edge_clear)
     layout.rect("nwell.pin", 145, ROW.height - 170, 315, ROW.height)
     layout.label("nwell.label", "VPB", 230, ROW.height - 85)
     layout.rect("pwell.pin", 145, 0, 315, 170)

@@ -99,6 +99,7 @@ class Row:
     ndiff_bottom: int = 400          # n diffusion grows up from here
     pdiff_top: int = 5720            # p diffusion grows down from here
     lvtn_top: int = 2700             # 0.38 um clear of any p diffusion
+    edge_clear: int = 190            # implants and LVTN stop short of the rails' edges
     li_rail: int = 170
 
     def track_x(self, index):

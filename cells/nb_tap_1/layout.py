@@ -2,8 +2,8 @@ from nudgebody.drawing import Layout
 from nudgebody.rowcell import draw_row_frame
 from nudgebody.template import ROW
 
-PTAP = (200, 725)
-NTAP = (5400, 5925)
+PTAP = (315, 840)
+NTAP = (5280, 5805)
 IMPLANT = 125
 WIDTH = 2 * ROW.site
 X0, X1 = WIDTH // 2 - 85, WIDTH // 2 + 85
@@ -12,13 +12,13 @@ X0, X1 = WIDTH // 2 - 85, WIDTH // 2 + 85
 def draw():
     layout = Layout("nb_tap_1", WIDTH, ROW.height)
     draw_row_frame(layout, tapped=True)
-    layout.rect("lvtn", 0, 0, WIDTH, ROW.lvtn_top)
+    layout.rect("lvtn", 0, ROW.edge_clear, WIDTH, ROW.lvtn_top)
 
     # P TAP TO VGND
     layout.rect("tap", X0, PTAP[0], X1, PTAP[1])
     layout.rect("licon", X0, PTAP[0] + 120, X1, PTAP[0] + 290)
     layout.rect("li", X0, -ROW.li_rail // 2, X1, PTAP[0] + 370)
-    layout.rect("psdm", 0, 0, WIDTH, PTAP[1] + IMPLANT)
+    layout.rect("psdm", 0, PTAP[0] - IMPLANT, WIDTH, PTAP[1] + IMPLANT)
     layout.rect("nsdm", 0, PTAP[1] + IMPLANT, WIDTH, ROW.well_edge)
 
     # N TAP TO VPWR
@@ -26,5 +26,5 @@ def draw():
     layout.rect("licon", X0, NTAP[0] + 120, X1, NTAP[0] + 290)
     layout.rect("li", X0, NTAP[0] + 40, X1, ROW.height + ROW.li_rail // 2)
     layout.rect("psdm", 0, ROW.well_edge, WIDTH, NTAP[0] - IMPLANT)
-    layout.rect("nsdm", 0, NTAP[0] - IMPLANT, WIDTH, ROW.height)
+    layout.rect("nsdm", 0, NTAP[0] - IMPLANT, WIDTH, NTAP[1] + IMPLANT)
     return layout

@@ -1,0 +1,167 @@
+"""Double-height GLBB cells: BBG rows at the left, p-well islands in one deep n-well, the PMOS
+body n-wells at the right, joined by the grid router."""
+
+from dataclasses import dataclass, field
+
+from . import wells
+from .blocks import RowSpec, draw_row
+from .drawing import Layout
+from .router import HALF, X_STEP, Router, node_x, node_y
+from .rowcell import LayoutError, _run_nodes
+from .schematic import read
+from .template import ROW
+
+PITCH = 2 * X_STEP
+ISLAND_EDGE = 4670                      # n diffusion bottom in every island
+ISLAND_PADS = (19, 21)
+SIGNAL_PIN_HEIGHT = 510
+
+
+def up(value, step=PITCH):
+    return -(-value // step) * step
+
+
+@dataclass
+class Island:
+    order: list
+    tap: str                            # body net of the island's p-tap
+
+
+@dataclass
+class BodyRow:
+    order: list
+    tap: str
+    edge: int
+    pads: str
+    pad_rows: tuple
+
+
+@dataclass
+class Plan:
+    islands: list
+    bbg: list                           # RowSpec of the BBG rows, placed by hand in the left margin
+    body: list                          # BodyRow, stacked in one column right of the deep n-well
+    outputs: dict = field(default_factory=dict)   # port: (track index x, router row) of its pin
+    order: list = field(default_factory=list)     # routing order; the rest follow
+
+
+def row_length(count):
+    """Diffusion end and tap edge past the last contact column of a row of count gates."""
+    last = count * PITCH
+    tap = up(last + 125 + 270 + 85, X_STEP)
+    return last, tap + 85
+
+
+class GlbbCell:
+    def __init__(self, name, schematic, plan):
+        self.name = name
+        self.circuit = read(schematic, name)
+        self.plan = plan
+
+    def _contacted(self):
+        rows = [i.order for i in self.plan.islands] + [r.order for r in self.plan.bbg] + [b.order for b in self.plan.body]
+        placed = [d for order in rows for d in order]
+        missing = set(self.circuit.devices) - set(placed)
+        if missing or len(placed) != len(set(placed)):
+            raise LayoutError(f"{self.name}: devices not placed once each: {sorted(missing)}")
+        count = {}
+        for order in rows:
+            side = self.circuit.devices[order[0]].kind
+            for node in _run_nodes(self.circuit.devices, order, side, _NoFlip()):
+                count[node] = count.get(node, 0) + 1
+        gates = {d.gate for d in self.circuit.devices.values()}
+        contacted = set()
+        for node, seen in count.items():
+            attached = [d for d in self.circuit.devices.values() if node in (d.drain, d.source)]
+            if seen > 1 or node in self.circuit.ports or node in gates or len(attached) != 2:
+                contacted.add(node)
+        return contacted
+
+    def build(self):
+        plan = self.plan
+        contacted = self._contacted()
+
+        # FLOORPLAN
+        hole_x0 = wells.EDGE_INSET + wells.RING_INSIDE
+        left = hole_x0
+        island_specs, strips = [], []
+        for index, island in enumerate(plan.islands):
+            first = up(left + wells.NDIFF_TO_NWELL + 125)
+            _, tap_right = row_length(len(island.order))
+            island_specs.append(RowSpec("n", island.order, first, ISLAND_EDGE, "above", ISLAND_PADS, tap=island.tap))
+            right = first + tap_right + wells.PTAP_TO_NWELL
+            if index < len(plan.islands) - 1:
+                strips.append(right)
+                left = right + wells.STRIP
+        deep = wells.DeepWell(x1=right + wells.RING_INSIDE)
+
+        body_left = deep.x1 + wells.WELL_TO_DEEP
+        first = up(body_left + wells.NWELL_ENCLOSE + 125)
+        body_specs = [RowSpec("p", b.order, first, b.edge, b.pads, b.pad_rows, tap=b.tap) for b in plan.body]
+        widest = max(row_length(len(b.order))[1] for b in plan.body)
+        width = up(first + widest + wells.NWELL_ENCLOSE + wells.BODY_WELL_INSET)
+        height = wells.DOUBLE
+        self.width = width
+
+        layout = Layout(self.name, width, height)
+        router = Router(width, height, self.name)
+        self.layout, self.router = layout, router
+        for i in range(router.columns):
+            for j in range(router.rows):
+                x = node_x(i)
+                if x - HALF < 85 or x + HALF > width - 85 or j in (0, router.rows - 1):
+                    router.blocked["li"].add((i, j))
+                    router.blocked["m1"].add((i, j))
+
+        # RAILS
+        rail = ROW.rail // 2
+        rails = {"VGND": [(0, -rail, width, rail), (0, height - rail, width, height + rail)],
+                 "VPWR": [(0, ROW.height - rail, width, ROW.height + rail)]}
+        for net, boxes in rails.items():
+            nodes = set()
+            for box in boxes:
+                layout.rect("m1", *box)
+                layout.label("m1.label", net, width // 2, (box[1] + box[3]) // 2)
+                layout.rect("m1.pin", *box)
+                nodes |= router.add_shape("m1", box, net)
+            router.terminal(net, nodes)
+
+        # WELLS AND ROWS
+        wells.draw_deep_well(layout, deep, strips)
+        self.rows = []
+        for spec in plan.bbg + island_specs + body_specs:
+            self.rows.append(draw_row(layout, router, self.circuit, spec, contacted))
+        for row in self.rows[len(plan.bbg) + len(island_specs):]:
+            wells.draw_body_well(layout, row.box)
+
+        # PINS
+        pins = {}
+        for port, (track, row) in plan.outputs.items():
+            x, y = node_x(2 * track + 1), node_y(row)
+            box = (x - HALF, y - SIGNAL_PIN_HEIGHT // 2, x + HALF, y + SIGNAL_PIN_HEIGHT // 2)
+            layout.rect("li", *box)
+            router.add_shape("li", box, port, terminal=True)
+            pins[port] = (x, y)
+        for port in self.circuit.ports:
+            if port in pins or port in rails:
+                continue
+            for spec_row in self.rows:
+                places = [(x, node_y(spec_row.spec.pad_rows[k % 2])) for k, (x, name) in enumerate(spec_row.gates)
+                          if self.circuit.devices[name].gate == port and (x // X_STEP) % 2]
+                if places:
+                    pins[port] = places[0]
+                    break
+            else:
+                raise LayoutError(f"{self.name}: no pin place for {port}")
+        for port, (x, y) in pins.items():
+            layout.pin("li", port, x - HALF, y - HALF, x + HALF, y + HALF)
+
+        # ROUTING
+        order = list(plan.order) + sorted(n for n in router.nets if n not in plan.order)
+        self.passes = router.route(order)
+        router.draw(layout)
+        return layout
+
+
+class _NoFlip:
+    flip = set()

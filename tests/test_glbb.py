@@ -1,0 +1,66 @@
+import copy
+
+import pytest
+
+from nudgebody import wells
+from nudgebody.blocks import RowSpec, draw_row
+from nudgebody.build import generator
+from nudgebody.drawing import Layout
+from nudgebody.router import Router
+from nudgebody.rowcell import LayoutError
+from nudgebody.schematic import read
+
+
+@pytest.fixture(scope="module")
+def adder():
+    return generator("nb_fa_glbb_1").draw()
+
+
+def test_double_height_and_whole_sites(adder):
+    assert adder.height == 12240
+    assert adder.width % 460 == 0
+
+
+def test_deep_well_keeps_the_insets(adder):
+    x0, y0, x1, y1 = adder.bbox("dnwell")
+    assert x0 >= wells.EDGE_INSET and y0 >= wells.EDGE_INSET and adder.height - y1 >= wells.EDGE_INSET
+    body = [b for b in adder.shapes["nwell"] if b[0] > x1]
+    assert len(body) == 4
+    for bx0, by0, bx1, by1 in body:
+        assert bx0 - x1 >= wells.WELL_TO_DEEP
+        assert by0 >= wells.BODY_WELL_INSET and adder.height - by1 >= wells.BODY_WELL_INSET
+        assert adder.width - bx1 >= wells.BODY_WELL_INSET
+
+
+def test_no_body_ports(adder):
+    labels = {text for _, text, _, _ in adder.labels}
+    assert {"A", "B", "CIN", "COUT", "SUM", "VPWR", "VGND"} <= labels
+    assert not {"VPB", "VNB"} & labels
+
+
+def test_deep_well_too_near_an_edge_is_refused():
+    layout = Layout("inset_test", 30000, wells.DOUBLE)
+    with pytest.raises(ValueError, match="closer than"):
+        wells.draw_deep_well(layout, wells.DeepWell(x1=20000, x0=wells.EDGE_INSET - 1), [])
+
+
+# row 4 puts the pad's contact at 1445 nm, so a 420 nm diffusion from 835 nm ends exactly 190 nm below it
+@pytest.mark.parametrize("edge, fits", [(835, True), (836, False)])
+def test_pad_clearance_to_its_diffusion(edge, fits):
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    spec = RowSpec("n", ["XBNC", "XBNS"], 920, edge, "above", (4, 6), tap="VGND")
+    layout = Layout("clearance_test", 6000, wells.DOUBLE)
+    router = Router(6000, wells.DOUBLE)
+    contacted = {"vb_carry", "vb_sum", "VPWR"}
+    if fits:
+        draw_row(layout, router, circuit, spec, contacted)
+    else:
+        with pytest.raises(LayoutError, match="too close"):
+            draw_row(layout, router, circuit, spec, contacted)
+
+
+def test_row_off_the_grid_is_refused():
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    spec = RowSpec("n", ["XBNC", "XBNS"], 920 + 230, 560, "above", (4, 6), tap="VGND")
+    with pytest.raises(LayoutError, match="off the grid"):
+        draw_row(Layout("grid_test", 6000, wells.DOUBLE), Router(6000, wells.DOUBLE), circuit, spec, set())

@@ -62,6 +62,7 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 | `nb_inv_1` | inverter | 1.38 x 6.12 | drawn checks pass |
 | `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
 | `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn checks pass |
+| `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn checks pass |
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
@@ -72,7 +73,13 @@ The full adder is one diffusion row for each polarity, in the Euler order of
 `cells/nb_fa_zbb_1/layout.py`. Inputs meet on met1 tracks in the channel, and the parallel
 nodes of each gate are joined on li1 beside the diffusion. ZBB cells bring their bodies out as
 VPB and VNB, and `nb_tap_1` ties them. The tap cell is two sites wide, so that its n-well meets
-the 0.84 um minimum width on its own.
+the 0.84 um minimum width on its own. Implants and LVTN of single-height cells stop 0.19 um short
+of the top and bottom edges, so that cells meeting only at a corner across a rail keep their
+spacing.
+
+GLBB cells are double height on `nb_dbl`. Their device rows are placed on the grid of
+`nudgebody/router.py`, a negotiated-congestion router on li1 and met1, which joins them. The well
+plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`.
 
 ## CI
 

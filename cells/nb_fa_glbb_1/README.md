@@ -1,0 +1,74 @@
+# nb_fa_glbb_1
+
+The GLBB mirror full adder is the 28-device mirror adder of `nb_fa_zbb_1` with four body-bias
+generators, one for each stage. Each stage's NMOS sit in a p-well island of their own inside one
+deep n-well, and its PMOS in an n-well of their own. The BBG of a stage drives both wells from the
+stage output through two minimum followers (`XBN*` in the substrate, `XBP*` in the ring n-well).
+
+| stage | output | body net | island | body n-well |
+|---|---|---|---|---|
+| carry gate | cob | vb_carry | 1 | second from the bottom |
+| sum gate | sb | vb_sum | 2 | third from the bottom |
+| carry inverter | COUT | vb_cout | 3 | bottom |
+| sum inverter | SUM | vb_sout | 4 | top |
+
+## Size
+
+| cell | width x height (um) | area (um2) | against fa_1 |
+|---|---|---|---|
+| `nb_fa_glbb_1` | 31.28 x 12.24 | 382.9 | 19.1 |
+| `nb_fa_zbb_1` | 8.28 x 6.12 | 50.7 | 2.5 |
+| `sky130_fd_sc_hd__fa_1` | 7.36 x 2.72 | 20.02 | 1 |
+
+The areas are the `area_um2` figures of `signoff run signoff/nudgebody.toml`, and fa_1's is the
+kit's LEF size.
+
+## What sets the size
+
+The height is two rows. The deep n-well must keep 3.15 um from the top and bottom edges, half of
+the 6.3 um deep n-well spacing (dnwell.2), so that a GLBB cell in the row pair above or below
+stays legal. With its 3.0 um minimum width (dnwell.1) it needs 9.3 um, more than one 6.12 um row.
+In 12.24 um the deep n-well is 5.64 um tall: its ring (0.4 um outside, nwell.5a) ends at 2.9 um
+from the edges, where a single-height neighbour's n-well meets it.
+
+The width, from the left:
+
+| part | um | rule |
+|---|---|---|
+| edge to deep n-well, holding the four BBGs | 3.15 | dnwell.2 (half of 6.3) |
+| ring inside the deep n-well | 1.03 | nwell.6 |
+| four islands and three strips | 15.13 | n+ to n-well 0.34 (difftap.9), strip 0.84 (nwell.1), p-tap to n-well 0.13 (difftap.11) |
+| ring inside the deep n-well | 1.03 | nwell.6 |
+| deep n-well to the body n-wells | 4.50 | nwell.7 |
+| body n-well column (sum PMOS row and its tap) | 4.48 | p+ in n-well 0.18 (difftap.8) |
+| body n-well to the right edge, and rounding to 68 sites | 1.81 | nwell.2a (1.27 against a neighbour's n-well), at least 1.35 kept |
+
+Two thirds of the width is spacing that the rules ask for and no device uses. A cell that puts
+several GLBB gates on one deep n-well would share it.
+
+## Layout
+
+`layout.py` places the rows and `nudgebody/glbb.py` draws the wells, rails and rows and joins
+them with the grid router of `nudgebody/router.py` on li1 and met1. The BBG NMOS keep 0.38 um
+from the top, bottom and left edges, so their implants and LVTN clear any neighbour's. The ring
+reaches the left edge between 2.9 and 9.34 um, where a single-height neighbour's n-well joins it.
+The cell ties its own substrate (p-taps on VGND) and ring (n-taps on VPWR) and has no VPB or VNB.
+
+## Double height in the tools
+
+Before the cell was drawn, `studies/double_height/run.sh` built a probe: `nb_inv_1` and its
+mirror image stacked on the site `nb_dbl`. `signoff run` passed drc, abutment (a 12.24 um row set
+beside the 6.12 um rows), lvs and lef on it. OpenROAD 26Q2 placed three probes FIRM in a small
+floorplan with `-additional_sites nb_dbl`, then `tapcell -distance 14`, global and detailed
+placement; `check_placement` reported nothing. No fallback to CLASS BLOCK was needed, and
+`nb_fa_glbb_1` is a CORE cell on `nb_dbl`.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| carry island's body tap on VGND instead of vb_carry | `tests/faults/glbb_body_to_vgnd.patch` | lvs |
+| strip between the carry and sum islands removed | `tests/faults/pwell_islands_merged.patch` | lvs |
+
+Both are `[[fault]]` entries of `signoff/nudgebody.toml`, planted by `signoff run` in a copy of
+the project on every CI run.
