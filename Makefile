@@ -3,17 +3,20 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/nudgebody.toml
 CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1 nb_fa_glbb_1
+CORNERS := tt_027C_0v30 ss_027C_0v30 tt_027C_0v50
 TIMED := scripts/timed
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/*.py)
 
-.PHONY: all venv gds lef extract views unit signoff test clean
+.PHONY: all venv gds lef extract characterise views unit signoff test bench clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract
+all: gds lef extract characterise
 
 venv: $(VENV)/installed
 
@@ -39,11 +42,21 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
 
-# copies the rebuilt views over the committed ones
-views: lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+# CHARACTERISATION
+characterise: $(LIBS) $(VERILOG)
 
-unit: venv
+$(LIBS) $(VERILOG) &: $(EXTRACTED) $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) lib/grid.toml signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+	$(TIMED) characterise $(PY) -m nudgebody.characterise
+
+# copies the rebuilt views over the committed ones
+views: lef characterise
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	cp $(LIBS) lib/
+
+bench: all
+	$(PY) benchmarks/session_speed.py
+
+unit: all
 	$(TIMED) unit $(PY) -m pytest -q
 
 signoff: all

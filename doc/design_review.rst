@@ -34,15 +34,16 @@ covers it now. Where the covering test does not exist yet, the last column names
      - high
      - Capped time step, slowest side state found once per arc, fixed 5 by 5 grid, three CI
        corners, and every stage timed at each landing.
-     - the stage table of the README, printed by ``.ci/run``; pending ``views:liberty`` for the
-       characterisation stage
+     - the stage table of the README, printed by ``.ci/run``. The characterisation of this
+       landing took 1134 to 1284 transients and 856 to 999 s a corner; a transient costs 0.8 s, half
+       of it in ``reset`` of a fixture that holds every cell (``doc/characterisation.md``)
    * - 3
      - With ngspice's default gmin of 1e-12 S the junction current at 0.3 V is as large as an off
        device at SS, so leakage and the equal-leakage width are wrong.
      - high
      - gmin = 1e-18 in every deck and in ``[spice] options`` of ``signoff/nudgebody.toml``.
-     - ``[spice] options`` in the sign-off configuration; the gmin test of the characteriser is
-       pending ``views:liberty``
+     - ``[spice] options`` in the sign-off configuration;
+       ``tests/test_measurements.py``: the inverter's leakage moves under 1 % from 1e-18 to 1e-21
    * - 4
      - A GLBB delay depends on when the gate last switched (7 to 11 % slower one 80 FO4 period
        after an edge, about 30 % per stage with alternating carries), so a settled Liberty arc is
@@ -50,7 +51,9 @@ covers it now. Where the covering test does not exist yet, the last column names
      - high
      - One history H for arcs, energy and ``step_ns``; SDC period at least H; the
        alternating-carry case sets a GLBB derate.
-     - pending ``nudgebody:arcs``, ``views:liberty`` and ``study:timing``
+     - H = 400 us as ``step_ns``, chosen from the history curve of ``nudgebody.studies.history``
+       (``doc/characterisation.md``); ``signoff`` ``arcs`` passes on the GLBB adder at all three
+       corners although it re-simulates from a settled state; the derate is pending ``study:timing``
    * - 5
      - The kit's fa_1 does not switch at SS 0.2 V and takes 283 us at TT 0.3 V, so a delay
        measure with no crossing would stop the supply sweep.
@@ -83,7 +86,8 @@ covers it now. Where the covering test does not exist yet, the last column names
      - medium
      - A fixed, committed 5 by 5 grid per corner, and a test that the block's worst slew and load
        lie inside it.
-     - pending ``views:liberty`` and ``block:acc16``
+     - ``lib/grid.toml``, read by the characteriser and checked by its tests; the test against the
+       routed block is pending ``views:grid_check``
    * - 10
      - ZBB cells between two GLBB cells can form an n-well run with no tap.
      - medium
@@ -98,7 +102,33 @@ covers it now. Where the covering test does not exist yet, the last column names
        leakage terms, and comes out negative at FF.
      - medium
      - The window is fixed at H for the characteriser and for sign-off.
-     - pending ``nudgebody:arcs``
+     - ``signoff`` ``arcs``: the energy items of both adders pass at all three corners
+
+Found while building the characteriser:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - ngspice's default ``chgtol`` (1e-14 C) exceeds the whole charge of a 0.3 V output, so the
+       step control follows the step cap: one GLBB slew came out 3.89 us with the cap at H/20 and
+       1.73 us at H/1000.
+     - high
+     - ``abstol=1e-15 chgtol=1e-19 trtol=1`` beside gmin in every deck and in ``[spice] options``
+     - ``tests/test_measurements.py``: delay and slew move under 1 % and 2 % between caps of H/50
+       and H/1000
+   * - 16
+     - The slowest side state chosen at the grid centre alone was not the slowest everywhere: the
+       GLBB adder's A to SUM rising table came out 6.6 % short of ``signoff`` at 12 us and 30 fF.
+     - medium
+     - Side states are compared at five grid points, and every winner runs on the whole grid.
+     - ``signoff`` ``arcs`` at all three corners
 
 A second review read the plan and the specification without simulating. Its cases:
 

@@ -1,0 +1,182 @@
+"""Characterisation of the library at one corner, in one ngspice session."""
+
+import itertools
+import json
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from ..spice.session import Session
+from . import setup
+from .cells import load
+from .fixture import Edge, leakage_job, netlist, transition_job
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """One input edge, with its side inputs, that moves one output."""
+    pin: str
+    before: int
+    side: tuple          # (pin, level) pairs
+    output: str
+    rises: bool
+
+    @property
+    def key(self):
+        return (self.pin, self.output, "rise" if self.rises else "fall")
+
+    @property
+    def name(self):
+        side = "".join(f"{p}{v}" for p, v in self.side)
+        return f"{self.pin}{'r' if not self.before else 'f'}_{side}_{self.output}"
+
+
+def candidates(cell):
+    found = []
+    for pin in cell.inputs:
+        others = [p for p in cell.inputs if p != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            for before in (0, 1):
+                start = dict(side, **{pin: before})
+                end = dict(side, **{pin: 1 - before})
+                for output in cell.outputs:
+                    old, new = cell.evaluate(output, start), cell.evaluate(output, end)
+                    if old != new:
+                        found.append(Candidate(pin, before, tuple(sorted(side.items())), output, new == 1))
+    return found
+
+
+def slowest(delays):
+    """The slowest candidate of every arc key; ties go to the first in name order."""
+    chosen = {}
+    for candidate in sorted(delays, key=lambda c: c.name):
+        key = candidate.key
+        if key not in chosen or delays[candidate] > delays[chosen[key]]:
+            chosen[key] = candidate
+    return chosen
+
+
+def sense(cell, pin, output):
+    directions = {c.before != c.rises for c in candidates(cell) if c.pin == pin and c.output == output}
+    if directions == {True}:
+        return "positive_unate"
+    if directions == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def _edge(cell, candidate):
+    return Edge(cell, candidate.pin, candidate.before, dict(candidate.side))
+
+
+def _rising_outputs(cell, candidate):
+    start = dict(candidate.side, **{candidate.pin: candidate.before})
+    end = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
+    return [o for o in cell.outputs if cell.evaluate(o, end) > cell.evaluate(o, start)]
+
+
+def _state_name(state):
+    return "".join(f"{pin}{value}" for pin, value in state.items())
+
+
+def characterise(root, corner, grid, history_ns, folder, names, options):
+    """All figures of the named cells at one corner; returns a JSON-ready dictionary."""
+    started = time.time()
+    cells = [load(root, name) for name in names]
+    logic = [cell for cell in cells if cell.outputs]
+    vdd = corner.vdd
+    window = history_ns * 1e-9
+    centre_slew = grid.slews_ns[setup.CENTRE[0]]
+    default_load = grid.loads_ff[0]
+    result = {"corner": asdict(corner), "history_ns": history_ns, "options": options,
+              "grid": asdict(grid), "cells": {}}
+
+    def job(name, cell, candidate, slew, load_ff, measures):
+        loads = {o: default_load for o in cell.outputs}
+        loads[candidate.output] = load_ff
+        return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads, default_load,
+                              history_ns, setup.WINDOW_STEPS, measures)
+
+    with Session(folder, corner, netlist(cells, default_load), options) as session:
+        for cell in logic:
+            entry = result["cells"].setdefault(cell.name, {})
+
+            # LEAKAGE
+            states = list(cell.states())
+            jobs = [leakage_job(f"leak_{_state_name(s)}", cells, cell, s, corner) for s in states]
+            found = session.run(jobs)
+            entry["leakage_w"] = {_state_name(s): found[f"leak_{_state_name(s)}"]["leakage_w"] for s in states}
+
+            # SLOWEST SIDE STATES AT THE SEARCH POINTS
+            options_found = candidates(cell)
+            jobs = [job(f"find{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
+                        [("delay", c.output, c.rises)])
+                    for c in options_found for i, j in setup.SEARCH]
+            found = session.run(jobs)
+            winners = {}
+            entry["search"] = {}
+            for i, j in setup.SEARCH:
+                delays = {c: found[f"find{i}{j}_{c.name}"][f"delay_{c.output.lower()}"] for c in options_found}
+                for key, candidate in slowest(delays).items():
+                    winners.setdefault(key, set()).add(candidate)
+                entry["search"][f"{i}{j}"] = {c.name: delays[c] * 1e9 for c in options_found}
+
+            # GRID: every winner of an arc runs on the whole grid, and each point keeps the slowest
+            arcs = {}
+            for key, chosen in sorted(winners.items()):
+                runs = {}
+                for candidate in sorted(chosen, key=lambda c: c.name):
+                    jobs = [job(f"g{i}{j}_{candidate.name}", cell, candidate, slew, load_ff,
+                                [("delay", candidate.output, candidate.rises),
+                                 ("slew", candidate.output, candidate.rises), ("energy",)])
+                            for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(grid.loads_ff)]
+                    runs[candidate] = session.run(jobs)
+                delay, slew_table, energy, picked = [], [], [], []
+                out = key[1].lower()
+                for i in range(setup.SLEWS):
+                    rows = [[], [], [], []]
+                    for j, load_ff in enumerate(grid.loads_ff):
+                        candidate = max(sorted(runs, key=lambda c: c.name),
+                                        key=lambda c: runs[c][f"g{i}{j}_{c.name}"][f"delay_{out}"])
+                        values = runs[candidate][f"g{i}{j}_{candidate.name}"]
+                        after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
+                        leak = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
+                        loads = {o: default_load for o in cell.outputs}
+                        loads[candidate.output] = load_ff
+                        charged = sum(loads[o] * 1e-15 * vdd * vdd for o in _rising_outputs(cell, candidate))
+                        supplied = -values["charge_vdd"] * vdd
+                        rows[0].append(values[f"delay_{out}"] * 1e9)
+                        rows[1].append(values[f"slew_{out}"] * 1e9)
+                        rows[2].append((supplied - leak * window - charged) * 1e15)
+                        rows[3].append(candidate.name)
+                    for table, row in zip((delay, slew_table, energy, picked), rows):
+                        table.append(row)
+                arcs["/".join(key)] = {"candidates": sorted(c.name for c in chosen), "picked": picked,
+                                       "delay_ns": delay, "slew_ns": slew_table, "energy_fj": energy}
+            entry["arcs"] = arcs
+            entry["sense"] = {f"{p}/{o}": sense(cell, p, o) for p in cell.inputs for o in cell.outputs}
+
+            # PIN CAPACITANCE: charge over swing at the grid centre slew, other inputs low
+            caps = {}
+            for pin in cell.inputs:
+                side = tuple((p, 0) for p in cell.inputs if p != pin)
+                pair = []
+                for before in (0, 1):
+                    probe = Candidate(pin, before, side, cell.outputs[0], False)
+                    pair.append(job(f"cap_{pin}{before}", cell, probe, centre_slew, default_load, [("charge",)]))
+                found = session.run(pair)
+                caps[pin] = {"rise_ff": abs(found[f"cap_{pin}0"]["charge_pin"]) / vdd * 1e15,
+                             "fall_ff": abs(found[f"cap_{pin}1"]["charge_pin"]) / vdd * 1e15}
+            entry["capacitance"] = caps
+        result["transients"] = session.transients
+    result["seconds"] = round(time.time() - started, 1)
+    return result
+
+
+def save(result, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(result, indent=1, sort_keys=True))
+    temporary.replace(path)

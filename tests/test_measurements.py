@@ -1,0 +1,84 @@
+"""ngspice runs of the measurement code against hand calculations, on the extracted inverter."""
+
+from pathlib import Path
+
+import pytest
+
+from nudgebody.characterise import setup
+from nudgebody.characterise.cells import load
+from nudgebody.characterise.fixture import Edge, leakage_job, netlist, transition_job
+from nudgebody.spice.session import Corner, Job, Session
+
+ROOT = Path(__file__).resolve().parent.parent
+FAST = Corner("tt_027C_0v50", "tt", 0.5, 27)
+SLOW = Corner("tt_027C_0v30", "tt", 0.3, 27)
+LOAD_FF = 200.0
+HISTORY_NS = 20000.0
+
+pytestmark = pytest.mark.skipif(not (ROOT / "build/extracted/nb_inv_1.spice").exists(),
+                                reason="needs make: build/extracted/nb_inv_1.spice")
+
+# the inverter's devices with the output held half way, for the currents of the hand calculation
+PROBE = """vprobe_in probe_in 0 {in_level}
+vprobe_out probe_out 0 {out_level}
+xprobe probe_in probe_out nb_inv_1_vpwr 0 nb_inv_1_vpwr 0 nb_inv_1
+"""
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    return load(ROOT, "nb_inv_1")
+
+
+def run(corner, cell, folder, extra, jobs, options=None):
+    with Session(folder, corner, netlist([cell], 0.5) + extra, options or setup.spice_options()) as session:
+        return session.run(jobs)
+
+
+def test_gmin_a_thousand_times_lower_moves_leakage_under_one_percent(inverter, tmp_path):
+    values = {}
+    for gmin in ("1e-18", "1e-21"):
+        options = setup.spice_options().replace("gmin=1e-18", f"gmin={gmin}")
+        jobs = [leakage_job(f"s{a}", [inverter], inverter, {"A": a}, SLOW) for a in (0, 1)]
+        values[gmin] = run(SLOW, inverter, tmp_path / gmin, "", jobs, options)
+    for state in ("s0", "s1"):
+        before, after = values["1e-18"][state]["leakage_w"], values["1e-21"][state]["leakage_w"]
+        assert abs(after - before) / before < 0.01
+
+
+@pytest.mark.parametrize("before, device", [(0, "nmos"), (1, "pmos")])
+def test_delay_against_c_v_over_i(inverter, tmp_path, before, device):
+    vdd = FAST.vdd
+    # output falls through vdd/2 on the NMOS with the input high, rises on the PMOS with it low
+    in_level, out_level = (vdd, 0.75 * vdd) if device == "nmos" else (0, 0.25 * vdd)
+    extra = PROBE.format(in_level=in_level, out_level=out_level)
+    edge = Edge(inverter, "A", before, {})
+    rises = before == 1
+    jobs = [transition_job("d", [inverter], edge, FAST, 25, {"Y": LOAD_FF}, 0.5, HISTORY_NS, 200,
+                           [("delay", "Y", rises)]),
+            Job("i", analysis="op", measures=[("current", "let abs(i(vprobe_out))")])]
+    found = run(FAST, inverter, tmp_path, extra, jobs)
+    hand = LOAD_FF * 1e-15 * (vdd / 2) / found["i"]["current"]
+    assert found["d"]["delay_y"] == pytest.approx(hand, rel=0.25)
+
+
+def test_switching_energy_against_c_v_squared(inverter, tmp_path):
+    vdd = FAST.vdd
+    jobs = [transition_job(f"e{before}", [inverter], Edge(inverter, "A", before, {}), FAST, 25, {"Y": LOAD_FF},
+                           0.5, HISTORY_NS, 200, [("energy",)]) for before in (0, 1)]
+    found = run(FAST, inverter, tmp_path, "", jobs)
+    c_v2 = LOAD_FF * 1e-15 * vdd * vdd
+    rising = -found["e1"]["charge_vdd"] * vdd
+    falling = -found["e0"]["charge_vdd"] * vdd
+    assert rising == pytest.approx(c_v2, rel=0.15)
+    assert falling < 0.2 * c_v2
+
+
+def test_step_cap_leaves_delay_and_slew(inverter, tmp_path):
+    edge = Edge(inverter, "A", 0, {})
+    jobs = [transition_job(f"s{steps}", [inverter], edge, SLOW, 2000, {"Y": 5.0}, 0.5, 400000.0, steps,
+                           [("delay", "Y", False), ("slew", "Y", False)]) for steps in (setup.WINDOW_STEPS, 1000)]
+    found = run(SLOW, inverter, tmp_path, "", jobs)
+    coarse, fine = found[f"s{setup.WINDOW_STEPS}"], found["s1000"]
+    assert coarse["delay_y"] == pytest.approx(fine["delay_y"], rel=0.01)
+    assert coarse["slew_y"] == pytest.approx(fine["slew_y"], rel=0.02)

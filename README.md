@@ -59,10 +59,10 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| `nb_inv_1` | inverter | 1.38 x 6.12 | drawn checks pass |
+| `nb_inv_1` | inverter | 1.38 x 6.12 | drawn and model checks pass |
 | `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
-| `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn checks pass |
-| `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn checks pass |
+| `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn and model checks pass |
+| `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn and model checks pass |
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
@@ -80,6 +80,25 @@ spacing.
 GLBB cells are double height on `nb_dbl`. Their device rows are placed on the grid of
 `nudgebody/router.py`, a negotiated-congestion router on li1 and met1, which joins them. The well
 plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`.
+
+## Timing and power views
+
+`lib/nudgebody__tt_027C_0v30.lib`, `lib/nudgebody__ss_027C_0v30.lib` and
+`lib/nudgebody__tt_027C_0v50.lib` come from our own ngspice runs on the netlists of
+`signoff extract`, one ngspice session per corner. Every arc holds its inputs and outputs for the
+history H = 400 us before its edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate
+is slower shortly after its output last switched. The Verilog models carry `specify` delays read
+back from these files. The method, the choice of H and the run times are in
+`doc/characterisation.md`.
+
+| corner | transients | seconds (8 cores, corners in parallel) |
+|---|---|---|
+| tt_027C_0v30 | 1284 | 988 |
+| ss_027C_0v30 | 1159 | 856 |
+| tt_027C_0v50 | 1134 | 999 |
+
+`make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.9 s in one
+session and 90.6 s with one ngspice start each, a ratio of 5.7.
 
 ## CI
 
