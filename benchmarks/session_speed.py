@@ -50,8 +50,8 @@ def main():
     each = time.time() - start
 
     worst = max(abs(together[j.name][k] / apart[j.name][k] - 1) for j in batch for k in together[j.name])
-    print(f"| transients | one session (s) | one start each (s) | ratio | largest difference |")
-    print(f"|---|---|---|---|---|")
+    print("| transients | one session (s) | one start each (s) | ratio | largest difference |")
+    print("|---|---|---|---|---|")
     print(f"| {len(batch)} | {one:.1f} | {each:.1f} | {each / one:.1f} | {worst:.2e} |")
 
 

@@ -155,11 +155,12 @@ A second review read the plan and the specification without simulating. Its case
        well junction on its body nets. A 4 by 4 um island adds a few fF, which the BBG moves by
        tens of mV only in tens of us, so delay, history loss and body swing come out optimistic.
      - medium
-     - Confirmed on ``nb_fa_glbb_1``: ``signoff extract`` gives vb_carry 2.6 fF to VPWR and 1.8 fF
-       to VGND in all, against about 11 fF and 5 fF of junction from the kit's diode models. The
-       studies add the kit's well diodes with the drawn area and perimeter, and the GLBB derate
-       includes them.
-     - pending ``study:well_junctions``
+     - Confirmed on ``nb_fa_glbb_1`` by ``python -m nudgebody.studies.well_junctions``: the
+       extracted body nets carry 1.7 to 4.5 fF to VPWR and 1.2 to 2.2 fF to VGND and no junction.
+       With the kit's diodes on the drawn wells (vb_sum: 16.75 um2 island, 3.76 um2 n-well) the body
+       net no longer follows within H at TT (0.00 V against 0.165 V at the edge) and A to SUM rising
+       takes 8.64 us against 5.38 us. The studies add the diodes, and the GLBB derate carries them.
+     - pending ``study:well_junctions``, ``study:timing``
    * - 14
      - The GLBB derate comes from the alternating case only, whose last edges are falling carries.
        Rising carries use the other networks, whose body bias differs, so 0x5555 + 0x5555 then

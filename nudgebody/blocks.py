@@ -41,6 +41,21 @@ def _snap(y0, y1):
     return node_y(low) - HALF, node_y(high) + HALF
 
 
+def _contacts(layout, router, x, low, high, net):
+    """A column of licons centred between low and high, and its li1 strap given to the router."""
+    r = rules()
+    count = max(1, (high - low + r.contact_space) // (r.contact + r.contact_space))
+    used = count * r.contact + (count - 1) * r.contact_space
+    first = low + (high - low - used) // 2
+    for k in range(count):
+        y = first + k * (r.contact + r.contact_space)
+        layout.rect("licon", x - 85, y, x + 85, y + r.contact)
+    strap = _snap(first - r.li_enclose_contact_end, first + used + r.li_enclose_contact_end)
+    box = (x - 85, strap[0], x + 85, strap[1])
+    layout.rect("li", *box)
+    router.add_shape("li", box, net, terminal=True)
+
+
 def draw_row(layout, router, circuit, spec, contacted):
     """Draws one diffusion row, registers its straps, pads and tap with the router."""
     r = rules()
@@ -73,18 +88,7 @@ def draw_row(layout, router, circuit, spec, contacted):
             continue
         neighbours = [widths[k] for k in (index - 1, index) if 0 <= k < len(widths)]
         y0, y1 = span(min(neighbours))
-        low, high = y0 + r.diff_enclose_contact_end, y1 - r.diff_enclose_contact_end
-        count = max(1, (high - low + r.contact_space) // (r.contact + r.contact_space))
-        used = count * r.contact + (count - 1) * r.contact_space
-        y = low + (high - low - used) // 2
-        first = y
-        for _ in range(count):
-            layout.rect("licon", x - 85, y, x + 85, y + r.contact)
-            y += r.contact + r.contact_space
-        strap = _snap(first - r.li_enclose_contact_end, y - r.contact_space + r.li_enclose_contact_end)
-        box = (x - 85, strap[0], x + 85, strap[1])
-        layout.rect("li", *box)
-        router.add_shape("li", box, net, terminal=True)
+        _contacts(layout, router, x, y0 + r.diff_enclose_contact_end, y1 - r.diff_enclose_contact_end, net)
         placed.append((x, net))
 
     # GATES
@@ -119,17 +123,7 @@ def draw_row(layout, router, circuit, spec, contacted):
         tap_x = -(-(x1 + TAP_GAP + 85) // X_STEP) * X_STEP
         tap = (tap_x - 85, y0, tap_x + 85, y1)
         layout.rect("tap", *tap)
-        count = max(1, (y1 - y0 - 2 * r.tap_enclose_contact_end + r.contact_space) // (r.contact + r.contact_space))
-        used = count * r.contact + (count - 1) * r.contact_space
-        y = y0 + (y1 - y0 - used) // 2
-        first = y
-        for _ in range(count):
-            layout.rect("licon", tap_x - 85, y, tap_x + 85, y + r.contact)
-            y += r.contact + r.contact_space
-        strap = _snap(first - r.li_enclose_contact_end, y - r.contact_space + r.li_enclose_contact_end)
-        box = (tap_x - 85, strap[0], tap_x + 85, strap[1])
-        layout.rect("li", *box)
-        router.add_shape("li", box, spec.tap, terminal=True)
+        _contacts(layout, router, tap_x, y0 + r.tap_enclose_contact_end, y1 - r.tap_enclose_contact_end, spec.tap)
         middle = (x1 + tap[0]) // 2
         right = middle
         layout.rect("psdm" if spec.side == "n" else "nsdm", middle, y0 - IMPLANT, tap[2] + IMPLANT, y1 + IMPLANT)

@@ -172,7 +172,7 @@ class RowCell:
 
     def build(self):
         r = self.rules
-        columns, mids = self.columns, self.mids
+        mids = self.mids
         right_extent = mids[-1].x + DIFF_END
         self.width = -(-(right_extent + 135) // ROW.site) * ROW.site
         layout = Layout(self.name, self.width, ROW.height)
@@ -282,7 +282,7 @@ class RowCell:
         return x
 
     def _straps(self):
-        r, layout = self.rules, self.layout
+        layout = self.layout
         self.vias = {}
         self.strap_x = {}
         for index, mid in enumerate(self.mids):
@@ -342,7 +342,7 @@ class RowCell:
                 layout.rect("li", min(xs) - 85, jy[0], max(xs) + 85, jy[1])
 
     def _tracks(self):
-        r, layout = self.rules, self.layout
+        layout = self.layout
         for x, y, net in self.pads:
             if net in self.plan.tracks:
                 self.vias.setdefault(net, []).append(x)

@@ -6,6 +6,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .kit import kit_file
 from .schematic import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,13 +26,7 @@ def directions(verilog):
 
 
 def magicrc():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise ViewError("PDK_ROOT is not set")
-    path = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.exists():
-        raise ViewError(f"{path}: missing")
-    return path
+    return kit_file("libs.tech", "magic", "sky130A.magicrc")
 
 
 def write_lef(cell, gds, lef, site="nb_core"):

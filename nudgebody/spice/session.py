@@ -8,6 +8,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..kit import kit_file
+
 MARK = "@@"
 DONE = "@@done"
 
@@ -46,13 +48,7 @@ class Job:
 
 
 def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.exists():
-        raise SpiceError(f"{path}: missing")
-    return path
+    return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
 def deck_header(corner, options="gmin=1e-18"):

@@ -39,8 +39,6 @@ def curve(root, corner, folder, cell, pin, output, before, side, slew_ns, load_f
 
 
 def main():
-    import sys
-
     from ..characterise import setup
 
     root = setup.ROOT

@@ -100,17 +100,32 @@ back from these files. The method, the choice of H and the run times are in
 `make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.9 s in one
 session and 90.6 s with one ngspice start each, a ratio of 5.7.
 
+## Studies
+
+Each study prints its table and writes its runs under `build/study/`, after `make`:
+
+| command | what it measures |
+|---|---|
+| `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
+| `.venv/bin/python -m nudgebody.studies.well_junctions` | the GLBB body nets with and without the kit's well diodes |
+| `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
+
 ## CI
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
-each stage with the core count. A run on a clean clone here, on 8 cores, took:
+each stage with the core count. Its run on a clean clone of the characteriser's landing, on 8
+cores, took:
 
 | stage | seconds |
 |---|---|
-| install (venv and packages) | 49 |
-| layout | 7 |
-| lef | 2 |
+| install (venv and packages) | 58 |
+| layout | 34 |
+| lef | 3 |
 | extract | 2 |
-| unit tests | 9 |
-| signoff run | 12 |
-| total | 81 |
+| characterise (three corners in parallel) | 1057 |
+| unit tests | 95 |
+| signoff run | 85 |
+| total | 1334 |
+
+The characterisation is four fifths of the run. Its three corners are three single-threaded
+processes, so on two cores they would share them; that case has not been run here.
