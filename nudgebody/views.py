@@ -49,7 +49,7 @@ def write_lef(cell, gds, lef, site="nb_core"):
                    SITE=site, PORTS=" ".join(words))
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(ROOT / "scripts" / "write_lef.tcl")],
-            cwd=work, env=env, capture_output=True, text=True, timeout=300)
+            cwd=work, env=env, capture_output=True, text=True)
         if result.returncode or not partial.exists():
             raise ViewError(f"{cell}: Magic wrote no LEF\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         os.replace(partial, lef)

@@ -50,6 +50,7 @@ their rule values from that canvas.
 | pins | li1, centred on tracks at x = 0.23 + 0.46 i, y = 0.17 + 0.34 j |
 | devices | `nfet_01v8_lvt` and `pfet_01v8`, L = 0.15 um |
 
+Every package that the specification names installs from PyPI here, so none is replaced.
 flexcell's own cells do not pass the kit's decks on this canvas. Built with 0.48 um rails, its
 inverter had 10 markers in the kit's KLayout deck (licon.1, licon.3, licon.5, nsdm/psdm overlap)
 and 17 in Magic's full rules. We therefore draw every cell with gdstk on the canvas's values

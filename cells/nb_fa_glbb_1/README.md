@@ -49,7 +49,11 @@ several GLBB gates on one deep n-well would share it.
 ## Layout
 
 `layout.py` places the rows and `nudgebody/glbb.py` draws the wells, rails and rows and joins
-them with the grid router of `nudgebody/router.py` on li1 and met1. The BBG NMOS keep 0.38 um
+them with the grid router of `nudgebody/router.py` on li1 and met1. The BBGs sit in the 3.15 um
+left margin that the deep n-well spacing asks for anyway, not in the gap between the deep n-well
+and the body n-wells: their PMOS in the ring's left part, which is VPWR n-well already, and their
+NMOS in the substrate below and above it, with the substrate taps. The gap is left to the li1
+wires that cross under the middle VPWR rail. The BBG NMOS keep 0.38 um
 from the top, bottom and left edges, so their implants and LVTN clear any neighbour's. The ring
 reaches the left edge between 2.9 and 9.34 um, where a single-height neighbour's n-well joins it.
 The cell ties its own substrate (p-taps on VGND) and ring (n-taps on VPWR) and has no VPB or VNB.
