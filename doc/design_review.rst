@@ -35,7 +35,7 @@ covers it now. Where the covering test does not exist yet, the last column names
      - Capped time step, slowest side state found once per arc, fixed 5 by 5 grid, three CI
        corners, and every stage timed at each landing.
      - the stage table of the README, printed by ``.ci/run``. The characterisation of this
-       landing took 1134 to 1284 transients and 856 to 999 s a corner; a transient costs 0.8 s, half
+       landing took 984 to 1104 transients and 695 to 820 s a corner; a transient costs 0.8 s, half
        of it in ``reset`` of a fixture that holds every cell (``doc/characterisation.md``)
    * - 3
      - With ngspice's default gmin of 1e-12 S the junction current at 0.3 V is as large as an off

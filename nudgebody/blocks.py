@@ -41,6 +41,11 @@ def _snap(y0, y1):
     return node_y(low) - HALF, node_y(high) + HALF
 
 
+def tap_centre(diff_right):
+    """Centre of the tap past a row whose diffusion ends at diff_right, on the router's grid."""
+    return -(-(diff_right + TAP_GAP + 85) // X_STEP) * X_STEP
+
+
 def _contacts(layout, router, x, low, high, net):
     """A column of licons centred between low and high, and its li1 strap given to the router."""
     r = rules()
@@ -120,7 +125,7 @@ def draw_row(layout, router, circuit, spec, contacted):
     row = Row(spec, placed, gates, diff_box)
     right = x1 + IMPLANT
     if spec.tap:
-        tap_x = -(-(x1 + TAP_GAP + 85) // X_STEP) * X_STEP
+        tap_x = tap_centre(x1)
         tap = (tap_x - 85, y0, tap_x + 85, y1)
         layout.rect("tap", *tap)
         _contacts(layout, router, tap_x, y0 + r.tap_enclose_contact_end, y1 - r.tap_enclose_contact_end, spec.tap)

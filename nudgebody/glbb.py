@@ -4,7 +4,7 @@ body n-wells at the right, joined by the grid router."""
 from dataclasses import dataclass, field
 
 from . import wells
-from .blocks import RowSpec, draw_row
+from .blocks import DIFF_END, RowSpec, draw_row, tap_centre
 from .drawing import Layout
 from .router import HALF, X_STEP, Router, node_x, node_y
 from .rowcell import LayoutError, _run_nodes
@@ -48,8 +48,7 @@ class Plan:
 def row_length(count):
     """Diffusion end and tap edge past the last contact column of a row of count gates."""
     last = count * PITCH
-    tap = up(last + 125 + 270 + 85, X_STEP)
-    return last, tap + 85
+    return last, tap_centre(last + DIFF_END) + 85
 
 
 class GlbbCell:

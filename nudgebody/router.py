@@ -216,9 +216,6 @@ class Router:
 
     def route(self, order=None, iterations=40):
         order = order or sorted(self.nets, key=lambda n: -len(self.nets[n].terminals))
-        for net in order:
-            if len(self.nets[net].terminals) < 2:
-                self.paths[net] = []
         history = defaultdict(float)
         pressure = 0.5
         conflicts = set()

@@ -75,3 +75,11 @@ def test_results_are_read():
 def test_missing_or_garbled_output_fails(text, words):
     with pytest.raises(SpiceError, match=words):
         parse(text, jobs())
+
+
+def test_state_names_survive_pins_with_digits():
+    from nudgebody.characterise.liberty import _states, _when
+    from nudgebody.characterise.run import _state_name
+    state = {"A1": 1, "A2": 0, "B1": 1}
+    assert _states(_state_name(state)) == (("A1", 1), ("A2", 0), ("B1", 1))
+    assert _when(_states(_state_name(state))) == "A1&!A2&B1"

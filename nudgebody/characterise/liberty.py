@@ -24,15 +24,8 @@ def _when(state):
 
 
 def _states(name):
-    """'A0B1' as (('A', 0), ('B', 1))."""
-    out, pin = [], ""
-    for char in name:
-        if char in "01" and pin:
-            out.append((pin, int(char)))
-            pin = ""
-        else:
-            pin += char
-    return tuple(out)
+    """'A=0,B=1' as (('A', 0), ('B', 1))."""
+    return tuple((pin, int(value)) for pin, value in (part.split("=") for part in name.split(",")))
 
 
 def write(root, result, physical, path, cells):

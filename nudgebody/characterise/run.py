@@ -77,7 +77,7 @@ def _rising_outputs(cell, candidate):
 
 
 def _state_name(state):
-    return "".join(f"{pin}{value}" for pin, value in state.items())
+    return ",".join(f"{pin}={value}" for pin, value in state.items())
 
 
 def characterise(root, corner, grid, history_ns, folder, names, options):
@@ -104,25 +104,25 @@ def characterise(root, corner, grid, history_ns, folder, names, options):
 
             # LEAKAGE
             states = list(cell.states())
-            jobs = [leakage_job(f"leak_{_state_name(s)}", cells, cell, s, corner) for s in states]
+            jobs = [leakage_job(f"leak{k}", cells, cell, s, corner) for k, s in enumerate(states)]
             found = session.run(jobs)
-            entry["leakage_w"] = {_state_name(s): found[f"leak_{_state_name(s)}"]["leakage_w"] for s in states}
+            entry["leakage_w"] = {_state_name(s): found[f"leak{k}"]["leakage_w"] for k, s in enumerate(states)}
 
             # SLOWEST SIDE STATES AT THE SEARCH POINTS
             options_found = candidates(cell)
-            jobs = [job(f"find{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
-                        [("delay", c.output, c.rises)])
+            jobs = [job(f"g{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
+                        [("delay", c.output, c.rises), ("slew", c.output, c.rises), ("energy",)])
                     for c in options_found for i, j in setup.SEARCH]
             found = session.run(jobs)
             winners = {}
             entry["search"] = {}
             for i, j in setup.SEARCH:
-                delays = {c: found[f"find{i}{j}_{c.name}"][f"delay_{c.output.lower()}"] for c in options_found}
+                delays = {c: found[f"g{i}{j}_{c.name}"][f"delay_{c.output.lower()}"] for c in options_found}
                 for key, candidate in slowest(delays).items():
                     winners.setdefault(key, set()).add(candidate)
                 entry["search"][f"{i}{j}"] = {c.name: delays[c] * 1e9 for c in options_found}
 
-            # GRID: every winner of an arc runs on the whole grid, and each point keeps the slowest
+            # GRID: every winner of an arc runs on the rest of the grid, and each point keeps the slowest
             arcs = {}
             for key, chosen in sorted(winners.items()):
                 runs = {}
@@ -130,8 +130,11 @@ def characterise(root, corner, grid, history_ns, folder, names, options):
                     jobs = [job(f"g{i}{j}_{candidate.name}", cell, candidate, slew, load_ff,
                                 [("delay", candidate.output, candidate.rises),
                                  ("slew", candidate.output, candidate.rises), ("energy",)])
-                            for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(grid.loads_ff)]
+                            for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(grid.loads_ff)
+                            if (i, j) not in setup.SEARCH]
                     runs[candidate] = session.run(jobs)
+                    runs[candidate].update({f"g{i}{j}_{candidate.name}": found[f"g{i}{j}_{candidate.name}"]
+                                            for i, j in setup.SEARCH})
                 delay, slew_table, energy, picked = [], [], [], []
                 out = key[1].lower()
                 for i in range(setup.SLEWS):

@@ -106,7 +106,11 @@ class Session:
             ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)
         self.transients = 0
-        self._send(["set num_threads=1", "source session.sp"])
+        try:
+            self._send(["set num_threads=1", "source session.sp"])
+        except BaseException:
+            self.close()
+            raise
 
     def _send(self, lines):
         self.process.stdin.write("\n".join(lines + [f"echo {DONE}"]) + "\n")

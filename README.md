@@ -94,9 +94,9 @@ back from these files. The method, the choice of H and the run times are in
 
 | corner | transients | seconds (8 cores, corners in parallel) |
 |---|---|---|
-| tt_027C_0v30 | 1284 | 988 |
-| ss_027C_0v30 | 1159 | 856 |
-| tt_027C_0v50 | 1134 | 999 |
+| tt_027C_0v30 | 1104 | 820 |
+| ss_027C_0v30 | 1004 | 695 |
+| tt_027C_0v50 | 984 | 792 |
 
 `make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.9 s in one
 session and 90.6 s with one ngspice start each, a ratio of 5.7.

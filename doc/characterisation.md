@@ -22,7 +22,7 @@ unreadable value stops the run with the job named.
 | slew | 20 % to 80 % of the output, the Liberty's thresholds |
 | input edge | a straight ramp whose 20 to 80 % time is the table's slew |
 | history | the input makes the opposite edge H before the measured one, so the output last switched H before it |
-| side state | every side state that moves the output is simulated at five grid points (centre and corners); each arc runs the slowest of every point on the whole grid and keeps the slowest at each point |
+| side state | every side state that moves the output is simulated at five grid points (centre and corners); each arc runs the slowest of every point on the rest of the grid, reusing the search runs, and keeps the slowest at each point |
 | leakage | DC operating point for every input state, VPWR current times VDD |
 | internal energy | supply energy over H after the edge, less the after-state leakage over H and C V squared of every output that rises |
 | pin capacitance | charge from the input source over H, divided by VDD, for a rising and a falling edge with the other inputs low |
@@ -78,9 +78,9 @@ The characterisation of this landing (8 cores, three corners in parallel):
 
 | corner | transients | seconds |
 |---|---|---|
-| tt_027C_0v30 | 1284 | 988 |
-| ss_027C_0v30 | 1159 | 856 |
-| tt_027C_0v50 | 1134 | 999 |
+| tt_027C_0v30 | 1104 | 820 |
+| ss_027C_0v30 | 1004 | 695 |
+| tt_027C_0v50 | 984 | 792 |
 
 A transient costs about 0.8 s in the session, half of it in `reset` of the fixture that holds every
 cell. `benchmarks/session_speed.py` ran the same ten transients both ways in one run: 15.9 s in
