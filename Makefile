@@ -3,20 +3,23 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/nudgebody.toml
 CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1 nb_fa_glbb_1
+GLBB := nb_fa_glbb_1
 CORNERS := tt_027C_0v30 ss_027C_0v30 tt_027C_0v50
 TIMED := scripts/timed
 
 GDS := $(CELLS:%=build/gds/%.gds)
+RECORDS := $(GLBB:%=build/gds/%.wells.json)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+ANNOTATED := $(CELLS:%=build/annotated/%.spice)
 LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/*.py)
 
-.PHONY: all venv gds lef extract characterise views unit signoff test bench clean
+.PHONY: all venv gds lef extract annotate characterise views unit signoff test bench clean
 .DELETE_ON_ERROR:
 
-all: gds lef extract characterise
+all: gds lef extract annotate characterise
 
 venv: $(VENV)/installed
 
@@ -27,7 +30,7 @@ $(VENV)/installed: pyproject.toml
 # LAYOUT
 gds: $(GDS)
 
-$(GDS) &: $(foreach c,$(CELLS),cells/$(c)/layout.py cells/$(c)/$(c).spice) $(SOURCES) $(VENV)/installed
+$(GDS) $(RECORDS) &: $(foreach c,$(CELLS),cells/$(c)/layout.py cells/$(c)/$(c).spice) $(SOURCES) $(VENV)/installed
 	$(TIMED) layout $(PY) -m nudgebody.build gds $(CELLS)
 
 # LEF
@@ -42,10 +45,16 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
 
+# WELL JUNCTIONS
+annotate: $(ANNOTATED)
+
+$(ANNOTATED) &: $(EXTRACTED) $(GDS) $(RECORDS) nudgebody/junctions.py
+	$(TIMED) annotate $(PY) -m nudgebody.junctions $(CELLS)
+
 # CHARACTERISATION
 characterise: $(LIBS) $(VERILOG)
 
-$(LIBS) $(VERILOG) &: $(EXTRACTED) $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) lib/grid.toml signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+$(LIBS) $(VERILOG) &: $(ANNOTATED) $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) lib/grid.toml signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	$(TIMED) characterise $(PY) -m nudgebody.characterise
 
 # copies the rebuilt views over the committed ones

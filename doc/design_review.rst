@@ -129,6 +129,22 @@ Found while building the characteriser:
      - medium
      - Side states are compared at five grid points, and every winner runs on the whole grid.
      - ``signoff`` ``arcs`` at all three corners
+   * - 17
+     - FO4 was measured on an inverter driven by an inverter that drove only it, a sharp edge:
+       2.08 us at TT 0.3 V against 3.15 us in a chain where every stage drives four. The grids,
+       the 80 FO4 period and the block's clock all follow FO4.
+     - medium
+     - FO4 is measured in such a chain, mean of rise and fall; the slew grids span 0.25 to 10 FO4.
+     - ``tests/test_fo4.py``: the chain against C VDD / I from the extracted inverter's currents and
+       capacitances, and against the Liberty tables
+   * - 18
+     - Transition tables took the delay's side state. Other side states gave 37 to 52 % more output
+       slew (GLBB A to SUM rising at SS with B = CIN = 1, CIN to SUM rising at TT with A = B = 1).
+     - medium
+     - The slowest slew's side states are searched at the same five points as the delay's, and each
+       table keeps its own slowest at every grid point.
+     - ``tests/test_characterise.py``: delay and slew winners that differ, in both orders;
+       ``signoff`` ``arcs``
 
 A second review read the plan and the specification without simulating. Its cases:
 
@@ -155,12 +171,18 @@ A second review read the plan and the specification without simulating. Its case
        well junction on its body nets. A 4 by 4 um island adds a few fF, which the BBG moves by
        tens of mV only in tens of us, so delay, history loss and body swing come out optimistic.
      - medium
-     - Confirmed on ``nb_fa_glbb_1`` by ``python -m nudgebody.studies.well_junctions``: the
-       extracted body nets carry 1.7 to 4.5 fF to VPWR and 1.2 to 2.2 fF to VGND and no junction.
-       With the kit's diodes on the drawn wells (vb_sum: 16.75 um2 island, 3.76 um2 n-well) the body
-       net no longer follows within H at TT (0.00 V against 0.165 V at the edge) and A to SUM rising
-       takes 8.64 us against 5.38 us. The studies add the diodes, and the GLBB derate carries them.
-     - pending ``study:well_junctions``, ``study:timing``
+     - The extracted body nets of ``nb_fa_glbb_1`` carry 1.7 to 4.5 fF to VPWR and 1.2 to 2.2 fF to
+       VGND and no junction. A first study added the kit's ``diode_pw2dn`` and ``diode_pd2nw`` cards
+       as they stand and reported vb_sum at 0.00 V and A to SUM rising at 8.64 us. That was a
+       simulator artefact: the cards' series resistance of 9e-10 ohm sits beside body nets of 1e-11
+       to 1e-15 S, past double precision, and the operating point put body nets at -0.35 V and
+       +0.64 V. The junctions are now built from the kit's cards without their series resistance
+       and added to every GLBB netlist that the characteriser and the studies simulate, and every
+       operating point fails when a node lies more than 50 mV outside the rails.
+     - ``tests/test_junctions.py``: the capacitance an AC probe reads on vb_sum, less that of the
+       netlist without junctions, against the hand value from the kit's parameters, and the old
+       netlist stopped by the operating-point guard; ``python -m nudgebody.studies.well_junctions``
+       at both CI corners (``doc/characterisation.md``)
    * - 14
      - The GLBB derate comes from the alternating case only, whose last edges are falling carries.
        Rising carries use the other networks, whose body bias differs, so 0x5555 + 0x5555 then
@@ -169,6 +191,60 @@ A second review read the plan and the specification without simulating. Its case
      - 0x5555 + 0x5555 then 0xFFFF + 0x0001 is a second required case at both corners, and the
        derate is set from the larger excess.
      - pending ``study:timing``
+
+A third review read the plan after the history, well-junction and sizing changes. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Timing agreement fails with or without a derate. After 0xAAAA + 0xAAAA, then 0xFFFF + 0x0000,
+       each carry's last edge comes two stage delays after its previous one and the GLBB stage is
+       about 14 % slower than its arc, while a derated OpenSTA is 13 % pessimistic for a settled
+       ripple.
+     - high
+     - Agreement is judged without the derate on ripples of rising and of falling carries whose
+       inputs were held for H. The alternating cases and one clock period of history measure the
+       excess, and the larger sets the derate, reported beside the agreement.
+     - pending ``study:timing``
+   * - 20
+     - A history H per corner cannot match the single ``step_ns`` of sign-off. With H = 166 us at TT
+       0.3 V and ``step_ns`` = 700 us, sign-off re-simulates with four times the history and every
+       GLBB delay misses by 9 to 20 %.
+     - high
+     - One H = ``step_ns`` = 400 us for every corner. The block's shorter clock is carried by the
+       derate.
+     - ``step_ns`` in ``signoff/nudgebody.toml``, read by the characteriser; ``signoff`` ``arcs`` on
+       the GLBB adder at every corner
+   * - 21
+     - A blanket 'tool:' row would hide real faults. The junctions alone move GLBB delays by 7 to
+       9 % at SS, so every GLBB delay item would go to 'tool:', and a swapped rise and fall table
+       would hide under it.
+     - high
+     - A 'tool:' row stands for one item only, after our characteriser on sign-off's own netlist
+       meets sign-off's value within 5 %, and gives both values. A deck written by hand on the
+       annotated netlist checks one GLBB table entry.
+     - ``tests/test_liberty_by_hand.py``; the 'tool:' rows of ``signoff/pending``
+   * - 22
+     - GLBB internal energy over H subtracts settled leakage while the body has not settled. At TT
+       0.3 V with a body time constant of 0.33 ms the leakage over H is 3.1 fJ against about 1.0 fJ
+       drawn, an over-subtraction of 2 fJ beside 1.8 fJ of internal energy.
+     - medium
+     - GLBB energy over five body time constants, less the current at the end of the window, with
+       the body-following charge reported apart.
+     - pending ``views:glbb_energy``
+   * - 23
+     - The BBG sweep could pick ``nfet_01v8`` followers, which the specification does not allow.
+     - medium
+     - The sweep uses ``nfet_01v8_lvt`` and ``pfet_01v8`` only; a regular-threshold follower is a
+       study figure, never drawn.
+     - pending ``study:sizing``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

@@ -2,7 +2,10 @@
 
 import argparse
 import importlib.util
+import json
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 from .drawing import write_gds
@@ -21,6 +24,21 @@ def generator(cell):
     return module
 
 
+def write_record(record, path):
+    """Write through a temporary file, as write_gds does."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(suffix=".json", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(record, stream, indent=1)
+            stream.write("\n")
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("view", choices=["gds", "lef"])
@@ -32,6 +50,9 @@ def main(argv=None):
         if args.view == "gds":
             layout = generator(cell).draw()
             write_gds([layout], build / "gds" / f"{cell}.gds")
+            wells = getattr(layout, "wells", None)
+            if wells:
+                write_record(wells, build / "gds" / f"{cell}.wells.json")
             print(f"{cell}: {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um")
         else:
             site = getattr(generator(cell), "SITE", "nb_core")

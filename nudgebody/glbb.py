@@ -130,8 +130,15 @@ class GlbbCell:
         self.rows = []
         for spec in plan.bbg + island_specs + body_specs:
             self.rows.append(draw_row(layout, router, self.circuit, spec, contacted))
-        for row in self.rows[len(plan.bbg) + len(island_specs):]:
+        island_rows = self.rows[len(plan.bbg):len(plan.bbg) + len(island_specs)]
+        body_rows = self.rows[len(plan.bbg) + len(island_specs):]
+        for row in body_rows:
             wells.draw_body_well(layout, row.box)
+
+        # WELL RECORD
+        self.wells = {"cell": self.name, "islands": [_tap_point(row) for row in island_rows],
+                      "body": [_tap_point(row) for row in body_rows]}
+        layout.wells = self.wells
 
         # PINS
         pins = {}
@@ -160,6 +167,12 @@ class GlbbCell:
         self.passes = router.route(order)
         router.draw(layout)
         return layout
+
+
+def _tap_point(row):
+    """Net of a row's tap and the tap's centre in um, a point inside the row's well."""
+    x0, y0, x1, y1 = row.tap
+    return {"net": row.spec.tap, "point_um": [(x0 + x1) / 2000, (y0 + y1) / 2000]}
 
 
 class _NoFlip:

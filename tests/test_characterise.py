@@ -1,8 +1,10 @@
+import re
+
 import pytest
 
 from nudgebody.characterise import setup
-from nudgebody.characterise.run import Candidate, slowest
-from nudgebody.spice.session import Job, SpiceError, parse
+from nudgebody.characterise.run import Candidate, pick_point, slowest
+from nudgebody.spice.session import Job, SpiceError, check_operating_point, parse
 
 GOOD_GRID = """[c]
 slews_ns = [1, 2, 3, 4, 5]
@@ -83,3 +85,45 @@ def test_state_names_survive_pins_with_digits():
     state = {"A1": 1, "A2": 0, "B1": 1}
     assert _states(_state_name(state)) == (("A1", 1), ("A2", 0), ("B1", 1))
     assert _when(_states(_state_name(state))) == "A1&!A2&B1"
+
+
+# OPERATING-POINT GUARD
+def op_text(lines, name="j1"):
+    return "\n".join([f"@@op {name}", "ngspice 3 -> print all", *lines, "@@opend"])
+
+
+@pytest.mark.parametrize("value", ["-4.99e-02", "3.4990e-01", "1.5e-01"])
+def test_operating_point_inside_the_margin_passes(value):
+    check_operating_point(op_text([f"x1.vb = {value}", "vdd#branch = -5.0e+00"]), "j1", 0.3)
+
+
+@pytest.mark.parametrize("node, value", [("x1.vb", "-5.01e-02"), ("x1.vb", "3.501e-01"),
+                                         ("m.x1.msky130_fd_pr__nfet_01v8_lvt#body", "6.4e-01")])
+def test_operating_point_just_past_the_margin_fails(node, value):
+    with pytest.raises(SpiceError, match=f"{re.escape(node)} at .* outside the rails"):
+        check_operating_point(op_text(["a = 1.0e-01", f"{node} = {value}"]), "j1", 0.3)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no operating point"),
+    (op_text(["a = 1.0e-01"], name="j2"), "no operating point"),
+    (op_text(["a = 1.0e-01", "b = nan"]), "outside the rails|is 'nan'"),
+    (op_text(["a = 1.0e-01", "b 0.1"]), "cannot read"),
+    (op_text(["a = 0.1x"]), "is '0.1x'"),
+    (op_text([]), "lists no node"),
+])
+def test_missing_or_garbled_operating_point_fails(text, words):
+    with pytest.raises(SpiceError, match=words):
+        check_operating_point(text, "j1", 0.3)
+
+
+# SIDE STATES OF THE DELAY AND TRANSITION TABLES
+@pytest.mark.parametrize("first, second", [((2.0, 1.0), (1.0, 3.0)), ((1.0, 3.0), (2.0, 1.0))])
+def test_delay_and_slew_take_their_own_slowest_side_state(first, second):
+    options = [candidate(0), candidate(1)]
+    runs = {option: {f"g00_{option.name}": {"delay_y": delay, "slew_y": slew}}
+            for option, (delay, slew) in zip(options, (first, second))}
+    by_delay, by_slew = pick_point(runs, "g00", "y")
+    assert by_delay is options[0 if first[0] > second[0] else 1]
+    assert by_slew is options[0 if first[1] > second[1] else 1]
+    assert by_delay is not by_slew

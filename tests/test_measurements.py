@@ -15,8 +15,7 @@ SLOW = Corner("tt_027C_0v30", "tt", 0.3, 27)
 LOAD_FF = 200.0
 HISTORY_NS = 20000.0
 
-pytestmark = pytest.mark.skipif(not (ROOT / "build/extracted/nb_inv_1.spice").exists(),
-                                reason="needs make: build/extracted/nb_inv_1.spice")
+pytestmark = pytest.mark.usefixtures("built")
 
 # the inverter's devices with the output held half way, for the currents of the hand calculation
 PROBE = """vprobe_in probe_in 0 {in_level}

@@ -8,16 +8,16 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import liberty, setup, verilog
-from .cells import load
+from .cells import NETLISTS, load
 from .run import characterise, save
 
 # Verilog min:typ:max
 ORDER = ("tt_027C_0v50", "tt_027C_0v30", "ss_027C_0v30")
 
 
-def _one(root, corner, grid, history_ns, build, names, options):
+def _one(root, corner, grid, history_ns, build, names, options, netlists):
     folder = Path(build) / "char" / corner.name
-    result = characterise(root, corner, grid, history_ns, folder, names, options)
+    result = characterise(root, corner, grid, history_ns, folder, names, options, netlists)
     save(result, folder / "results.json")
     return result
 
@@ -26,6 +26,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build")
     parser.add_argument("--corners", help="comma-separated subset")
+    parser.add_argument("--cells", help="comma-separated subset; the Liberty then holds only these")
+    parser.add_argument("--netlists", default=NETLISTS,
+                        help="folder of the cell netlists, build/extracted for signoff's own")
     parser.add_argument("--views-only", action="store_true",
                         help="write Liberty and Verilog from the results of the last run")
     args = parser.parse_args(argv)
@@ -38,7 +41,12 @@ def main(argv=None):
     history_ns = setup.history_ns()
     options = setup.spice_options()
     names = setup.library_cells()
-    logic = [n for n in names if load(root, n).outputs]
+    if args.cells:
+        unknown = set(args.cells.split(",")) - set(names)
+        if unknown:
+            raise setup.SetupError(f"{setup.CONFIG}: no library cell {', '.join(sorted(unknown))}")
+        names = [n for n in names if n in args.cells.split(",")]
+    logic = [n for n in names if load(root, n, args.netlists).outputs]
     physical = [n for n in names if n not in logic]
     for corner in corners:
         if corner.name not in grids:
@@ -49,12 +57,14 @@ def main(argv=None):
                    for c in corners}
     else:
         with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-            futures = {c.name: pool.submit(_one, root, c, grids[c.name], history_ns, args.build, logic, options)
+            futures = {c.name: pool.submit(_one, root, c, grids[c.name], history_ns, args.build, logic, options,
+                                           args.netlists)
                        for c in corners}
             results = {name: future.result() for name, future in futures.items()}
 
     for name, result in results.items():
-        liberty.write(root, result, physical, Path(args.build) / "lib" / f"nudgebody__{name}.lib", names)
+        liberty.write(root, result, physical, Path(args.build) / "lib" / f"nudgebody__{name}.lib", names,
+                      args.netlists)
         print(f"{name}: {result['transients']} transients in {result['seconds']} s")
     for cell in physical:
         verilog.write(root / "cells" / cell / f"{cell}.v", Path(args.build) / "verilog" / f"{cell}.v", None)

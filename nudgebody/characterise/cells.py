@@ -121,10 +121,14 @@ def _area(lef):
     return float(match.group(1)) * float(match.group(2))
 
 
-def load(root, name, extracted="build/extracted"):
+# the netlists of signoff extract, with the well junctions added to GLBB cells
+NETLISTS = "build/annotated"
+
+
+def load(root, name, netlists=NETLISTS):
     root = Path(root).resolve()
     folder = root / "cells" / name
-    netlist = root / extracted / f"{name}.spice"
+    netlist = root / netlists / f"{name}.spice"
     ports = _ports(netlist, name)
     kinds = directions(folder / f"{name}.v")
     signals = [p for p in ports if p not in SUPPLIES]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..spice.session import Session
 from . import setup
-from .cells import load
+from .cells import NETLISTS, load
 from .fixture import Edge, leakage_job, netlist, transition_job
 
 
@@ -57,6 +57,14 @@ def slowest(delays):
     return chosen
 
 
+def pick_point(runs, point, output):
+    """The candidates of the slowest delay and of the slowest slew at one grid point."""
+    delays = {c: runs[c][f"{point}_{c.name}"][f"delay_{output}"] for c in runs}
+    slews = {c: runs[c][f"{point}_{c.name}"][f"slew_{output}"] for c in runs}
+    (by_delay,), (by_slew,) = slowest(delays).values(), slowest(slews).values()
+    return by_delay, by_slew
+
+
 def sense(cell, pin, output):
     directions = {c.before != c.rises for c in candidates(cell) if c.pin == pin and c.output == output}
     if directions == {True}:
@@ -80,16 +88,16 @@ def _state_name(state):
     return ",".join(f"{pin}={value}" for pin, value in state.items())
 
 
-def characterise(root, corner, grid, history_ns, folder, names, options):
+def characterise(root, corner, grid, history_ns, folder, names, options, netlists=NETLISTS):
     """All figures of the named cells at one corner; returns a JSON-ready dictionary."""
     started = time.time()
-    cells = [load(root, name) for name in names]
+    cells = [load(root, name, netlists) for name in names]
     logic = [cell for cell in cells if cell.outputs]
     vdd = corner.vdd
     window = history_ns * 1e-9
     centre_slew = grid.slews_ns[setup.CENTRE[0]]
     default_load = grid.loads_ff[0]
-    result = {"corner": asdict(corner), "history_ns": history_ns, "options": options,
+    result = {"corner": asdict(corner), "history_ns": history_ns, "options": options, "netlists": str(netlists),
               "grid": asdict(grid), "cells": {}}
 
     def job(name, cell, candidate, slew, load_ff, measures):
@@ -118,11 +126,15 @@ def characterise(root, corner, grid, history_ns, folder, names, options):
             entry["search"] = {}
             for i, j in setup.SEARCH:
                 delays = {c: found[f"g{i}{j}_{c.name}"][f"delay_{c.output.lower()}"] for c in options_found}
-                for key, candidate in slowest(delays).items():
-                    winners.setdefault(key, set()).add(candidate)
-                entry["search"][f"{i}{j}"] = {c.name: delays[c] * 1e9 for c in options_found}
+                slews = {c: found[f"g{i}{j}_{c.name}"][f"slew_{c.output.lower()}"] for c in options_found}
+                for figure in (delays, slews):
+                    for key, candidate in slowest(figure).items():
+                        winners.setdefault(key, set()).add(candidate)
+                entry["search"][f"{i}{j}"] = {c.name: [delays[c] * 1e9, slews[c] * 1e9] for c in options_found}
 
             # GRID: every winner of an arc runs on the rest of the grid, and each point keeps the slowest
+            # delay in the delay table and the slowest slew, which may be another side state's, in the
+            # transition table
             arcs = {}
             for key, chosen in sorted(winners.items()):
                 runs = {}
@@ -135,13 +147,12 @@ def characterise(root, corner, grid, history_ns, folder, names, options):
                     runs[candidate] = session.run(jobs)
                     runs[candidate].update({f"g{i}{j}_{candidate.name}": found[f"g{i}{j}_{candidate.name}"]
                                             for i, j in setup.SEARCH})
-                delay, slew_table, energy, picked = [], [], [], []
+                delay, slew_table, energy, picked, picked_slew = [], [], [], [], []
                 out = key[1].lower()
                 for i in range(setup.SLEWS):
-                    rows = [[], [], [], []]
+                    rows = [[], [], [], [], []]
                     for j, load_ff in enumerate(grid.loads_ff):
-                        candidate = max(sorted(runs, key=lambda c: c.name),
-                                        key=lambda c: runs[c][f"g{i}{j}_{c.name}"][f"delay_{out}"])
+                        candidate, slew_candidate = pick_point(runs, f"g{i}{j}", out)
                         values = runs[candidate][f"g{i}{j}_{candidate.name}"]
                         after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
                         leak = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
@@ -150,13 +161,15 @@ def characterise(root, corner, grid, history_ns, folder, names, options):
                         charged = sum(loads[o] * 1e-15 * vdd * vdd for o in _rising_outputs(cell, candidate))
                         supplied = -values["charge_vdd"] * vdd
                         rows[0].append(values[f"delay_{out}"] * 1e9)
-                        rows[1].append(values[f"slew_{out}"] * 1e9)
+                        rows[1].append(runs[slew_candidate][f"g{i}{j}_{slew_candidate.name}"][f"slew_{out}"] * 1e9)
                         rows[2].append((supplied - leak * window - charged) * 1e15)
                         rows[3].append(candidate.name)
-                    for table, row in zip((delay, slew_table, energy, picked), rows):
+                        rows[4].append(slew_candidate.name)
+                    for table, row in zip((delay, slew_table, energy, picked, picked_slew), rows):
                         table.append(row)
                 arcs["/".join(key)] = {"candidates": sorted(c.name for c in chosen), "picked": picked,
-                                       "delay_ns": delay, "slew_ns": slew_table, "energy_fj": energy}
+                                       "picked_slew": picked_slew, "delay_ns": delay, "slew_ns": slew_table,
+                                       "energy_fj": energy}
             entry["arcs"] = arcs
             entry["sense"] = {f"{p}/{o}": sense(cell, p, o) for p in cell.inputs for o in cell.outputs}
 

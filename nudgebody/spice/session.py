@@ -12,6 +12,9 @@ from ..kit import kit_file
 
 MARK = "@@"
 DONE = "@@done"
+OP_BEGIN = "@@op"
+OP_END = "@@opend"
+RAIL_MARGIN = 0.05              # V a node may lie outside 0..vdd at an operating point
 
 
 class SpiceError(RuntimeError):
@@ -36,7 +39,12 @@ class Job:
     def commands(self):
         lines = [f"alterparam {key} = {value:.6g}" if isinstance(value, float) else f"alterparam {key} = {value}"
                  for key, value in self.params.items()]
-        lines += ["reset", self.analysis]
+        lines.append("reset")
+        # every analysis starts from a checked operating point; a tran's own is the same solution
+        if self.analysis == "op" or self.analysis.startswith("tran"):
+            lines += ["op", f"echo {OP_BEGIN} {self.name}", "print all", f"echo {OP_END}"]
+        if self.analysis != "op":
+            lines.append(self.analysis)
         for key, text in self.measures:
             if text.startswith("let "):
                 lines.append(f"let {key} = {text[4:]}")
@@ -88,6 +96,33 @@ def parse(text, jobs):
     return results
 
 
+def check_operating_point(text, name, vdd, margin=RAIL_MARGIN):
+    """Fails when the operating point printed for job name puts a node outside the rails."""
+    match = re.search(rf"^{OP_BEGIN} {re.escape(name)}$(.*?)^{OP_END}$", text, re.S | re.M)
+    if not match:
+        raise SpiceError(f"job {name}: no operating point (ngspice: {_error_near(text, name)})")
+    nodes = 0
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].endswith(":") or line.startswith(("ngspice", "Doing", "Using", "No. of")):
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise SpiceError(f"job {name}: cannot read operating point line {line!r}")
+        node = words[0]
+        if node.endswith("#branch") or node.startswith("@"):
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise SpiceError(f"job {name}: operating point of {node} is {words[2]!r}") from None
+        if not math.isfinite(value) or value < -margin or value > vdd + margin:
+            raise SpiceError(f"job {name}: operating point puts {node} at {value:.4g} V, outside the rails "
+                             f"0 to {vdd:g} V by more than {margin * 1000:g} mV")
+        nodes += 1
+    if not nodes:
+        raise SpiceError(f"job {name}: operating point lists no node")
+
+
 def _error_near(text, name):
     errors = re.findall(r"^(?:Error|.*failed!).*$", text, re.M)
     return errors[-1].strip() if errors else "no error text"
@@ -132,7 +167,12 @@ class Session:
 
     def run(self, jobs):
         # one job at a time, so that neither pipe fills while the other side waits
-        texts = [self._send(job.commands()) for job in jobs]
+        texts = []
+        for job in jobs:
+            text = self._send(job.commands())
+            if job.analysis == "op" or job.analysis.startswith("tran"):
+                check_operating_point(text, job.name, self.corner.vdd)
+            texts.append(text)
         self.transients += sum(job.analysis.startswith("tran") for job in jobs)
         return parse("\n".join(texts), jobs)
 

@@ -1,61 +1,33 @@
-"""Well junctions on the body nets of nb_fa_glbb_1: what the extracted netlist carries, what the
-kit's diode models give for the drawn wells, and the delay they add to one arc."""
+"""Well junctions on the body nets of nb_fa_glbb_1 and the delays they add at the CI corners."""
 
+from dataclasses import replace
 from pathlib import Path
 
-import gdstk
-
+from .. import junctions
 from ..characterise import cells as cell_info
 from ..characterise import setup
 from ..characterise.fixture import Edge, netlist, transition_job
 from ..spice.session import Session
 
 CELL = "nb_fa_glbb_1"
-# islands left to right, body n-wells bottom to top, as the cell's floorplan places them
-ISLANDS = ["vb_carry", "vb_sum", "vb_cout", "vb_sout"]
-BODY_WELLS = ["vb_cout", "vb_carry", "vb_sum", "vb_sout"]
-# The kit's diode models do not converge with the characterisation's abstol and chgtol, so both
-# netlists run with ngspice's own tolerances, gmin lowered, and a ten times finer step cap.
-OPTIONS = "gmin=1e-18 method=gear"
-STEPS = 500
-ISLAND_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"      # p-well to deep n-well
-WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"        # substrate to n-well
-
-
-def wells(gds):
-    """{body net: (island area um2, island perimeter um, n-well area um2, n-well perimeter um)}."""
-    if not Path(gds).is_file():
-        raise FileNotFoundError(f"{gds}: missing")
-    library = gdstk.read_gds(str(gds))
-    cell = next(c for c in library.top_level() if c.name == CELL)
-    boxes = {}
-    for polygon in cell.polygons:
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        boxes.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
-    deep = boxes[(64, 18)]
-    if len(deep) != 1:
-        raise ValueError(f"{gds}: expected one deep n-well, found {len(deep)}")
-    dx0, dy0, dx1, dy1 = deep[0]
-    hole = (dx0 + 1.03, dy0 + 1.03, dx1 - 1.03, dy1 - 1.03)
-    strips = sorted(b for b in boxes[(64, 20)] if b[0] > hole[0] and b[2] < hole[2] and b[1] >= hole[1] - 1e-6)
-    edges = [hole[0]] + [x for b in strips for x in (b[0], b[2])] + [hole[2]]
-    height = hole[3] - hole[1]
-    islands = [(x1 - x0, height) for x0, x1 in zip(edges[::2], edges[1::2])]
-    body = sorted((b for b in boxes[(64, 20)] if b[0] > dx1), key=lambda b: b[1])
-    if len(islands) != len(ISLANDS) or len(body) != len(BODY_WELLS):
-        raise ValueError(f"{gds}: {len(islands)} islands and {len(body)} body n-wells")
-    found = {}
-    for net, (w, h) in zip(ISLANDS, islands):
-        found[net] = [w * h, 2 * (w + h)]
-    for net, (x0, y0, x1, y1) in zip(BODY_WELLS, body):
-        found[net] += [(x1 - x0) * (y1 - y0), 2 * (x1 - x0 + y1 - y0)]
-    return found
+CORNERS = ("tt_027C_0v30", "ss_027C_0v30")
+LOAD_FF = 5.0
+PROBE = "vb_sum"
+ARCS = [                                # pin, level before the edge, side inputs, output
+    ("A", 0, {"B": 0, "CIN": 0}, "SUM"),
+    ("CIN", 0, {"A": 1, "B": 0}, "COUT"),
+    ("CIN", 1, {"A": 1, "B": 0}, "COUT"),
+]
 
 
 def extracted_to_rails(netlist_path):
     """{body net: (fF to VPWR, fF to VGND)} summed over the extracted capacitors."""
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise ValueError(f"{netlist_path}: {error.strerror}") from None
     caps = {}
-    for number, line in enumerate(Path(netlist_path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if len(words) == 4 and words[0].lower().startswith("c"):
             try:
@@ -68,47 +40,80 @@ def extracted_to_rails(netlist_path):
     return caps
 
 
-def diodes(found):
-    lines = []
-    for net, (area, perim, well_area, well_perim) in found.items():
-        lines.append(f"xd_{net}_island {net} VPWR {ISLAND_DIODE} area={area:.4g} perim={perim:.4g}")
-        lines.append(f"xd_{net}_well VGND {net} {WELL_DIODE} area={well_area:.4g} perim={well_perim:.4g}")
-    return lines
+def well_table(gds, record, extracted, corner):
+    """Rows of body net, its wells, its extracted fF to each rail and the hand value of its
+    junctions in fF with the net at half the supply."""
+    found = junctions.wells(gds, record)
+    caps = extracted_to_rails(extracted)
+    half = corner.vdd / 2
+    rows = []
+    for net, entry in sorted(found.items()):
+        hand = junctions.body_capacitance(corner.process, entry, half, half) * 1e15
+        rows.append((net, entry, *caps.get(net, (0.0, 0.0)), hand))
+    return rows
+
+
+def arc_label(target, pin, before, side, output):
+    rises = target.evaluate(output, dict(side, **{pin: 1 - before})) == 1
+    return f"{pin} to {output} {'rising' if rises else 'falling'}", rises
+
+
+def delays(root, corner, grid, history_ns, options, path, folder):
+    """{arc label: (delay in s, vb_sum at the edge in V)} of the adder in the netlist at path."""
+    target = replace(cell_info.load(root, CELL, "build/extracted"), netlist=Path(path))
+    slew = grid.slews_ns[setup.CENTRE[0]]
+    other_load = grid.loads_ff[0]
+    jobs, labels = [], []
+    for index, (pin, before, side, output) in enumerate(ARCS):
+        label, rises = arc_label(target, pin, before, side, output)
+        loads = {o: other_load for o in target.outputs}
+        loads[output] = LOAD_FF
+        job = transition_job(f"arc{index}", [target], Edge(target, pin, before, side), corner, slew, loads,
+                             other_load, history_ns, setup.WINDOW_STEPS, [("delay", output, rises)])
+        job.measures.append(("body_v", f"tran {{key}} find v(x{CELL}.{PROBE}) at={job.params['t2']:.6g}"))
+        jobs.append(job)
+        labels.append((label, f"delay_{output.lower()}"))
+    with Session(folder, corner, netlist([target], other_load), options) as session:
+        found = session.run(jobs)
+    return {label: (found[job.name][key], found[job.name]["body_v"]) for (label, key), job in zip(labels, jobs)}
 
 
 def main():
     root = setup.ROOT
-    corner = next(c for c in setup.corners() if c.name == "tt_027C_0v30")
-    found = wells(root / "build" / "gds" / f"{CELL}.gds")
-    extracted = extracted_to_rails(root / "build" / "extracted" / f"{CELL}.spice")
-    print("| body net | island um2 / um | n-well um2 / um | extracted fF to VPWR / VGND |")
-    print("|---|---|---|---|")
-    for net, (area, perim, well_area, well_perim) in found.items():
-        to_vpwr, to_vgnd = extracted.get(net, (0.0, 0.0))
-        print(f"| {net} | {area:.2f} / {perim:.2f} | {well_area:.2f} / {well_perim:.2f} | {to_vpwr:.2f} / {to_vgnd:.2f} |")
-
-    target = cell_info.load(root, CELL)
-    text = Path(target.netlist).read_text()
-    with_diodes = root / "build" / "study" / "well_junctions" / f"{CELL}_diodes.spice"
-    with_diodes.parent.mkdir(parents=True, exist_ok=True)
-    with_diodes.write_text(text.replace(f".ends {CELL}", "\n".join(diodes(found)) + f"\n.ends {CELL}"))
-    edge = Edge(target, "A", 0, {"B": 0, "CIN": 0})
+    options = setup.spice_options()
     history = setup.history_ns()
-    measures = [("delay", "SUM", True)]
-    print("\n| netlist | A to SUM rising, 2 us slew, 5 fF, history H (us) | vb_sum at the edge (V) |")
-    print("|---|---|---|")
-    for label, path in (("extracted", target.netlist), ("extracted with well diodes", with_diodes)):
-        target.netlist = path
-        job = transition_job("arc", [target], edge, corner, 2000, {"SUM": 5.0}, 5.0, history, STEPS, measures)
-        # with the diodes the first steps failed to converge for some print steps; a round one serves
-        words = job.analysis.split()
-        words[1] = f"{float(words[2]) / 2000:.0e}"
-        job.analysis = " ".join(words)
-        job.measures.append(("body_v", f"tran {{key}} find v(x{CELL}.vb_sum) at={job.params['t2']:.6g}"))
-        folder = root / "build" / "study" / "well_junctions" / label.split()[-1]
-        with Session(folder, corner, netlist([target], 5.0), OPTIONS) as session:
-            result = session.run([job])["arc"]
-        print(f"| {label} | {result['delay_sum'] * 1e6:.2f} | {result['body_v']:.3f} |")
+    grid = setup.grids()
+    corners = {c.name: c for c in setup.corners()}
+    gds = root / "build" / "gds" / f"{CELL}.gds"
+    record = junctions.record_path(gds)
+    extracted = root / "build" / "extracted" / f"{CELL}.spice"
+    study = root / "build" / "study" / "well_junctions"
+
+    # WELLS
+    first = corners[CORNERS[0]]
+    print(f"| body net | island um2 / um | n-well um2 / um | extracted fF to VPWR / VGND "
+          f"| junctions at {first.vdd / 2:g} V, {first.process} (fF) |")
+    print("|---|---|---|---|---|")
+    for net, entry, to_vpwr, to_vgnd, hand in well_table(gds, record, extracted, first):
+        print(f"| {net} | {entry.island_area:.2f} / {entry.island_perimeter:.2f} "
+              f"| {entry.well_area:.2f} / {entry.well_perimeter:.2f} | {to_vpwr:.2f} / {to_vgnd:.2f} | {hand:.2f} |")
+
+    # DELAYS
+    annotated = study / f"{CELL}.spice"
+    junctions.annotate(extracted, gds, record, annotated)
+    for name in CORNERS:
+        corner = corners[name]
+        slew = grid[name].slews_ns[setup.CENTRE[0]]
+        without = delays(root, corner, grid[name], history, options, extracted, study / f"{name}_extracted")
+        with_junctions = delays(root, corner, grid[name], history, options, annotated, study / f"{name}_annotated")
+        print(f"\n{name}: slew {slew / 1000:g} us, {LOAD_FF:g} fF, history {history / 1000:g} us")
+        print(f"| arc | without junctions (us) | with junctions (us) | change "
+              f"| {PROBE} at the edge without / with (V) |")
+        print("|---|---|---|---|---|")
+        for label, (delay, body) in without.items():
+            delay_with, body_with = with_junctions[label]
+            print(f"| {label} | {delay * 1e6:.2f} | {delay_with * 1e6:.2f} | {(delay_with / delay - 1) * 100:+.1f} % "
+                  f"| {body:.3f} / {body_with:.3f} |")
     return 0
 
 

@@ -86,17 +86,24 @@ plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`.
 
 `lib/nudgebody__tt_027C_0v30.lib`, `lib/nudgebody__ss_027C_0v30.lib` and
 `lib/nudgebody__tt_027C_0v50.lib` come from our own ngspice runs on the netlists of
-`signoff extract`, one ngspice session per corner. Every arc holds its inputs and outputs for the
-history H = 400 us before its edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate
-is slower shortly after its output last switched. The Verilog models carry `specify` delays read
-back from these files. The method, the choice of H and the run times are in
-`doc/characterisation.md`.
+`signoff extract`, one ngspice session per corner. The netlist of a GLBB cell carries no well
+junction, so `python -m nudgebody.junctions` (the `annotate` target) adds the p-well island to
+deep n-well and n-well to substrate junctions of every body net, sized from the wells of the built
+GDS, with the kit's own diode cards less their series resistance. The Liberty header names the
+cells so annotated. Every arc holds its inputs and outputs for the history H = 400 us before its
+edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate is slower shortly after its output
+last switched. The Verilog models carry `specify` delays read back from these files. The method,
+FO4, the choice of H and the run times are in `doc/characterisation.md`.
 
-| corner | transients | seconds (8 cores, corners in parallel) |
-|---|---|---|
-| tt_027C_0v30 | 1104 | 820 |
-| ss_027C_0v30 | 1004 | 695 |
-| tt_027C_0v50 | 984 | 792 |
+| corner | FO4 (us) | slew grid (us) | transients | seconds (8 cores, corners in parallel) |
+|---|---|---|---|---|
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 1464 | 1258 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133 | 1444 | 1197 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 1444 | 1380 |
+
+`signoff` re-simulates the arcs on the netlists without junctions. Where that alone moves a GLBB
+table entry past its 5 %, the entry stands in `signoff/pending` in a row of its own that starts
+with 'tool:' and gives both values.
 
 `make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.9 s in one
 session and 90.6 s with one ngspice start each, a ratio of 5.7.
@@ -107,8 +114,9 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 
 | command | what it measures |
 |---|---|
+| `.venv/bin/python -m nudgebody.studies.fo4` | FO4 of `nb_inv_1` in a chain where every stage drives four, at every corner |
 | `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
-| `.venv/bin/python -m nudgebody.studies.well_junctions` | the GLBB body nets with and without the kit's well diodes |
+| `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays with and without well junctions at both CI corners |
 | `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
 
 ## CI

@@ -1,8 +1,9 @@
 # Characterisation
 
 The timing and power views come from our own ngspice runs on the netlists that `signoff extract`
-writes (`build/extracted/`). `python -m nudgebody.characterise` (the `characterise` target of the
-Makefile) runs one ngspice process per corner, the three corners in parallel, and writes
+writes (`build/extracted/`), with the well junctions added to GLBB cells (`build/annotated/`, see
+below). `python -m nudgebody.characterise` (the `characterise` target of the Makefile) runs one
+ngspice process per corner, the three corners in parallel, and writes
 `build/lib/nudgebody__CORNER.lib` and the Verilog models with their `specify` delays in
 `build/verilog/`. `make views` copies them over the committed ones, and `signoff`'s `rebuilt`
 check compares the two on every run.
@@ -14,7 +15,9 @@ Each corner's process runs in pipe mode in its own folder (`build/char/CORNER/`)
 once, as one fixture: every cell is instantiated, each input on a two-edge ramp source and each
 output on a capacitor, all set by parameters. A job changes the parameters with `alterparam`,
 calls `reset` and runs one analysis. Every result is echoed with its job's name, and a missing or
-unreadable value stops the run with the job named.
+unreadable value stops the run with the job named. Every analysis starts from a DC operating point
+that is printed and checked: a node more than 50 mV outside the rails stops the run with the node
+and its voltage named, so that a diverged solution is never taken for a result.
 
 | figure | definition |
 |---|---|
@@ -22,15 +25,42 @@ unreadable value stops the run with the job named.
 | slew | 20 % to 80 % of the output, the Liberty's thresholds |
 | input edge | a straight ramp whose 20 to 80 % time is the table's slew |
 | history | the input makes the opposite edge H before the measured one, so the output last switched H before it |
-| side state | every side state that moves the output is simulated at five grid points (centre and corners); each arc runs the slowest of every point on the rest of the grid, reusing the search runs, and keeps the slowest at each point |
+| side state | every side state that moves the output is simulated at five grid points (centre and corners); the slowest delay's and the slowest slew's side states of every point run on the rest of the grid, reusing the search runs, and each point keeps the slowest delay in the delay table and the slowest slew in the transition table, which may come from another side state |
 | leakage | DC operating point for every input state, VPWR current times VDD |
 | internal energy | supply energy over H after the edge, less the after-state leakage over H and C V squared of every output that rises |
 | pin capacitance | charge from the input source over H, divided by VDD, for a rising and a falling edge with the other inputs low |
 
 The counts (five slews, five loads, the five search points, 50 time steps over H) are set in
-`nudgebody/characterise/setup.py`. The index grids are fixed per corner in `lib/grid.toml` and
-follow each corner's FO4 of `nb_inv_1` (2.08 us, 8.78 us and 0.11 us, from
-`nudgebody.studies.fo4`).
+`nudgebody/characterise/setup.py`. The index grids are fixed per corner in `lib/grid.toml`, and each
+slew grid spans 0.25 to 10 FO4 of its corner.
+
+## FO4
+
+FO4 is the delay of `nb_inv_1` in a chain in which every stage drives four copies of itself, the
+mean of rise and fall. Each side copy drives four inverters in turn, and the measured stage is the
+fourth, so that its input edge comes from an FO4 stage. `python -m nudgebody.studies.fo4` gave:
+
+| corner | rise (us) | fall (us) | FO4 (us) |
+|---|---|---|---|
+| tt_027C_0v30 | 3.074 | 3.222 | 3.148 |
+| ss_027C_0v30 | 13.27 | 13.33 | 13.30 |
+| tt_027C_0v50 | 0.181 | 0.165 | 0.173 |
+
+The first landing drove the measured stage from an inverter that drove only it, a sharp edge, and
+gave 2.08 us, 8.78 us and 0.11 us. With the side copies' outputs left free the chain gave 3.27 us
+at TT 0.3 V, so their load counts for 3 to 5 %. The slew grids of that landing ended at 9.5, 9.0
+and 8.7 FO4 of the chain, short of 10, so all three were moved to run from about 0.25 FO4 to just
+past 10 FO4, with five points each.
+
+`tests/test_fo4.py` compares the chain at TT 0.3 V with C VDD / I of each edge, where C is four
+input capacitances and the output capacitance of the extracted inverter, and I the on current of
+the pulling device at |VGS| = VDD and VDS = VDD / 2. In subthreshold the input ramp of an FO4 stage
+lasts about as long as its output's and the device conducts fully only near its end, so the 50 %
+point comes about C VDD / I after the input's. The run gave C = 11.38 fF, I_p = 0.928 nA and
+I_n = 0.940 nA, so 3.68 us rising and 3.63 us falling by hand against 3.07 us and 3.22 us in the
+chain (16 % and 11 % low). At TT 0.5 V the NMOS is 8.5 times the stronger, each edge's input ramp
+is set by the other device, and the hand value per edge is off by 47 % and a factor of 4 while the
+mean is 9 % off, so the check runs at 0.3 V.
 
 ## Simulator options
 
@@ -45,42 +75,84 @@ the check on the inverter.
 ## History H
 
 A GLBB gate is slower when its output switched recently, because its body nets follow the output
-slowly. `python -m nudgebody.studies.history` measures A to SUM (B = CIN = 0, SUM rising, 5 fF)
-against the time from the previous output edge to this input edge. The input slew is about one
-FO4 (2 us at TT, 8 us at SS). Delays in us, from the run of this landing:
+slowly. `python -m nudgebody.studies.history` measures A to SUM (B = CIN = 0, SUM rising, 5 fF) on
+the netlists with well junctions against the time from the previous output edge to this input edge.
+The input slew is about one FO4 (2 us at TT, 8 us at SS). Delays in us, from the run of this
+landing:
 
 | corner | cell | 2 us | 5 us | 10 us | 20 us | 50 us | 100 us | 200 us | 500 us | 1 ms | 2 ms | 5 ms |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_0v30 | nb_fa_glbb_1 | 7.15 | 7.14 | 7.06 | 6.92 | 6.59 | 6.26 | 5.88 | 5.46 | 5.29 | 5.24 | 5.23 |
+| tt_027C_0v30 | nb_fa_glbb_1 | 7.73 | 7.71 | 7.62 | 7.46 | 7.10 | 6.72 | 6.27 | 5.69 | 5.37 | 5.21 | 5.18 |
 | tt_027C_0v30 | nb_fa_zbb_1 | 6.58 | 6.74 | 6.80 | 6.86 | 6.93 | 6.96 | 6.98 | 6.98 | 6.98 | 6.98 | 6.99 |
-| ss_027C_0v30 | nb_fa_glbb_1 | 23.85 | 24.38 | 24.73 | 24.85 | 24.85 | 24.78 | 24.56 | 24.07 | 23.62 | 23.34 | 23.23 |
+| ss_027C_0v30 | nb_fa_glbb_1 | 26.12 | 26.70 | 27.04 | 27.14 | 27.13 | 27.00 | 26.64 | 25.76 | 24.80 | 23.81 | 23.02 |
 | ss_027C_0v30 | nb_fa_zbb_1 | 26.57 | 27.44 | 28.13 | 28.62 | 28.96 | 29.22 | 29.45 | 29.66 | 29.73 | 29.75 | 29.75 |
 
-At TT the GLBB adder is 37 % slower two microseconds after its last edge than when settled, and
-still 4 to 7 % slower at 400 to 500 us. The ZBB twin moves the other way by 6 %, as the internal
-nodes of its series stacks discharge. At SS the GLBB curve rises to 24.9 us at 20 to 50 us and
-falls to 23.2 us when settled.
+At TT the GLBB adder is 49 % slower two microseconds after its last edge than when settled, and
+still 10 % slower at 500 us. The junctions slow the body nets: without them the same run of the
+first landing gave 37 % and 4 to 7 %. The ZBB twin moves the other way by 6 %, as the internal
+nodes of its series stacks discharge. At SS the GLBB curve rises to 27.1 us at 20 to 50 us and
+falls to 23.0 us when settled. On this arc the GLBB adder is faster than its twin at SS after any
+history, and at TT only after about 100 us.
 
 H is 400 us, given to sign-off as `step_ns = 400000` and read from there by the characteriser.
-Three times the slowest SS delay on the grid (124.8 us, `nb_fa_zbb_1` B to SUM falling at 120 us
-slew and 30 fF) is 374 us, longer than one 80 FO4 period at TT (166 us), so the SS bound sets H.
-The block's clock period must be at least H.
+Three times the slowest SS delay on the grid (130.8 us, `nb_fa_zbb_1` B to SUM falling at 133 us
+slew and 30 fF) is 392 us, longer than one 80 FO4 period at TT (252 us), so the SS bound sets H.
+The top of the SS slew grid is held at 10 FO4 for this reason: at 140 us the same arc takes
+133.9 us, and three times that is more than H. The block's clock period must be at least H.
 
-`signoff` re-simulates each arc from the DC operating point of the previous vector, which is a
-settled history. For the GLBB adder's A to SUM rising at TT (12 us slew, 30 fF) our table gives
-13.92 us and `signoff`'s slowest side state 13.35 us, 4.3 % apart. A first run that chose the
-side state at the grid centre alone gave 12.47 us there, 6.6 % short of a side state that is
-slower at that point; the search at five points replaced it.
+## Well junctions
+
+`signoff extract` gives a GLBB body net only its MOS junctions and wiring. `nudgebody.junctions`
+adds, for every body net, the junction of its p-well island to the deep n-well (anode on the body
+net, cathode on VPWR) and that of its n-well to the substrate (anode on VGND, cathode on the body
+net). The islands are the deep n-well less the n-well in the built GDS, the body n-wells the
+n-wells that do not touch the deep n-well, and each is given its net by the record that the
+layout generator writes beside the GDS (`build/gds/CELL.wells.json`). The junctions are the kit's
+`diode_pw2dn` and `diode_pd2nw` cards, read from the kit at build time, under our own names and
+without their series resistance. That resistance of 9e-10 ohm is a conductance of 1e9 S beside
+body nets of 1e-11 to 1e-15 S, past double precision, and with it the operating point of the first
+well-junction study put body nets at -0.35 V and +0.64 V.
+
+`tests/test_junctions.py` probes vb_sum of the adder at 100 kHz with all inputs low. The junctions
+add 18.01 fF (41.40 fF against 23.39 fF), and the hand value from the kit's cj, mj, pb, cjsw,
+mjsw and php with the drawn areas and perimeters at the operating point (vb_sum at 0.183 V) is
+17.99 fF. The same file runs the first study's netlist, with the kit's cards as they stand, and
+sees the operating-point check stop it.
+
+`python -m nudgebody.studies.well_junctions` times three arcs at the grid centre's slew, 5 fF and
+the history H, on the netlists of `signoff extract` without and with the junctions:
+
+| corner | arc | without (us) | with (us) | change | vb_sum at the edge, without / with (V) |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | A to SUM rising | 7.15 | 7.44 | +4.1 % | 0.165 / 0.151 |
+| tt_027C_0v30 | CIN to COUT rising | 7.32 | 7.73 | +5.7 % | 0.069 / 0.080 |
+| tt_027C_0v30 | CIN to COUT falling | 5.83 | 6.12 | +5.0 % | 0.164 / 0.150 |
+| ss_027C_0v30 | A to SUM rising | 30.72 | 32.64 | +6.2 % | 0.146 / 0.128 |
+| ss_027C_0v30 | CIN to COUT rising | 33.74 | 35.96 | +6.6 % | 0.093 / 0.109 |
+| ss_027C_0v30 | CIN to COUT falling | 27.72 | 29.35 | +5.9 % | 0.150 / 0.132 |
+
+The Liberty, the history study and the studies to come use the netlists with junctions.
+`signoff` re-simulates on its own netlist, without them, and its first run on this Liberty failed
+29 GLBB items of `arcs` by 5.1 to 14.0 %, all of `nb_fa_glbb_1`. Our characteriser run on
+`signoff`'s own netlist (`--netlists build/extracted`) gave each of those items within 4.2 % of
+`signoff`'s value, so the junctions are the cause, and each item stands in `signoff/pending` in a
+'tool:' row of its own with the three values. `tests/test_liberty_by_hand.py` runs a deck written
+by hand in `tests/cases/` for A to SUM rising at 5 us and 5 fF on the netlist with junctions: it
+gave 9.16 us against 9.33 us in the table.
 
 ## Runs
 
-The characterisation of this landing (8 cores, three corners in parallel):
+The characterisation of this landing (8 cores, three corners in parallel, with a study and a
+second characterisation sharing the machine):
 
 | corner | transients | seconds |
 |---|---|---|
-| tt_027C_0v30 | 1104 | 820 |
-| ss_027C_0v30 | 1004 | 695 |
-| tt_027C_0v50 | 984 | 792 |
+| tt_027C_0v30 | 1464 | 1258 |
+| ss_027C_0v30 | 1444 | 1197 |
+| tt_027C_0v50 | 1444 | 1380 |
+
+The slowest-slew side states that now run on the whole grid beside the slowest-delay ones raised
+by a third to a half the transients of the first landing (1104, 1004 and 984).
 
 A transient costs about 0.8 s in the session, half of it in `reset` of the fixture that holds every
 cell. `benchmarks/session_speed.py` ran the same ten transients both ways in one run: 15.9 s in

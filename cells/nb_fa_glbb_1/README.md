@@ -79,28 +79,21 @@ the project on every CI run.
 
 ## Well junctions
 
-The schematic holds MOS devices only, so the extracted netlist that the characteriser and
-`signoff` simulate carries no well junction on the body nets. `python -m
-nudgebody.studies.well_junctions` measures the drawn wells, adds the kit's
-`diode_pw2dn` (island to deep n-well) and `diode_pd2nw` (n-well to substrate) models with that
-area and perimeter, and times A to SUM rising (B = CIN = 0, 2 us slew, 5 fF) at TT with the
-history H. From the run of this landing:
+The schematic holds MOS devices only, so the extracted netlist carries no well junction on the body
+nets. The layout generator writes the net of every island and body n-well beside the GDS, and
+`python -m nudgebody.junctions` adds the island to deep n-well and n-well to substrate junctions,
+sized from the drawn wells, to the netlist that the characteriser and the studies simulate. From
+`python -m nudgebody.studies.well_junctions` on this landing (hand value of both junctions with the
+net at half the supply, TT):
 
-| body net | island (um2 / um) | n-well (um2 / um) | extracted to VPWR / VGND (fF) |
-|---|---|---|---|
-| vb_carry | 14.62 / 15.33 | 2.99 / 8.80 | 3.08 / 2.18 |
-| vb_sum | 16.75 / 16.52 | 3.76 / 10.64 | 4.45 / 1.51 |
-| vb_cout | 6.87 / 11.00 | 1.44 / 5.12 | 1.75 / 1.15 |
-| vb_sout | 6.87 / 11.00 | 1.44 / 5.12 | 1.69 / 1.21 |
+| body net | island (um2 / um) | n-well (um2 / um) | extracted to VPWR / VGND (fF) | junctions (fF) |
+|---|---|---|---|---|
+| vb_carry | 14.62 / 15.33 | 2.99 / 8.80 | 3.08 / 2.18 | 15.66 |
+| vb_cout | 6.87 / 11.00 | 1.44 / 5.12 | 1.75 / 1.15 | 9.24 |
+| vb_sout | 6.87 / 11.00 | 1.44 / 5.12 | 1.69 / 1.21 | 9.24 |
+| vb_sum | 16.75 / 16.52 | 3.76 / 10.64 | 4.45 / 1.51 | 17.90 |
 
-| netlist | delay (us) | vb_sum at the edge (V) |
-|---|---|---|
-| extracted | 5.38 | 0.165 |
-| extracted with the well diodes | 8.64 | 0.000 |
-
-With the junctions the body nets no longer follow their stage's output within H, and this arc
-comes out slower than the ZBB twin's (6.98 us in the history study). Both runs used ngspice's
-own tolerances with gmin = 1e-18 and a step cap of H/500, because the diode models did not
-converge with the characterisation's tighter abstol and chgtol. The Liberty, like `signoff`'s
-re-simulation, leaves the junctions out; the GLBB derate of the block must carry them
-(`signoff/pending`, study:well_junctions).
+The junctions add 9 to 18 fF to each body net. On vb_sum an AC probe read 23.4 fF without them
+and 41.4 fF with them (`tests/test_junctions.py`), and the adder's arcs come out 4 to 7 % slower
+at 0.3 V with the history H. The delays with and without them, and the 'tool:' rows
+that follow from `signoff` re-simulating without them, are in `doc/characterisation.md`.
