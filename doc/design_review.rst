@@ -35,8 +35,9 @@ covers it now. Where the covering test does not exist yet, the last column names
      - Capped time step, slowest side state found once per arc, fixed 5 by 5 grid, three CI
        corners, and every stage timed at each landing.
      - the stage table of the README, printed by ``.ci/run``. The characterisation of this
-       landing took 984 to 1104 transients and 695 to 820 s a corner; a transient costs 0.8 s, half
-       of it in ``reset`` of a fixture that holds every cell (``doc/characterisation.md``)
+       landing took 1934 to 1974 transients and 1089 to 1672 s a corner with six cells; the
+       stimulus is now set by ``alter`` without a ``reset`` of the fixture, which halved the cost
+       of a GLBB corner (``doc/characterisation.md``)
    * - 3
      - With ngspice's default gmin of 1e-12 S the junction current at 0.3 V is as large as an off
        device at SS, so leakage and the equal-leakage width are wrong.
@@ -79,7 +80,11 @@ covers it now. Where the covering test does not exist yet, the last column names
      - medium
      - The hold row asks for a static noise margin of 10 % of the supply at SS at 0.2, 0.3 and
        0.5 V; a fault that escapes is listed as a miss.
-     - pending ``fault:latch_feedback_cut`` and ``study:latch_margins``
+     - the ``latch_hold`` row of ``signoff/nudgebody.toml`` (``benches``, SS and TT at 0.2, 0.3
+       and 0.5 V) and the ``latch_feedback_cut`` fault. The real latch holds 57.1, 107.5 and
+       202.9 mV at SS; with the feedback NMOS cut it keeps 25.7 % of the supply at 0.3 V and falls
+       under the row only at SS 0.2 V (9.6 %), so the catch is narrow
+       (``cells/nb_latch_1/README.md``)
    * - 9
      - A Liberty grid fitted to the routed block would move with every block change and fail
        ``rebuilt``.

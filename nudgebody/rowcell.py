@@ -321,6 +321,10 @@ class RowCell:
                         spans.append((self.straps[(index, "n")][0], y + 85, net))
                     else:
                         spans.append((y - 85, self.straps[(index, "p")][1], net))
+                # both straps share one x, so the n net's track must lie below the p net's
+                if len(spans) == 2 and spans[0][1] + self.rules.li_space > spans[1][0]:
+                    raise LayoutError(f"{self.name}: straps of {mid.node['n']} and {mid.node['p']} overlap at "
+                                      f"x={x}; the track of {mid.node['n']} must lie below that of {mid.node['p']}")
             for y0, y1, net in spans:
                 layout.rect("li", x - 85, y0, x + 85, y1)
                 self.strap_x.setdefault(net, []).append((x, y0, y1))

@@ -19,7 +19,7 @@ class ViewError(RuntimeError):
 
 def directions(verilog):
     text = Path(verilog).read_text()
-    found = dict((name, kind) for kind, name in re.findall(r"\b(input|output|inout)\s+(?:wire\s+)?(\w+)", text))
+    found = dict((name, kind) for kind, name in re.findall(r"\b(input|output|inout)\s+(?:wire\s+|reg\s+)?(\w+)", text))
     if not found:
         raise ViewError(f"{verilog}: no port directions")
     return found

@@ -5,10 +5,11 @@ import pytest
 
 from nudgebody.build import generator
 from nudgebody.drawing import write_gds
-from nudgebody.rowcell import LayoutError, RowCell
+from nudgebody.rowcell import BREAK, LayoutError, Plan, RowCell
 from nudgebody.template import ROW
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def adder_plan():
@@ -75,3 +76,14 @@ def test_failed_write_leaves_no_file(tmp_path):
     with pytest.raises(KeyError):
         write_gds([layout], target)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_straps_of_two_nets_that_cross_the_channel_are_refused():
+    # f sits under D at one end of the first run and D under f at the other, so no track order
+    # lets both straps share their column
+    plan = Plan(n=["XNT", "XNB", BREAK, "XNI", "XNF", BREAK, "XNG", "XNO"],
+                p=["XPB", "XPT", BREAK, "XPI", "XPF", BREAK, "XPG", "XPO"],
+                tracks={"GATE": 6, "gb": 8, "m": 10, "f": 11, "qb": 12, "D": 14},
+                pins={"D": 14, "GATE": 6, "Q": 9}, start=460)
+    with pytest.raises(LayoutError, match="straps of D and f overlap"):
+        RowCell("nb_crossed", CASES / "latch_crossed_gates.spice", plan).build()

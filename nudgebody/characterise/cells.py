@@ -15,6 +15,15 @@ class CellError(ValueError):
 
 
 @dataclass
+class Latch:
+    """A Verilog latch, always @(*) if (ENABLE) target = data."""
+    target: str
+    enable: str
+    enable_high: bool
+    data: str
+
+
+@dataclass
 class Cell:
     name: str
     ports: list
@@ -24,6 +33,22 @@ class Cell:
     area: float = 0.0
     netlist: Path = None
     trees: dict = field(default_factory=dict)
+    latches: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        """combinational, latch (an output is the latch) or icg (an output gates the latch's enable pin)."""
+        if not self.latches:
+            return "combinational"
+        if len(self.latches) != 1:
+            raise CellError(f"{self.name}: one latch at most")
+        latch = self.latches[0]
+        if latch.target in self.outputs and latch.enable_high:
+            return "latch"
+        if (latch.target not in self.outputs and not latch.enable_high and len(self.outputs) == 1
+                and self.trees.get(self.outputs[0]) == ("&", latch.enable, latch.target)):
+            return "icg"
+        raise CellError(f"{self.name}: a latch neither drives an output nor gates its enable pin")
 
     def evaluate(self, output, levels):
         return _value(self.trees[output], levels)
@@ -87,6 +112,17 @@ def _value(tree, levels):
     return {"&": a & b, "|": a | b, "^": a ^ b}[tree[0]]
 
 
+LATCH = re.compile(r"always\s*@\s*\(\s*\*\s*\)\s*if\s*\(\s*([!~]?)\s*(\w+)\s*\)\s*(\w+)\s*=\s*(\w+)\s*;")
+
+
+def _latches(verilog):
+    text = Path(verilog).read_text()
+    found = [Latch(target, enable, not negated, data) for negated, enable, target, data in LATCH.findall(text)]
+    if len(found) != text.count("always"):
+        raise CellError(f"{verilog}: an always block that is not a latch of the form always @(*) if (EN) q = d;")
+    return found
+
+
 def _functions(verilog):
     text = Path(verilog).read_text()
     found = {}
@@ -137,7 +173,11 @@ def load(root, name, netlists=NETLISTS):
     if len(inputs) + len(outputs) != len(signals):
         raise CellError(f"{folder / (name + '.v')}: a port of {name} has no input or output direction")
     trees = _functions(folder / f"{name}.v")
-    if set(trees) != set(outputs):
-        raise CellError(f"{folder / (name + '.v')}: every output of {name} needs one assign")
+    latches = _latches(folder / f"{name}.v")
+    targets = {latch.target for latch in latches}
+    if set(trees) | (targets & set(outputs)) != set(outputs):
+        raise CellError(f"{folder / (name + '.v')}: every output of {name} needs one assign or latch")
     functions = {output: _liberty(tree) for output, tree in trees.items()}
-    return Cell(name, ports, inputs, outputs, functions, _area(folder / f"{name}.lef"), netlist, trees)
+    cell = Cell(name, ports, inputs, outputs, functions, _area(folder / f"{name}.lef"), netlist, trees, latches)
+    cell.kind
+    return cell

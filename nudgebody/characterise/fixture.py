@@ -1,5 +1,5 @@
-"""The characterisation fixture: every cell once, each input on a two-edge ramp source and each
-output on a capacitor, all set by parameters so that one netlist serves every job."""
+"""The characterisation fixture: every cell once, each input on a ramp source and each output on a
+capacitor, all set by alter commands so that one netlist serves every job without a reset."""
 
 from dataclasses import dataclass
 
@@ -17,12 +17,8 @@ def node(cell, port):
     return f"{cell.name}_{port}".lower()
 
 
-def level(cell, pin, index):
-    return f"l{index}_{cell.name}_{pin}".lower()
-
-
-def load(cell, output):
-    return f"c_{cell.name}_{output}".lower()
+def capacitor(cell, output):
+    return f"c{cell.name}_{output}".lower()
 
 
 def supply(cell):
@@ -35,21 +31,35 @@ def source(cell, pin):
 
 def netlist(cells, default_load_ff):
     lines = [f".include \"{cell.netlist}\"" for cell in cells]
-    lines.append(".param r = 1n t1 = 1n t2 = 3n")
     for cell in cells:
         lines.append(f"{supply(cell)} {cell.name}_vpwr 0 {{vdd}}")
         for pin in cell.inputs:
-            names = [level(cell, pin, k) for k in range(3)]
-            lines.append(".param " + " ".join(f"{n} = 0" for n in names))
-            a, b, c = (f"{{vdd*{n}}}" for n in names)
-            lines.append(f"{source(cell, pin)} {node(cell, pin)} 0 pwl(0 {a} {{t1}} {a} {{t1+r}} {b} "
-                         f"{{t2}} {b} {{t2+r}} {c})")
+            lines.append(f"{source(cell, pin)} {node(cell, pin)} 0 pwl(0 0 1 0)")
         for output in cell.outputs:
-            lines.append(f".param {load(cell, output)} = {default_load_ff:g}f")
-            lines.append(f"c{cell.name}_{output} {node(cell, output)} 0 {{{load(cell, output)}}}".lower())
+            lines.append(f"{capacitor(cell, output)} {node(cell, output)} 0 {default_load_ff:g}f")
         ports = " ".join(node(cell, port) for port in cell.ports)
         lines.append(f"x{cell.name} {ports} {cell.name}")
     return "\n".join(lines) + "\n"
+
+
+def stimulus(cells, drives, loads_ff, default_load_ff, vdd, where):
+    """alter commands that set every input source and load of the fixture, so that no job inherits
+    another's. drives {(cell, pin): [(time s, level 0 or 1)]}, loads_ff {(cell, output): fF}; pins
+    not driven sit at 0 and loads not given take the default."""
+    lines = []
+    for cell in cells:
+        for pin in cell.inputs:
+            points = list(drives.get((cell.name, pin), [(0.0, 0)]))
+            if len(points) == 1:
+                points.append((1.0, points[0][1]))
+            if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+                raise ValueError(f"job {where}: the edges of {cell.name}/{pin} overlap")
+            values = " ".join(f"{time:.9g} {value * vdd:.6g}" for time, value in points)
+            lines.append(f"alter @{source(cell, pin)}[pwl] = [ {values} ]")
+        for output in cell.outputs:
+            value = loads_ff.get((cell.name, output), default_load_ff)
+            lines.append(f"alter {capacitor(cell, output)} = {value * 1e-15:.6g}")
+    return lines
 
 
 @dataclass
@@ -84,23 +94,15 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
     t1 = ramp
     t2 = t1 + history
     stop = t2 + history
-    params = {"r": ramp, "t1": t1, "t2": t2}
-    for other in cells:
-        for pin in other.inputs:
-            for k in range(3):
-                params[level(other, pin, k)] = 0
-        for output in other.outputs:
-            params[load(other, output)] = f"{default_load_ff:g}f"
     cell = edge.cell
+    drives = {}
     for pin in cell.inputs:
         if pin == edge.pin:
-            values = (edge.after, edge.before, edge.after)
+            drives[(cell.name, pin)] = [(0.0, edge.after), (t1, edge.after), (t1 + ramp, edge.before),
+                                        (t2, edge.before), (t2 + ramp, edge.after)]
         else:
-            values = (edge.side[pin],) * 3
-        for k, value in enumerate(values):
-            params[level(cell, pin, k)] = value
-    for output, value in loads_ff.items():
-        params[load(cell, output)] = f"{value:g}f"
+            drives[(cell.name, pin)] = [(0.0, edge.side[pin])]
+    loads = {(cell.name, output): value for output, value in loads_ff.items()}
 
     vdd = corner.vdd
     half = THRESHOLD * vdd
@@ -128,13 +130,11 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
         else:
             raise ValueError(f"unknown measure {kind}")
     analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {history / window_steps:.6g}"
-    return Job(name, params, analysis, taken)
+    alters = stimulus(cells, drives, loads, default_load_ff, vdd, name)
+    return Job(name, analysis=analysis, measures=taken, alters=alters, times={"t1": t1, "t2": t2})
 
 
 def leakage_job(name, cells, cell, state, corner):
-    params = {}
-    for other in cells:
-        for pin in other.inputs:
-            for k in range(3):
-                params[level(other, pin, k)] = state[pin] if other is cell else 0
-    return Job(name, params, "op", [("leakage_w", f"let -i({supply(cell)})*{corner.vdd:g}")])
+    drives = {(cell.name, pin): [(0.0, state[pin])] for pin in cell.inputs}
+    alters = stimulus(cells, drives, {}, 1.0, corner.vdd, name)
+    return Job(name, analysis="op", measures=[("leakage_w", f"let -i({supply(cell)})*{corner.vdd:g}")], alters=alters)

@@ -96,9 +96,21 @@ def write(root, result, physical, path, cells, netlists):
         f"    index_2 (\"{loads}\");",
         "  }",
     ]
+    sequential = [e for e in result["cells"].values() if e.get("kind") in ("latch", "icg")]
+    if sequential:
+        points = _row(sequential[0]["constraint_slews_ns"])
+        lines += ["  lu_table_template (constraint_2x2) {",
+                  "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f"    index_1 (\"{points}\");",
+                  f"    index_2 (\"{points}\");",
+                  "  }"]
     for cell_name in cells:
         info = infos[cell_name]
         entry = result["cells"].get(cell_name)
+        if entry and entry.get("kind") in ("latch", "icg"):
+            lines += _sequential_cell(info, entry, grid)
+            continue
         lines += [f"  cell ({cell_name}) {{", f"    area : {info.area:.4f};"]
         if cell_name in physical:
             lines.append("    dont_use : true;")
@@ -154,3 +166,90 @@ def write(root, result, physical, path, cells, netlists):
     temporary = path.with_suffix(".tmp")
     temporary.write_text("\n".join(lines) + "\n")
     temporary.replace(path)
+
+
+# SEQUENTIAL CELLS
+PG_KINDS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+RELATED = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+
+
+def _header(info, entry):
+    lines = [f"  cell ({info.name}) {{", f"    area : {info.area:.4f};"]
+    if entry["kind"] == "icg":
+        lines.append("    clock_gating_integrated_cell : \"latch_posedge\";")
+    leakage = entry["leakage_w"]
+    lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) * 1e12:.6g};")
+    for when, watts in sorted(leakage.items()):
+        lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {watts * 1e12:.6g};",
+                  "      related_pg_pin : VPWR;", "    }"]
+    for pg in [p for p in ("VPWR", "VGND", "VPB", "VNB") if p in info.ports]:
+        lines += [f"    pg_pin ({pg}) {{", f"      pg_type : {PG_KINDS[pg]};", f"      voltage_name : {pg};"]
+        if pg in ("VPB", "VNB"):
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    return lines
+
+
+def _input(pin, entry, grid, extra):
+    cap = entry["capacitance"][pin]
+    return [f"    pin ({pin}) {{", "      direction : input;",
+            f"      capacitance : {(cap['rise_ff'] + cap['fall_ff']) / 2:.6g};",
+            f"      rise_capacitance : {cap['rise_ff']:.6g};",
+            f"      fall_capacitance : {cap['fall_ff']:.6g};",
+            f"      max_transition : {grid['slews_ns'][-1]:g};"] + RELATED + extra
+
+
+def _constraints(entry, related, edge):
+    lines = []
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_type : {kind}_{edge};"]
+        for direction in ("rise", "fall"):
+            lines += _table("        ", f"{direction}_constraint", "constraint_2x2",
+                            entry["constraints"][f"{kind}/{direction}"])
+        lines.append("      }")
+    return lines
+
+
+def _output(info, entry, grid, function_lines):
+    output = entry["roles"]["output"]
+    lines = [f"    pin ({output}) {{", "      direction : output;"] + function_lines + [
+        f"      max_capacitance : {grid['loads_ff'][-1]:g};"] + RELATED
+    pins = sorted({key.split("/")[0] for key in entry["arcs"]})
+    for pin in pins:
+        rise, fall = entry["arcs"].get(f"{pin}/{output}/rise"), entry["arcs"].get(f"{pin}/{output}/fall")
+        first = rise or fall
+        lines += ["      timing () {", f"        related_pin : \"{pin}\";"]
+        if first["timing_type"] == "combinational":
+            lines.append(f"        timing_sense : {first['sense']};")
+        lines.append(f"        timing_type : {first['timing_type']};")
+        for arc, edge in ((rise, "rise"), (fall, "fall")):
+            if arc:
+                lines += _table("        ", f"cell_{edge}", "delay_5x5", arc["delay_ns"])
+                lines += _table("        ", f"{edge}_transition", "delay_5x5", arc["slew_ns"])
+        lines += ["      }", "      internal_power () {", f"        related_pin : \"{pin}\";"]
+        for arc, edge in ((rise, "rise"), (fall, "fall")):
+            if arc:
+                lines += _table("        ", f"{edge}_power", "energy_5x5", arc["energy_fj"])
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def _sequential_cell(info, entry, grid):
+    roles = entry["roles"]
+    clock, data = roles["clock"], roles["data"]
+    lines = _header(info, entry)
+    if entry["kind"] == "latch":
+        lines += ["    latch (IQ, IQN) {", f"      enable : \"{clock}\";", f"      data_in : \"{data}\";", "    }"]
+        lines += _input(data, entry, grid, _constraints(entry, clock, "falling") + ["    }"])
+        lines += _input(clock, entry, grid, ["      clock : true;", "    }"])
+        lines += _output(info, entry, grid, ["      function : \"IQ\";"])
+    else:
+        lines += [f"    statetable (\"{clock} {data}\", IQ) {{",
+                  "      table : \"L L : - : L, L H : - : H, H - : - : N\";", "    }",
+                  "    pin (IQ) {", "      direction : internal;", "      internal_node : IQ;", "    }"]
+        lines += _input(clock, entry, grid, ["      clock : true;", "      clock_gate_clock_pin : true;", "    }"])
+        lines += _input(data, entry, grid, ["      clock_gate_enable_pin : true;"]
+                        + _constraints(entry, clock, "rising") + ["    }"])
+        lines += _output(info, entry, grid, ["      clock_gate_out_pin : true;",
+                                             f"      state_function : \"{clock}&IQ\";"])
+    return lines + ["  }"]

@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..spice.session import Session
-from . import setup
+from . import sequential, setup
 from .cells import NETLISTS, load
 from .fixture import Edge, leakage_job, netlist, transition_job
 
@@ -108,6 +108,10 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
 
     with Session(folder, corner, netlist(cells, default_load), options) as session:
         for cell in logic:
+            if cell.kind != "combinational":
+                result["cells"][cell.name] = sequential.characterise_cell(session, cells, cell, corner, grid,
+                                                                          history_ns, default_load)
+                continue
             entry = result["cells"].setdefault(cell.name, {})
 
             # LEAKAGE

@@ -16,6 +16,8 @@ LOADS = 5
 CENTRE = (2, 2)                 # grid point of the Verilog delays
 SEARCH = [(2, 2), (0, 0), (0, 4), (4, 0), (4, 4)]    # grid points at which side states are compared
 WINDOW_STEPS = 50               # time step cap: the history window over this many steps
+CONSTRAINT_SLEWS = (0, 4)       # slew grid points of the setup and hold tables
+BISECTION_STEPS = 8
 
 
 class SetupError(ValueError):

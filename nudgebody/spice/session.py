@@ -35,11 +35,15 @@ class Job:
     params: dict = field(default_factory=dict)
     analysis: str = ""                   # "op" or a tran line
     measures: list = field(default_factory=list)   # (key, ngspice measure or let expression)
+    alters: list = field(default_factory=list)     # alter commands, which need no reset
+    times: dict = field(default_factory=dict)      # marks of the stimulus, in s
 
     def commands(self):
         lines = [f"alterparam {key} = {value:.6g}" if isinstance(value, float) else f"alterparam {key} = {value}"
                  for key, value in self.params.items()]
-        lines.append("reset")
+        if self.params:
+            lines.append("reset")
+        lines += self.alters
         # every analysis starts from a checked operating point; a tran's own is the same solution
         if self.analysis == "op" or self.analysis.startswith("tran"):
             lines += ["op", f"echo {OP_BEGIN} {self.name}", "print all", f"echo {OP_END}"]

@@ -29,7 +29,7 @@ def curve(root, corner, folder, cell, pin, output, before, side, slew_ns, load_f
             gap_ns = previous_ns + history * 1000
             job = transition_job(f"h{index}", [target], edge, corner, slew_ns, {output: load_ff}, load_ff,
                                  gap_ns, WINDOW_STEPS, [("delay", output, rises)])
-            t2 = job.params["t2"]
+            t2 = job.times["t2"]
             stop = t2 + SETTLED_US * 1e-6 / 10
             job.analysis = f"tran {stop / 4000:.6g} {stop:.6g} 0 {min(gap_ns * 1e-9, stop - t2) / 50:.6g}"
             jobs.append(job)

@@ -70,7 +70,7 @@ def delays(root, corner, grid, history_ns, options, path, folder):
         loads[output] = LOAD_FF
         job = transition_job(f"arc{index}", [target], Edge(target, pin, before, side), corner, slew, loads,
                              other_load, history_ns, setup.WINDOW_STEPS, [("delay", output, rises)])
-        job.measures.append(("body_v", f"tran {{key}} find v(x{CELL}.{PROBE}) at={job.params['t2']:.6g}"))
+        job.measures.append(("body_v", f"tran {{key}} find v(x{CELL}.{PROBE}) at={job.times['t2']:.6g}"))
         jobs.append(job)
         labels.append((label, f"delay_{output.lower()}"))
     with Session(folder, corner, netlist([target], other_load), options) as session:

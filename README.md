@@ -64,6 +64,8 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 | `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
 | `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn and model checks pass |
 | `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn and model checks pass |
+| `nb_latch_1` | register-file latch bit, transparent while GATE is high | 5.52 x 6.12 | drawn and model checks pass |
+| `nb_icg_1` | write clock gate, GCLK = CLK and GATE latched while CLK is low | 6.44 x 6.12 | drawn and model checks pass |
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
@@ -77,6 +79,12 @@ VPB and VNB, and `nb_tap_1` ties them. The tap cell is two sites wide, so that i
 the 0.84 um minimum width on its own. Implants and LVTN of single-height cells stop 0.19 um short
 of the top and bottom edges, so that cells meeting only at a corner across a rail keep their
 spacing.
+
+The latch and the clock gate use the same generator. Their input transmission gate and clocked
+feedback inverter need both clock phases on opposite devices, so the two are paired crosswise: the
+input NMOS shares its column with the feedback's clock PMOS, and the input PMOS with the feedback's
+clock NMOS, which leaves one gate net in every column. The reasons for the latch's topology and its
+margins are in `cells/nb_latch_1/README.md`.
 
 GLBB cells are double height on `nb_dbl`. Their device rows are placed on the grid of
 `nudgebody/router.py`, a negotiated-congestion router on li1 and met1, which joins them. The well
@@ -97,16 +105,17 @@ FO4, the choice of H and the run times are in `doc/characterisation.md`.
 
 | corner | FO4 (us) | slew grid (us) | transients | seconds (8 cores, corners in parallel) |
 |---|---|---|---|---|
-| tt_027C_0v30 | 3.148 | 0.75 to 32 | 1464 | 1258 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133 | 1444 | 1197 |
-| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 1444 | 1380 |
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 1954 | 1259 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133 | 1934 | 1089 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 1974 | 1672 |
 
 `signoff` re-simulates the arcs on the netlists without junctions. Where that alone moves a GLBB
 table entry past its 5 %, the entry stands in `signoff/pending` in a row of its own that starts
 with 'tool:' and gives both values.
 
-`make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.9 s in one
-session and 90.6 s with one ngspice start each, a ratio of 5.7.
+`make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.7 s in one
+session and 155.4 s with one ngspice start each, a ratio of 9.9, on a machine that was running
+other simulations at the time.
 
 ## Studies
 
@@ -117,7 +126,22 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 | `.venv/bin/python -m nudgebody.studies.fo4` | FO4 of `nb_inv_1` in a chain where every stage drives four, at every corner |
 | `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
 | `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays with and without well junctions at both CI corners |
+| `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |
 | `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
+
+The latch margin study on the extracted `nb_latch_1` at 27 C gave these figures, and `signoff`
+runs the same hold bench and write deck as the rows `latch_hold`, `latch_written` and
+`latch_write_time`:
+
+| supply (V) | hold at SS (mV) | hold at SS (% of supply) | slower write at SS (us) |
+|---|---|---|---|
+| 0.50 | 202.9 | 40.6 | 7.3 |
+| 0.30 | 107.5 | 35.8 | 45.5 |
+| 0.20 | 57.1 | 28.5 | 275.3 |
+
+The lowest supply is 0.17 V at SS, where the write in one 532 us GATE pulse (the high phase of the
+80 FO4 clock at SS 0.3 V) runs out, and 0.15 V at TT, where the hold margin falls under 10 % of the
+supply. The method and the topology comparison are in `cells/nb_latch_1/README.md`.
 
 ## CI
 

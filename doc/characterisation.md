@@ -12,10 +12,11 @@ check compares the two on every run.
 
 Each corner's process runs in pipe mode in its own folder (`build/char/CORNER/`), with
 `OMP_NUM_THREADS=1` and `num_threads=1`. It reads the models and every cell's extracted netlist
-once, as one fixture: every cell is instantiated, each input on a two-edge ramp source and each
-output on a capacitor, all set by parameters. A job changes the parameters with `alterparam`,
-calls `reset` and runs one analysis. Every result is echoed with its job's name, and a missing or
-unreadable value stops the run with the job named. Every analysis starts from a DC operating point
+once, as one fixture: every cell is instantiated, each input on a piecewise-linear source and each
+output on a capacitor. A job sets every source's waveform and every load of the fixture with
+`alter` and runs one analysis, so that no job inherits another's stimulus and none needs a `reset`.
+Every result is echoed with its job's name, and a missing or unreadable value stops the run with
+the job named. Every analysis starts from a DC operating point
 that is printed and checked: a node more than 50 mV outside the rails stops the run with the node
 and its voltage named, so that a diverged solution is never taken for a result.
 
@@ -142,22 +143,27 @@ gave 9.16 us against 9.33 us in the table.
 
 ## Runs
 
-The characterisation of this landing (8 cores, three corners in parallel, with a study and a
-second characterisation sharing the machine):
+The characterisation of this landing (8 cores, three corners in parallel, with the latch margin
+study sharing the machine):
 
 | corner | transients | seconds |
 |---|---|---|
-| tt_027C_0v30 | 1464 | 1258 |
-| ss_027C_0v30 | 1444 | 1197 |
-| tt_027C_0v50 | 1444 | 1380 |
+| tt_027C_0v30 | 1954 | 1259 |
+| ss_027C_0v30 | 1934 | 1089 |
+| tt_027C_0v50 | 1974 | 1672 |
 
-The slowest-slew side states that now run on the whole grid beside the slowest-delay ones raised
-by a third to a half the transients of the first landing (1104, 1004 and 984).
+The latch and the clock gate added about 490 transients a corner. The slowest-slew side states
+that run on the whole grid beside the slowest-delay ones raised the combinational count by a
+third to a half over the first landing (1104, 1004 and 984).
 
-A transient costs about 0.8 s in the session, half of it in `reset` of the fixture that holds every
-cell. `benchmarks/session_speed.py` ran the same ten transients both ways in one run: 15.9 s in
-one session, models read once, against 90.6 s with one ngspice start each, a ratio of 5.7, with
-equal results. Over a whole corner the ratio grows, since the 8 s start is paid once.
+The first landing changed the stimulus with `alterparam` and `reset`, and the reset re-processed
+the whole fixture: with five cells it took 0.47 s beside a 0.42 s inverter transient. `alter` on
+the sources' and capacitors' instance parameters needs no reset, and on six delays and slews of
+three cells it gave the same delays within 0.01 % and slews within 0.8 %. The characterisation of
+the GLBB adder alone on `signoff`'s netlist took 183 s at tt_027C_0v30 this way, against 351 s with
+`reset`. A transient still simulates every cell of the fixture, so its cost grows with the library.
+`benchmarks/session_speed.py` ran the same ten transients both ways: 15.7 s in one session, models
+read once, against 155.4 s with one ngspice start each, a ratio of 9.9, with equal results.
 
 ## Checks against hand calculations
 
@@ -174,7 +180,31 @@ A falling output draws 0.015 fJ from the supply. The tests allow 25 % on the del
 the energy, which a factor of two or a swapped edge would break. The leakage of both inverter
 states moves by less than 1 % when gmin drops from 1e-18 to 1e-21.
 
+## Latch and clock gate
+
+`nb_latch_1` and `nb_icg_1` run in the same session as the combinational cells
+(`nudgebody/characterise/sequential.py`). Their Verilog models declare the latch as
+`always @(*) if (EN) q = d;`, from which the characteriser takes the enable pin, its open level and
+the data pin. Every job starts with the latch open, so that the operating point holds one state,
+and the inputs of a sequential cell have edges of their own, moved against the shared edge times.
+
+| figure | definition |
+|---|---|
+| D to Q | latch open, D makes the opposite edge H before the measured one |
+| GATE to Q (`rising_edge`) | the latch stores the opposite value, D moves half way through the closed period, and GATE opens the latch |
+| CLK to GCLK | GATE held high, so GCLK follows CLK on both edges |
+| setup | the data pin moves to its new value before the closing edge of the clock pin; the least offset of the 50 % points at which the new value is stored |
+| hold | the data pin moves away after the closing edge; the least offset at which the old value stays |
+| stored value | the output at the end of the window within 10 % of the supply of its level, the other level a fail, anything between stops the run |
+| leakage | the state is set with the latch open, then held for H, and the supply current is averaged over the last tenth of H |
+| pin capacitance | charge over the swing itself (two ramps), since a pin on a transmission gate draws leakage that would count as capacitance over H |
+
+Setup and hold are found by bisection with a fixed count of 8 halvings, after both ends of the
+bracket have been checked, on a 2 by 2 table of the clock and data slews at the ends of the
+corner's slew grid. The bracket spans both ramps and twice the cell's slowest delay. Each
+bisection costs ten transients.
+
 ## Not characterised
 
-`nb_tap_1` has no logic and stands in the Liberty with its area and supply pins only. No cell
-is sequential yet, so there are no constraint arcs.
+`nb_tap_1` has no logic and stands in the Liberty with its area and supply pins only. The latch
+and the clock gate have no minimum pulse width in the Liberty.

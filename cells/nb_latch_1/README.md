@@ -1,0 +1,115 @@
+# nb_latch_1
+
+The register-file latch bit is transparent while GATE is high. A local inverter makes gb from
+GATE. The input transmission gate passes D to the storage node m, the forward inverter drives qb
+from m, and the output inverter drives Q from qb. The feedback inverter drives m from qb through
+a clock device on each side, so that it is off while GATE is high and the input never fights it.
+The cell is 5.52 by 6.12 um, one row.
+
+| devices | job | gate | NMOS W (um) | PMOS W (um) |
+|---|---|---|---|---|
+| XNG, XPG | GATE inverter, out gb | GATE | 1.26 | 0.42 |
+| XNT, XPT | input transmission gate, D to m | GATE, gb | 1.26 | 0.42 |
+| XNF, XPF | forward inverter, m to qb | m | 1.26 | 0.42 |
+| XNK2, XPK2 | feedback data devices, qb to m | qb | 1.26 | 0.42 |
+| XNK1, XPK1 | feedback clock devices, on the VGND and VPWR side | gb, GATE | 1.26 | 0.42 |
+| XNO, XPO | output inverter, qb to Q | qb | 1.26 | 0.42 |
+
+Every device has L = 0.15 um. The NMOS are `nfet_01v8_lvt` and the PMOS `pfet_01v8`.
+
+## Margins at SS
+
+We take the hold margin as the static noise margin of the storing loop with GATE low and D at the
+level opposite to the stored value. The loop is cut at the gates of the forward and feedback data
+devices of the extracted cell, each half is swept at DC with its real load, and the largest square
+in the stored value's lobe of the butterfly is the margin. Both stored values are run and the
+smaller counts. The row asks for 10 % of the supply.
+
+The write deck holds the old value for 5 ms with GATE low, sets D to the new value half way
+through, and gives one GATE pulse of 532 us, the high phase of the 80 FO4 clock at SS 0.3 V. D
+returns to the old value a quarter period after GATE falls. Q drives four `nb_inv_1`, and GATE and
+D move as 25 us ramps. The write time runs from GATE rising through 50 % to Q at 90 % of its
+swing. The bit counts as written when Q is within 10 % of its new rail as GATE falls and still
+2 ms later.
+
+| supply (V) | hold, stored 1 / 0 (mV) | hold (% of supply) | write 0 to 1 (us) | write 1 to 0 (us) |
+|---|---|---|---|---|
+| 0.50 | 202.9 / 203.3 | 40.6 | 7.3 | 6.7 |
+| 0.30 | 107.8 / 107.5 | 35.8 | 45.5 | 42.1 |
+| 0.20 | 59.0 / 57.1 | 28.5 | 259.3 | 275.3 |
+
+All figures are from `.venv/bin/python -m nudgebody.studies.latch_margins` on the netlist of
+`signoff extract`, at 27 C. The hold bench under `signoff sim` printed the same hold figures at
+the three supplies, and the write deck under `signoff sim` the same write times at SS 0.3 V.
+
+As a second method, `tests/test_latch_margins.py` puts two noise sources in series with the loop's
+gate inputs, in opposite senses, and sweeps them until the state flips. At SS 0.3 V the flips came
+at 107.73 and 107.55 mV against 107.76 and 107.54 mV from the butterfly (stored 1 and 0). At SS
+0.2 V both methods gave 59.02 and 57.06 mV.
+
+## Lowest supply
+
+The study steps the supply down from 0.5 V by 10 mV until the write or the hold fails.
+
+| process | lowest supply (V) | hold there (% of supply) | slower write there (us) | what fails 10 mV lower |
+|---|---|---|---|---|
+| SS | 0.17 | 24.0 | 508.0 | write, 624.9 us past the 532 us pulse |
+| TT | 0.15 | 11.1 | 174.2 | hold, 7.0 % of the supply |
+
+At SS the write limits the supply, since the hold still has a quarter of the supply there. At TT
+the hold margin is lower than at SS at every supply we ran (100.1 against 107.5 mV at 0.3 V, 47.2
+against 57.1 mV at 0.2 V). The three to one widths balance the inverters better at SS. In the
+forward sweeps at 0.2 V that the study leaves under `build/study/latch_margins/sweep/`, the
+forward inverter switches at 0.57 of the supply at SS and at 0.63 at TT, and its peak gain is 11.7
+against 9.9. The hold row therefore covers `tt_027C_0v30` at the same three supplies as well as SS.
+
+## Why the clocked feedback
+
+We compared the cell with an unclocked variant for this study only, in
+`tests/cases/nb_latch_unclocked.spice`. It keeps the same transmission gate, forward and output
+inverters, and holds with an always-on feedback inverter of minimum size (0.42 um NMOS and PMOS).
+Both run from their schematics, without parasitics, through the same hold measurement and write
+deck (`.venv/bin/python -m nudgebody.studies.latch_margins compare`).
+
+| latch at SS | supply (V) | hold, stored 1 / 0 (mV) | write 0 to 1 (us) | write 1 to 0 (us) |
+|---|---|---|---|---|
+| clocked feedback | 0.30 | 107.7 / 107.5 | 29.6 | 27.6 |
+| unclocked feedback | 0.30 | 119.2 / 79.0 | 26.2 | 39.1 |
+| clocked feedback | 0.20 | 58.9 / 56.9 | 145.2 | 158.9 |
+| unclocked feedback | 0.20 | 68.7 / 27.4 | 119.5 | 308.7 |
+
+- The unclocked latch loses a quarter of the hold margin at 0.3 V and half of it at 0.2 V. Its
+  keeper has equal NMOS and PMOS widths against the three to one of the forward inverter, so its
+  butterfly is lopsided and the stored 0 suffers.
+- Its 1 to 0 write fights the keeper's PMOS and is 1.4 times slower at 0.3 V and 1.9 times at
+  0.2 V. Its 0 to 1 write is 11 to 18 % faster.
+- It has two devices fewer.
+
+The clocked feedback wins on the hold margin and on the slower write direction, which are the
+figures the rows judge. A keeper with longer channels was not tried.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| D and GATE pin labels exchanged in the layout only | `tests/faults/latch_d_gate_swap_layout.patch` | lvs |
+| D and GATE exchanged in the schematic, the layout following | `tests/faults/latch_d_gate_swap.patch` | logic, with lvs passing |
+| XNK1 and XNK2 cut to 0.42 um | `tests/faults/latch_feedback_cut.patch` | hold row at SS 0.2 V only |
+
+With the feedback cut, the hold measurement on the extracted cell of a patched copy of the project
+gave these margins.
+
+| supply (V) | SS, stored 1 / 0 (mV) | SS (% of supply) | TT, stored 1 / 0 (mV) | TT (% of supply) |
+|---|---|---|---|---|
+| 0.50 | 218.6 / 176.1 | 35.2 | 209.1 / 179.1 | 35.8 |
+| 0.30 | 119.3 / 77.1 | 25.7 | 107.2 / 79.0 | 26.3 |
+| 0.20 | 68.7 / 19.3 | 9.6 | 56.2 / 21.0 | 10.5 |
+
+Only SS at 0.2 V falls under 10 %, by 0.7 mV, so the catch is narrow. At 0.3 V the cut keeps a
+quarter of the supply.
+
+## Not run
+
+- Mismatch. Every figure is from the nominal models.
+- Temperatures other than 27 C, and the FF and skewed corners.
+- GATE and D edges from real drivers. The deck uses 25 us ramps at every supply and corner.
