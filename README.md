@@ -146,19 +146,21 @@ supply. The method and the topology comparison are in `cells/nb_latch_1/README.m
 ## CI
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
-each stage with the core count. Its run on a clean clone of the characteriser's landing, on 8
-cores, took:
+each stage with the core count. Its run on a clean clone of the latch and clock gate landing
+(commit ff722de), on 8 cores with nothing else running, took:
 
 | stage | seconds |
 |---|---|
-| install (venv and packages) | 58 |
-| layout | 34 |
-| lef | 3 |
-| extract | 2 |
-| characterise (three corners in parallel) | 1057 |
-| unit tests | 95 |
-| signoff run | 85 |
-| total | 1334 |
+| install (venv and packages) | 57 |
+| layout | 47 |
+| lef | 6 |
+| extract | 3 |
+| annotate | 0 |
+| characterise (three corners in parallel) | 1715 |
+| unit tests | 276 |
+| signoff run | 108 |
+| total | 2212 |
 
-The characterisation is four fifths of the run. Its three corners are three single-threaded
+The characterisation is three quarters of the run. Every transient simulates the whole fixture of
+six cells, so its cost grows with the library. Its three corners are three single-threaded
 processes, so on two cores they would share them; that case has not been run here.
