@@ -80,6 +80,24 @@ class Edge:
         return state
 
 
+def delay_measure(cell, pin, pin_rises, output, output_rises, after, vdd):
+    half = THRESHOLD * vdd
+    pin_dir = "rise" if pin_rises else "fall"
+    out_dir = "rise" if output_rises else "fall"
+    return (f"delay_{output}".lower(),
+            f"tran {{key}} trig v({node(cell, pin)}) val={half:.6g} {pin_dir}=1 td={after:.6g} "
+            f"targ v({node(cell, output)}) val={half:.6g} {out_dir}=1 td={after:.6g}")
+
+
+def slew_measure(cell, output, rises, after, vdd):
+    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+    direction = "rise" if rises else "fall"
+    out = node(cell, output)
+    return (f"slew_{output}".lower(),
+            f"tran {{key}} trig v({out}) val={first * vdd:.6g} {direction}=1 td={after:.6g} "
+            f"targ v({out}) val={second * vdd:.6g} {direction}=1 td={after:.6g}")
+
+
 def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff, history_ns,
                    window_steps, measures):
     """A job whose measured input edge follows one opposite edge by history_ns.
@@ -105,24 +123,13 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
     loads = {(cell.name, output): value for output, value in loads_ff.items()}
 
     vdd = corner.vdd
-    half = THRESHOLD * vdd
-    pin_node = node(cell, edge.pin)
-    in_dir = "rise" if edge.after else "fall"
     taken = []
     for measure in measures:
         kind = measure[0]
-        if kind in ("delay", "slew"):
-            output, rises = measure[1], measure[2]
-            out_node = node(cell, output)
-            out_dir = "rise" if rises else "fall"
-            if kind == "delay":
-                text = (f"tran {{key}} trig v({pin_node}) val={half:.6g} {in_dir}=1 td={t2:.6g} "
-                        f"targ v({out_node}) val={half:.6g} {out_dir}=1 td={t2:.6g}")
-            else:
-                first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-                text = (f"tran {{key}} trig v({out_node}) val={first * vdd:.6g} {out_dir}=1 td={t2:.6g} "
-                        f"targ v({out_node}) val={second * vdd:.6g} {out_dir}=1 td={t2:.6g}")
-            taken.append((f"{kind}_{output}".lower(), text))
+        if kind == "delay":
+            taken.append(delay_measure(cell, edge.pin, edge.after == 1, measure[1], measure[2], t2, vdd))
+        elif kind == "slew":
+            taken.append(slew_measure(cell, measure[1], measure[2], t2, vdd))
         elif kind == "energy":
             taken.append(("charge_vdd", f"tran {{key}} integ i({supply(cell)}) from={t2:.6g} to={stop:.6g}"))
         elif kind == "charge":

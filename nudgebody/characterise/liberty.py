@@ -7,6 +7,8 @@ from .fixture import SLEW_HIGH, SLEW_LOW, THRESHOLD
 
 GENERATOR = "nudgebody.characterise"
 JUNCTION_MARK = "nb_junction_"
+PG_KINDS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+RELATED = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
 
 
 def _row(values, digits=6):
@@ -114,32 +116,15 @@ def write(root, result, physical, path, cells, netlists):
         lines += [f"  cell ({cell_name}) {{", f"    area : {info.area:.4f};"]
         if cell_name in physical:
             lines.append("    dont_use : true;")
-        supplies = [p for p in ("VPWR", "VGND", "VPB", "VNB") if p in info.ports]
-        kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
         if entry:
-            leakage = entry["leakage_w"]
-            mean = sum(leakage.values()) / len(leakage) * 1e12
-            lines.append(f"    cell_leakage_power : {mean:.6g};")
-            for state, watts in sorted(leakage.items()):
-                lines += ["    leakage_power () {", f"      when : \"{_when(_states(state))}\";",
-                          f"      value : {watts * 1e12:.6g};", "      related_pg_pin : VPWR;", "    }"]
-        for pg in supplies:
-            lines += [f"    pg_pin ({pg}) {{", f"      pg_type : {kinds[pg]};", f"      voltage_name : {pg};"]
-            if pg in ("VPB", "VNB"):
-                lines.append("      physical_connection : device_layer;")
-            lines.append("    }")
-        related = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+            lines += _leakage({_when(_states(state)): watts for state, watts in sorted(entry["leakage_w"].items())})
+        lines += _pg_pins(info)
         for pin in info.inputs:
-            cap = entry["capacitance"][pin]
-            lines += [f"    pin ({pin}) {{", "      direction : input;",
-                      f"      capacitance : {(cap['rise_ff'] + cap['fall_ff']) / 2:.6g};",
-                      f"      rise_capacitance : {cap['rise_ff']:.6g};",
-                      f"      fall_capacitance : {cap['fall_ff']:.6g};",
-                      f"      max_transition : {grid['slews_ns'][-1]:g};"] + related + ["    }"]
+            lines += _input(pin, entry, grid, ["    }"])
         for output in info.outputs:
             lines += [f"    pin ({output}) {{", "      direction : output;",
                       f"      function : \"{info.functions[output]}\";",
-                      f"      max_capacitance : {grid['loads_ff'][-1]:g};"] + related
+                      f"      max_capacitance : {grid['loads_ff'][-1]:g};"] + RELATED
             for pin in info.inputs:
                 rise = entry["arcs"].get(f"{pin}/{output}/rise")
                 fall = entry["arcs"].get(f"{pin}/{output}/fall")
@@ -169,19 +154,26 @@ def write(root, result, physical, path, cells, netlists):
 
 
 # SEQUENTIAL CELLS
-PG_KINDS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
-RELATED = ["      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
 
 
 def _header(info, entry):
     lines = [f"  cell ({info.name}) {{", f"    area : {info.area:.4f};"]
     if entry["kind"] == "icg":
         lines.append("    clock_gating_integrated_cell : \"latch_posedge\";")
-    leakage = entry["leakage_w"]
-    lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) * 1e12:.6g};")
-    for when, watts in sorted(leakage.items()):
+    return lines + _leakage(dict(sorted(entry["leakage_w"].items()))) + _pg_pins(info)
+
+
+def _leakage(by_when):
+    """The mean and one leakage_power group for each state, in the order given."""
+    lines = [f"    cell_leakage_power : {sum(by_when.values()) / len(by_when) * 1e12:.6g};"]
+    for when, watts in by_when.items():
         lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {watts * 1e12:.6g};",
                   "      related_pg_pin : VPWR;", "    }"]
+    return lines
+
+
+def _pg_pins(info):
+    lines = []
     for pg in [p for p in ("VPWR", "VGND", "VPB", "VNB") if p in info.ports]:
         lines += [f"    pg_pin ({pg}) {{", f"      pg_type : {PG_KINDS[pg]};", f"      voltage_name : {pg};"]
         if pg in ("VPB", "VNB"):

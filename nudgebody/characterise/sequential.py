@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..spice.session import Job
 from . import setup
-from .fixture import RAMP_SHARE, SLEW_HIGH, SLEW_LOW, THRESHOLD, node, source, stimulus, supply
+from .fixture import RAMP_SHARE, delay_measure, node, slew_measure, source, stimulus, supply
 
 SETTLED = 0.1                   # share of the supply an output may lie from its rail when judged
 LEAKAGE_WINDOW = 0.1            # share of H at the end of a job over which the supply current is averaged
@@ -51,24 +51,6 @@ def sequence_job(name, cells, cell, corner, levels, shifts, ramps_s, loads_ff, d
     alters = stimulus(cells, drives, loads, default_load_ff, corner.vdd, name)
     analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {(t2 - t1) / window_steps:.6g}"
     return Job(name, analysis=analysis, measures=measures, alters=alters, times={"t1": t1, "t2": t2})
-
-
-def delay_measure(cell, pin, pin_rises, output, output_rises, after, vdd):
-    half = THRESHOLD * vdd
-    pin_dir = "rise" if pin_rises else "fall"
-    out_dir = "rise" if output_rises else "fall"
-    return (f"delay_{output}".lower(),
-            f"tran {{key}} trig v({node(cell, pin)}) val={half:.6g} {pin_dir}=1 td={after:.6g} "
-            f"targ v({node(cell, output)}) val={half:.6g} {out_dir}=1 td={after:.6g}")
-
-
-def slew_measure(cell, output, rises, after, vdd):
-    first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-    direction = "rise" if rises else "fall"
-    out = node(cell, output)
-    return (f"slew_{output}".lower(),
-            f"tran {{key}} trig v({out}) val={first * vdd:.6g} {direction}=1 td={after:.6g} "
-            f"targ v({out}) val={second * vdd:.6g} {direction}=1 td={after:.6g}")
 
 
 def final_measure(cell, output, at):
