@@ -2,8 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/nudgebody.toml
-CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1 nb_fa_glbb_1 nb_latch_1 nb_icg_1
-GLBB := nb_fa_glbb_1
+CELLS := nb_inv_1 nb_tap_1 nb_fa_zbb_1 nb_fa_glbb_1 nb_latch_1 nb_icg_1 nb_aoi22_glbb_1
+GLBB := nb_fa_glbb_1 nb_aoi22_glbb_1
 CORNERS := tt_027C_0v30 ss_027C_0v30 tt_027C_0v50
 TIMED := scripts/timed
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from . import wells
 from .blocks import DIFF_END, RowSpec, draw_row, tap_centre
 from .drawing import Layout
-from .router import HALF, X_STEP, Router, node_x, node_y
+from .router import HALF, SPACE, X_STEP, Router, _gap, node_x, node_y
 from .rowcell import LayoutError, _run_nodes
 from .schematic import read
 from .template import ROW
@@ -25,6 +25,7 @@ def up(value, step=PITCH):
 class Island:
     order: list
     tap: str                            # body net of the island's p-tap
+    edge: int = ISLAND_EDGE             # bottom of the n diffusion
 
 
 @dataclass
@@ -83,12 +84,13 @@ class GlbbCell:
         # FLOORPLAN
         hole_x0 = wells.EDGE_INSET + wells.RING_INSIDE
         left = hole_x0
-        island_specs, strips = [], []
+        island_specs, strips, spans = [], [], []
         for index, island in enumerate(plan.islands):
             first = up(left + wells.NDIFF_TO_NWELL + 125)
             _, tap_right = row_length(len(island.order))
-            island_specs.append(RowSpec("n", island.order, first, ISLAND_EDGE, "above", ISLAND_PADS, tap=island.tap))
+            island_specs.append(RowSpec("n", island.order, first, island.edge, "above", ISLAND_PADS, tap=island.tap))
             right = first + tap_right + wells.PTAP_TO_NWELL
+            spans.append((left, right))
             if index < len(plan.islands) - 1:
                 strips.append(right)
                 left = right + wells.STRIP
@@ -131,6 +133,8 @@ class GlbbCell:
         for spec in plan.bbg + island_specs + body_specs:
             self.rows.append(draw_row(layout, router, self.circuit, spec, contacted))
         island_rows = self.rows[len(plan.bbg):len(plan.bbg) + len(island_specs)]
+        for row, (left, right) in zip(island_rows, spans):
+            _check_island(self.name, row, (left, deep.hole[1], right, deep.hole[3]))
         body_rows = self.rows[len(plan.bbg) + len(island_specs):]
         for row in body_rows:
             wells.draw_body_well(layout, row.box)
@@ -145,6 +149,7 @@ class GlbbCell:
         for port, (track, row) in plan.outputs.items():
             x, y = node_x(2 * track + 1), node_y(row)
             box = (x - HALF, y - SIGNAL_PIN_HEIGHT // 2, x + HALF, y + SIGNAL_PIN_HEIGHT // 2)
+            _check_pin_clear(self.name, router, port, box)
             layout.rect("li", *box)
             router.add_shape("li", box, port, terminal=True)
             pins[port] = (x, y)
@@ -167,6 +172,25 @@ class GlbbCell:
         self.passes = router.route(order)
         router.draw(layout)
         return layout
+
+
+def _check_island(cell, row, inside):
+    """The island's n diffusion and p-tap keep their spacing to the ring and strips around it."""
+    x0, y0, x1, y1 = inside
+    diff, tap = row.diff, row.tap
+    gaps = [diff[0] - x0, diff[1] - y0, y1 - diff[3]]
+    if min(gaps) < wells.NDIFF_TO_NWELL or min(x1 - tap[2], tap[1] - y0, y1 - tap[3]) < wells.PTAP_TO_NWELL:
+        raise LayoutError(f"{cell}: island of {row.spec.order[0]} at {diff} reaches the n-well around {inside}")
+
+
+def _check_pin_clear(cell, router, port, box):
+    """An output pin keeps li1 spacing to every shape of another net already placed."""
+    for (i, j), net in router.owner["li"].items():
+        if net == port:
+            continue
+        x, y = node_x(i), node_y(j)
+        if _gap((x - HALF, y - HALF, x + HALF, y + HALF), box) < SPACE["li"]:
+            raise LayoutError(f"{cell}: pin {port} at {box} is too close to {net}")
 
 
 def _tap_point(row):

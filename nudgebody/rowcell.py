@@ -164,6 +164,11 @@ class RowCell:
                     mid.right = columns[-1]
         self.mids, self.columns = mids, columns
 
+    def columns_width(self):
+        """Cell width in whole sites that the contact and gate columns need."""
+        right_extent = self.mids[-1].x + DIFF_END
+        return -(-(right_extent + 135) // ROW.site) * ROW.site
+
     # GEOMETRY
     def _diff_span(self, side, device):
         if side == "n":
@@ -173,8 +178,7 @@ class RowCell:
     def build(self):
         r = self.rules
         mids = self.mids
-        right_extent = mids[-1].x + DIFF_END
-        self.width = -(-(right_extent + 135) // ROW.site) * ROW.site
+        self.width = self.columns_width()
         layout = Layout(self.name, self.width, ROW.height)
         self.layout = layout
 

@@ -1,9 +1,12 @@
+import dataclasses
+
 import pytest
 
 from nudgebody import wells
 from nudgebody.blocks import RowSpec, draw_row
 from nudgebody.build import generator
 from nudgebody.drawing import Layout
+from nudgebody.glbb import GlbbCell
 from nudgebody.router import Router
 from nudgebody.rowcell import LayoutError
 from nudgebody.schematic import read
@@ -62,3 +65,39 @@ def test_row_off_the_grid_is_refused():
     spec = RowSpec("n", ["XBNC", "XBNS"], 920 + 230, 560, "above", (4, 6), tap="VGND")
     with pytest.raises(LayoutError, match="off the grid"):
         draw_row(Layout("grid_test", 6000, wells.DOUBLE), Router(6000, wells.DOUBLE), circuit, spec, set())
+
+
+# THE READ SELECT
+
+def _aoi22(**changes):
+    module = generator("nb_aoi22_glbb_1")
+    plan = dataclasses.replace(module.PLAN, **changes)
+    return GlbbCell("nb_aoi22_glbb_1", "cells/nb_aoi22_glbb_1/nb_aoi22_glbb_1.spice", plan)
+
+
+def test_read_select_is_double_height_without_body_ports():
+    cell = generator("nb_aoi22_glbb_1").draw()
+    assert (cell.height, cell.width % 460) == (12240, 0)
+    labels = {text for _, text, _, _ in cell.labels}
+    assert {"A1", "A2", "B1", "B2", "Y", "VPWR", "VGND"} <= labels
+    assert not {"VPB", "VNB"} & labels
+    assert [i["net"] for i in cell.wells["islands"]] == ["vb_y"]
+    assert [b["net"] for b in cell.wells["body"]] == ["vb_y"]
+
+
+# the hole of the deep n-well starts at 4330 nm, and n diffusion keeps 340 nm from the ring
+@pytest.mark.parametrize("edge, fits", [(4670, True), (4669, False)])
+def test_island_overlapping_the_ring_is_refused(edge, fits):
+    module = generator("nb_aoi22_glbb_1")
+    island = dataclasses.replace(module.PLAN.islands[0], edge=edge)
+    cell = _aoi22(islands=[island])
+    if fits:
+        cell.build()
+    else:
+        with pytest.raises(LayoutError, match="island of XNA2 .* reaches the n-well"):
+            cell.build()
+
+
+def test_output_pin_beside_a_strap_is_refused():
+    with pytest.raises(LayoutError, match="pin Y .* too close"):
+        _aoi22(outputs={"Y": (30, 16)}).build()

@@ -8,7 +8,8 @@ import gdstk
 import pytest
 
 from nudgebody import junctions
-from nudgebody.build import write_record
+from nudgebody.build import generator, write_record
+from nudgebody.drawing import write_gds
 from nudgebody.characterise import cells, setup
 from nudgebody.characterise.fixture import Edge, netlist, transition_job
 from nudgebody.spice.session import Job, Session, SpiceError
@@ -304,6 +305,18 @@ def test_built_adder_has_one_island_and_one_well_per_body_net():
     assert all(e.island_area > 0 and e.island_perimeter > 0 and e.well_area > 0 and e.well_perimeter > 0
                for e in found.values())
     assert found["vb_sum"].island_area > found["vb_cout"].island_area
+
+
+def test_read_select_has_one_island_and_one_well_on_its_body_net(tmp_path):
+    layout = generator("nb_aoi22_glbb_1").draw()
+    gds = tmp_path / "nb_aoi22_glbb_1.gds"
+    write_gds([layout], gds)
+    write_record(layout.wells, junctions.record_path(gds))
+    found = junctions.wells(gds, junctions.record_path(gds))
+    assert list(found) == ["vb_y"]
+    island, well = layout.bbox("dnwell"), found["vb_y"]
+    assert 0 < well.island_area < (island[2] - island[0]) * (island[3] - island[1]) / 1e6
+    assert well.well_area > 0 and well.well_perimeter > 0
 
 
 def _probe(source, target):

@@ -73,10 +73,16 @@ def test_switching_energy_against_c_v_squared(inverter, tmp_path):
     assert falling < 0.2 * c_v2
 
 
-def test_step_cap_leaves_delay_and_slew(inverter, tmp_path):
-    edge = Edge(inverter, "A", 0, {})
-    jobs = [transition_job(f"s{steps}", [inverter], edge, SLOW, 2000, {"Y": 5.0}, 0.5, 400000.0, steps,
-                           [("delay", "Y", False), ("slew", "Y", False)]) for steps in (setup.WINDOW_STEPS, 1000)]
+SLOWEST = pytest.param(32000, 0.5, 1, marks=pytest.mark.xfail(
+    strict=True, reason="miss:step_cap_slow_slew, the rising delay is 6 % short at the slowest slew and least load"))
+
+
+@pytest.mark.parametrize("slew_ns, load_ff, before", [(2000, 5.0, 0), SLOWEST])
+def test_step_cap_leaves_delay_and_slew(inverter, tmp_path, slew_ns, load_ff, before):
+    edge = Edge(inverter, "A", before, {})
+    rises = before == 1
+    jobs = [transition_job(f"s{steps}", [inverter], edge, SLOW, slew_ns, {"Y": load_ff}, 0.5, 400000.0, steps,
+                           [("delay", "Y", rises), ("slew", "Y", rises)]) for steps in (setup.WINDOW_STEPS, 1000)]
     found = run(SLOW, inverter, tmp_path, "", jobs)
     coarse, fine = found[f"s{setup.WINDOW_STEPS}"], found["s1000"]
     assert coarse["delay_y"] == pytest.approx(fine["delay_y"], rel=0.01)

@@ -17,7 +17,7 @@ module nb_latch_1 (
     // min:typ:max: centre of each table in lib/nudgebody__{tt_027C_0v50,tt_027C_0v30,ss_027C_0v30}.lib
     specify
         (D => Q) = (432.443:7459.190:31916.500, 420.530:7488.620:32092.300);
-        (GATE => Q) = (482.738:9336.900:39367.500, 421.673:8192.600:34340.900);
+        (GATE => Q) = (482.738:9336.900:39367.400, 421.671:8192.600:34340.700);
     endspecify
     // END SPECIFY
 endmodule

@@ -1,0 +1,11 @@
+* nb_aoi22_zbb_1: AOI22 with the bodies on the rails, a study layout for the read select's area
+.subckt nb_aoi22_zbb_1 A1 A2 B1 B2 Y VPWR VGND VPB VNB
+XNA1 Y A1 na VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XNA2 na A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XNB1 Y B1 nb VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XNB2 nb B2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XPA1 pm A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPA2 pm A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPB1 Y B1 pm VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPB2 Y B2 pm VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends

@@ -66,6 +66,7 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 | `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn and model checks pass |
 | `nb_latch_1` | register-file latch bit, transparent while GATE is high | 5.52 x 6.12 | drawn and model checks pass |
 | `nb_icg_1` | write clock gate, GCLK = CLK and GATE latched while CLK is low | 6.44 x 6.12 | drawn and model checks pass |
+| `nb_aoi22_glbb_1` | read select, Y = !(A1 A2 + B1 B2), gate-level body bias, one BBG | 18.40 x 12.24 | drawn and model checks pass |
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
@@ -88,7 +89,9 @@ margins are in `cells/nb_latch_1/README.md`.
 
 GLBB cells are double height on `nb_dbl`. Their device rows are placed on the grid of
 `nudgebody/router.py`, a negotiated-congestion router on li1 and met1, which joins them. The well
-plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`.
+plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`, and for the read select,
+whose one island and one body n-well cost 11.4 times the area of a ZBB AOI22, in
+`cells/nb_aoi22_glbb_1/README.md`.
 
 ## Timing and power views
 
@@ -105,9 +108,9 @@ FO4, the choice of H and the run times are in `doc/characterisation.md`.
 
 | corner | FO4 (us) | slew grid (us) | transients | seconds (8 cores, corners in parallel) |
 |---|---|---|---|---|
-| tt_027C_0v30 | 3.148 | 0.75 to 32 | 1954 | 1259 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133 | 1934 | 1089 |
-| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 1974 | 1672 |
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2362 | 1565 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133 | 2342 | 1342 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2382 | 2024 |
 
 `signoff` re-simulates the arcs on the netlists without junctions. Where that alone moves a GLBB
 table entry past its 5 %, the entry stands in `signoff/pending` in a row of its own that starts

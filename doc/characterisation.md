@@ -141,18 +141,29 @@ The Liberty, the history study and the studies to come use the netlists with jun
 by hand in `tests/cases/` for A to SUM rising at 5 us and 5 fF on the netlist with junctions: it
 gave 9.16 us against 9.33 us in the table.
 
+The read select `nb_aoi22_glbb_1` carries 13 um2 of island on its one body net, and its first
+`signoff` run failed 54 items of `arcs`. Our characteriser on `signoff`'s netlist came within 5 % of
+`signoff` on 48 of them, which stand in 'tool:' rows. The other six are our own misses and stand in
+rows without 'tool:'. Five are rising delays at the slowest slew (32 us at tt_027C_0v30, 133 us at
+ss_027C_0v30), where the output crosses half the supply within about a microsecond of the input and
+`signoff` reads -0.49 to 0.90 us at tt_027C_0v30. The step cap of H/50 is too coarse there: on
+`nb_inv_1` at the same slew and 0.5 fF it gives a rising delay 6.1 % shorter than a cap of H/1000
+(`miss:step_cap_slow_slew`). The sixth is the energy from A1, negative in our table, which the
+internal-energy method of `views:glbb_energy` is to replace.
+
 ## Runs
 
-The characterisation of this landing (8 cores, three corners in parallel, with the latch margin
-study sharing the machine):
+The characterisation of the read select's landing (`make characterise`, 8 cores, three corners in
+parallel, with cell drawing and other characterisation runs sharing the machine):
 
 | corner | transients | seconds |
 |---|---|---|
-| tt_027C_0v30 | 1954 | 1259 |
-| ss_027C_0v30 | 1934 | 1089 |
-| tt_027C_0v50 | 1974 | 1672 |
+| tt_027C_0v30 | 2362 | 1565 |
+| ss_027C_0v30 | 2342 | 1342 |
+| tt_027C_0v50 | 2382 | 2024 |
 
-The latch and the clock gate added about 490 transients a corner. The slowest-slew side states
+The read select added about 410 transients a corner to the 1954, 1934 and 1974 of the latch's
+landing. The latch and the clock gate had added about 490 transients a corner. The slowest-slew side states
 that run on the whole grid beside the slowest-delay ones raised the combinational count by a
 third to a half over the first landing (1104, 1004 and 984).
 
