@@ -1,5 +1,6 @@
-"""Characterisation speed: the same transients in one ngspice session and with one ngspice start
-each, side by side, at tt_027C_0v30. Prints a table; nothing is asserted."""
+"""Characterisation speed at tt_027C_0v30: the same transients in one session for each cell, as the
+characteriser runs them, in one session on a fixture of the whole library, and with one ngspice
+start each. Prints a table; nothing is asserted."""
 
 import sys
 import tempfile
@@ -8,51 +9,65 @@ from pathlib import Path
 
 from nudgebody.characterise import setup
 from nudgebody.characterise.cells import load
-from nudgebody.characterise.run import candidates
 from nudgebody.characterise.fixture import Edge, netlist, transition_job
+from nudgebody.characterise.run import candidates
 from nudgebody.spice.session import Session
 
-COUNT = 12
+CELLS = ("nb_inv_1", "nb_fa_zbb_1", "nb_fa_glbb_1")
+PER_CELL = 8
 
 
-def jobs(cells, corner, grid, history_ns):
+def jobs(cell, fixture, corner, grid, history_ns):
     found = []
-    for cell in cells:
-        for candidate in candidates(cell)[:COUNT // len(cells)]:
-            edge = Edge(cell, candidate.pin, candidate.before, dict(candidate.side))
-            loads = {o: grid.loads_ff[0] for o in cell.outputs}
-            loads[candidate.output] = grid.loads_ff[2]
-            found.append(transition_job(f"b{len(found)}", cells, edge, corner, grid.slews_ns[2], loads,
-                                        grid.loads_ff[0], history_ns, setup.WINDOW_STEPS,
-                                        [("delay", candidate.output, candidate.rises)]))
+    for candidate in candidates(cell)[:PER_CELL]:
+        edge = Edge(cell, candidate.pin, candidate.before, dict(candidate.side))
+        loads = {o: grid.loads_ff[0] for o in cell.outputs}
+        loads[candidate.output] = grid.loads_ff[2]
+        found.append(transition_job(f"{cell.name}_{len(found)}", fixture, edge, corner, grid.slews_ns[2], loads,
+                                    grid.loads_ff[0], history_ns, setup.WINDOW_STEPS,
+                                    [("delay", candidate.output, candidate.rises)]))
     return found
 
 
 def main():
     corner = next(c for c in setup.corners() if c.name == "tt_027C_0v30")
     grid = setup.grids()[corner.name]
-    cells = [load(setup.ROOT, n) for n in ("nb_inv_1", "nb_fa_zbb_1", "nb_fa_glbb_1")]
+    history_ns = setup.history_ns()
     options = setup.spice_options()
+    library = [c for c in (load(setup.ROOT, n) for n in setup.library_cells()) if c.outputs]
+    measured = [c for c in library if c.name in CELLS]
     work = Path(tempfile.mkdtemp(prefix="session_speed_"))
-    batch = jobs(cells, corner, grid, setup.history_ns())
-    deck = netlist(cells, grid.loads_ff[0])
 
     start = time.time()
-    with Session(work / "one", corner, deck, options) as session:
-        together = session.run(batch)
-    one = time.time() - start
+    own = {}
+    for cell in measured:
+        with Session(work / cell.name, corner, netlist([cell], grid.loads_ff[0]), options) as session:
+            own.update(session.run(jobs(cell, [cell], corner, grid, history_ns)))
+    per_cell = time.time() - start
+
+    start = time.time()
+    with Session(work / "library", corner, netlist(library, grid.loads_ff[0]), options) as session:
+        whole = session.run([job for cell in measured for job in jobs(cell, library, corner, grid, history_ns)])
+    together = time.time() - start
 
     start = time.time()
     apart = {}
-    for index, job in enumerate(batch):
-        with Session(work / f"each{index}", corner, deck, options) as session:
-            apart.update(session.run([job]))
+    for cell in measured:
+        for job in jobs(cell, [cell], corner, grid, history_ns):
+            with Session(work / job.name, corner, netlist([cell], grid.loads_ff[0]), options) as session:
+                apart.update(session.run([job]))
     each = time.time() - start
 
-    worst = max(abs(together[j.name][k] / apart[j.name][k] - 1) for j in batch for k in together[j.name])
-    print("| transients | one session (s) | one start each (s) | ratio | largest difference |")
+    def largest(found):
+        return max(abs(found[name][key] / apart[name][key] - 1) for name in apart for key in apart[name])
+
+    count = len(apart)
+    print(f"{count} transients of {', '.join(CELLS)}; the library fixture holds {len(library)} cells")
+    print("| way | ngspice starts | seconds | one start each over this | largest difference |")
     print("|---|---|---|---|---|")
-    print(f"| {len(batch)} | {one:.1f} | {each:.1f} | {each / one:.1f} | {worst:.2e} |")
+    print(f"| one session a cell | {len(measured)} | {per_cell:.1f} | {each / per_cell:.1f} | {largest(own):.2e} |")
+    print(f"| one session, whole library | 1 | {together:.1f} | {each / together:.1f} | {largest(whole):.2e} |")
+    print(f"| one start a transient | {count} | {each:.1f} | 1.0 | 0 |")
 
 
 if __name__ == "__main__":

@@ -250,6 +250,20 @@ A third review read the plan after the history, well-junction and sizing changes
      - The sweep uses ``nfet_01v8_lvt`` and ``pfet_01v8`` only; a regular-threshold follower is a
        study figure, never drawn.
      - pending ``study:sizing``
+   * - 24
+     - A cross-coupled tie (HI on the NMOS gate, LO on the PMOS gate) has a second stable state. With
+       1 G to the other rail its operating point at ss_027C_0v30 came out with HI at 0.25 mV and LO
+       at 0.2999 V.
+     - high
+     - Each output is driven by a device whose gate a diode-connected device of the other type
+       holds, so the cell has one state; its levels are a bench of their own.
+     - ``benches/tie_levels.sp``, rows ``tie_high`` and ``tie_low`` at every corner
+   * - 25
+     - With the step cap of H/50 alone, a rising delay at the slowest slew and least load came out
+       6 % short of a run with a twentieth of that cap, past the 5 % of ``signoff`` ``arcs``.
+     - medium
+     - The measured edge is written as 51 points, each a breakpoint of the transient.
+     - ``tests/test_measurements.py``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

@@ -6,6 +6,7 @@ Horizontal connections run on met1 tracks in the channel, short ones on li1 besi
 diffusion.
 """
 
+import itertools
 from dataclasses import dataclass, field
 
 from .drawing import Layout
@@ -262,10 +263,10 @@ class RowCell:
         ordered = sorted(self.pads)
         for (xa, ya, neta), (xb, yb, netb) in zip(ordered, ordered[1:]):
             gap = (xb - 135) - (xa + 135)
-            if ya == yb and gap < r.poly_space:
-                if neta != netb:
-                    raise LayoutError(f"{self.name}: pads of {neta} and {netb} collide at y={ya}")
+            if ya == yb and gap < r.poly_space and neta == netb:
                 layout.rect("poly", xa, ya - 165, xb, ya + 165)
+        boxes = [((x - 135, y - 165, x + 135, y + 165), net) for x, y, net in self.pads]
+        _keep_apart(self.name, "pads", boxes, r.poly_space)
         low = min(y for _, y, _ in self.pads) - 85 - r.npc_enclose_contact
         high = max(y for _, y, _ in self.pads) + 85 + r.npc_enclose_contact
         layout.rect("npc", 135, low, self.width - 135, high)
@@ -318,9 +319,11 @@ class RowCell:
             else:
                 for side in channel:
                     net = mid.node[side]
-                    if net not in self.plan.tracks:
+                    # a net with no other strap or pad ends at its pin
+                    ends = self.plan.tracks.get(net, self.plan.pins.get(net))
+                    if ends is None:
                         raise LayoutError(f"{self.name}: {net} ({side} side) needs a track")
-                    y = ROW.track_y(self.plan.tracks[net])
+                    y = ROW.track_y(ends)
                     if side == "n":
                         spans.append((self.straps[(index, "n")][0], y + 85, net))
                     else:
@@ -351,6 +354,7 @@ class RowCell:
 
     def _tracks(self):
         layout = self.layout
+        metal = []
         for x, y, net in self.pads:
             if net in self.plan.tracks:
                 self.vias.setdefault(net, []).append(x)
@@ -361,7 +365,10 @@ class RowCell:
             for x in xs:
                 layout.rect("mcon", x - 85, y - 85, x + 85, y + 85)
                 layout.rect("m1", x - 145, y - 115, x + 145, y + 115)
+                metal.append(((x - 145, y - 115, x + 145, y + 115), net))
             layout.rect("m1", min(xs), y - 70, max(xs), y + 70)
+            metal.append(((min(xs), y - 70, max(xs), y + 70), net))
+        _keep_apart(self.name, "met1 tracks", metal, self.rules.m1_space)
 
     def _bands(self):
         layout, width = self.layout, self.width
@@ -389,6 +396,18 @@ class RowCell:
                     raise LayoutError(f"{self.name}: input {port} has no pad on a track")
                 x, y = places[0]
             layout.pin("li", port, x - 85, y - 85, x + 85, y + 85)
+
+
+def _keep_apart(cell, what, boxes, space):
+    """Shapes of different nets on one layer keep the spacing rule, corners included."""
+    for (a, net_a), (b, net_b) in itertools.combinations(boxes, 2):
+        if net_a == net_b:
+            continue
+        dx = max(b[0] - a[2], a[0] - b[2], 0)
+        dy = max(b[1] - a[3], a[1] - b[3], 0)
+        if dx * dx + dy * dy < space * space:
+            raise LayoutError(f"{cell}: {what} of {net_a} and {net_b} are closer than {space} nm "
+                              f"at x={max(a[0], b[0])}, y={max(a[1], b[1])}")
 
 
 def draw_row_frame(layout, tapped=False):

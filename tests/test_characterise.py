@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from nudgebody.characterise import setup
+from nudgebody.characterise import cells, setup
 from nudgebody.characterise.run import Candidate, pick_point, slowest
 from nudgebody.spice.session import Job, SpiceError, check_operating_point, parse
 
@@ -127,3 +127,27 @@ def test_delay_and_slew_take_their_own_slowest_side_state(first, second):
     assert by_delay is options[0 if first[0] > second[0] else 1]
     assert by_slew is options[0 if first[1] > second[1] else 1]
     assert by_delay is not by_slew
+
+
+# FUNCTIONS
+
+def _verilog(tmp_path, body):
+    path = tmp_path / "cell.v"
+    path.write_text(f"module cell (output HI, output LO);\n{body}\nendmodule\n")
+    return path
+
+
+def test_constant_outputs_of_a_tie():
+    trees = cells._functions("cells/nb_tie_1/nb_tie_1.v")
+    assert trees == {"HI": 1, "LO": 0}
+    assert {o: cells._liberty(t) for o, t in trees.items()} == {"HI": "1", "LO": "0"}
+    assert cells._value(trees["HI"], {}) == 1
+
+
+@pytest.mark.parametrize("body, words", [("    assign HI = 1'b2;", "cannot read"),
+                                         ("    assign HI = 2'b11;", "cannot read"),
+                                         ("    assign HI = (1'b1;", "unbalanced")])
+def test_garbled_constant_names_its_file(tmp_path, body, words):
+    path = _verilog(tmp_path, body)
+    with pytest.raises(cells.CellError, match=re.escape(f"{path}: HI") + ".*" + words):
+        cells._functions(path)

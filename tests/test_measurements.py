@@ -73,11 +73,8 @@ def test_switching_energy_against_c_v_squared(inverter, tmp_path):
     assert falling < 0.2 * c_v2
 
 
-SLOWEST = pytest.param(32000, 0.5, 1, marks=pytest.mark.xfail(
-    strict=True, reason="miss:step_cap_slow_slew, the rising delay is 6 % short at the slowest slew and least load"))
-
-
-@pytest.mark.parametrize("slew_ns, load_ff, before", [(2000, 5.0, 0), SLOWEST])
+# the slowest slew at the least load is the case that the breakpoints along the measured edge mend
+@pytest.mark.parametrize("slew_ns, load_ff, before", [(2000, 5.0, 0), (32000, 0.5, 1)])
 def test_step_cap_leaves_delay_and_slew(inverter, tmp_path, slew_ns, load_ff, before):
     edge = Edge(inverter, "A", before, {})
     rises = before == 1

@@ -26,14 +26,17 @@ def on_track(box):
     return (x - ROW.site // 2) % ROW.site == 0 and (y - ROW.track // 2) % ROW.track == 0
 
 
-@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 18)])
+@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 18), ("nb_inv_4", 7),
+                                         ("nb_buf_8", 15), ("nb_nand2_1", 4), ("nb_nor2_1", 4), ("nb_tie_1", 4),
+                                         ("nb_fill_1", 1)])
 def test_cells_fill_whole_sites(cell, sites):
     layout = generator(cell).draw()
     assert layout.width == sites * ROW.site
     assert layout.height == ROW.height
 
 
-@pytest.mark.parametrize("cell", ["nb_inv_1", "nb_fa_zbb_1"])
+@pytest.mark.parametrize("cell", ["nb_inv_1", "nb_fa_zbb_1", "nb_inv_4", "nb_buf_8", "nb_nand2_1", "nb_nor2_1",
+                                  "nb_tie_1"])
 def test_signal_pins_sit_on_li1_tracks(cell):
     layout = generator(cell).draw()
     pins = layout.shapes["li.pin"]
@@ -57,7 +60,7 @@ def test_missing_device_is_refused():
 def test_colliding_pads_are_refused():
     plan = adder_plan()
     plan.tracks["B"] = plan.tracks["A"]
-    with pytest.raises(LayoutError, match="collide"):
+    with pytest.raises(LayoutError, match="pads of [AB] and [AB] are closer than 210 nm"):
         build(plan)
 
 
@@ -87,3 +90,50 @@ def test_straps_of_two_nets_that_cross_the_channel_are_refused():
                 pins={"D": 14, "GATE": 6, "Q": 9}, start=460)
     with pytest.raises(LayoutError, match="straps of D and f overlap"):
         RowCell("nb_crossed", CASES / "latch_crossed_gates.spice", plan).build()
+
+
+def _plan(cell, **changes):
+    plan = copy.deepcopy(generator(cell).PLAN)
+    for key, value in changes.items():
+        setattr(plan, key, dict(getattr(plan, key), **value))
+    return RowCell(cell, ROOT / f"cells/{cell}/{cell}.spice", plan)
+
+
+# A and ab pads sit on neighbouring gate columns 460 nm apart; one track (340 nm) between their
+# centres leaves 10 nm between the 330 nm pads and 190 nm across, under poly.2
+@pytest.mark.parametrize("track, fits", [(10, True), (9, False)])
+def test_pads_of_two_nets_on_neighbouring_columns(track, fits):
+    cell = _plan("nb_buf_8", tracks={"ab": track})
+    if fits:
+        cell.build()
+    else:
+        with pytest.raises(LayoutError, match="pads of (ab and A|A and ab) are closer than 210 nm"):
+            cell.build()
+
+
+# the via pads of Y's end strap and of A's nearest gate are 55 nm apart across, so their tracks
+# must not be neighbours
+@pytest.mark.parametrize("track, fits", [(8, True), (7, False)])
+def test_met1_of_two_tracks(track, fits):
+    cell = _plan("nb_inv_4", tracks={"A": track}, pins={"A": track})
+    if fits:
+        cell.build()
+    else:
+        with pytest.raises(LayoutError, match="met1 tracks of (Y and A|A and Y) are closer than 140 nm"):
+            cell.build()
+
+
+def test_output_strap_ends_at_its_pin():
+    layout = generator("nb_tie_1").draw()
+    tie = _plan("nb_tie_1")
+    tie.build()
+    (x, y0, y1), = tie.strap_x["HI"]
+    assert y0 == ROW.track_y(tie.plan.pins["HI"]) - 85
+    assert layout.width == 4 * ROW.site
+
+
+def test_output_with_neither_track_nor_pin_is_refused():
+    tie = _plan("nb_tie_1")
+    del tie.plan.pins["HI"]
+    with pytest.raises(LayoutError, match="HI \\(p side\\) needs a track"):
+        tie.build()

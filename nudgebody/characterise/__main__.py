@@ -1,8 +1,9 @@
-"""Characterises the library at every corner of the sign-off configuration, one session a
-corner, corners in parallel, and writes Liberty and Verilog views under build/."""
+"""Characterises the library at every corner of the sign-off configuration, one ngspice session for
+each cell and corner, sessions in parallel, and writes Liberty and Verilog views under build/."""
 
 import argparse
 import json
+import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -15,11 +16,21 @@ from .run import characterise, save
 ORDER = ("tt_027C_0v50", "tt_027C_0v30", "ss_027C_0v30")
 
 
-def _one(root, corner, grid, history_ns, build, names, options, netlists):
-    folder = Path(build) / "char" / corner.name
-    result = characterise(root, corner, grid, history_ns, folder, names, options, netlists)
+def _one(root, corner, grid, history_ns, build, name, options, netlists):
+    folder = Path(build) / "char" / corner.name / name
+    result = characterise(root, corner, grid, history_ns, folder, [name], options, netlists)
     save(result, folder / "results.json")
     return result
+
+
+def _gather(parts):
+    """One corner's results from those of its cells, in the order given."""
+    whole = dict(parts[0], cells={}, transients=0, seconds=0.0)
+    for part in parts:
+        whole["cells"].update(part["cells"])
+        whole["transients"] += part["transients"]
+        whole["seconds"] = round(whole["seconds"] + part["seconds"], 1)
+    return whole
 
 
 def main(argv=None):
@@ -56,20 +67,28 @@ def main(argv=None):
         results = {c.name: json.loads((Path(args.build) / "char" / c.name / "results.json").read_text())
                    for c in corners}
     else:
-        with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-            futures = {c.name: pool.submit(_one, root, c, grids[c.name], history_ns, args.build, logic, options,
-                                           args.netlists)
-                       for c in corners}
-            results = {name: future.result() for name, future in futures.items()}
+        # A session simulates its whole fixture in every transient, so each cell has a session of its
+        # own. The largest cells go first, so that the last sessions to start are short.
+        order = sorted(logic, key=lambda n: -Path(load(root, n, args.netlists).netlist).stat().st_size)
+        with ProcessPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(order) * len(corners))) as pool:
+            futures = {(c.name, n): pool.submit(_one, root, c, grids[c.name], history_ns, args.build, n, options,
+                                                args.netlists)
+                       for n in order for c in corners}
+            parts = {key: future.result() for key, future in futures.items()}
+        results = {c.name: _gather([parts[(c.name, n)] for n in logic]) for c in corners}
+        for name, result in results.items():
+            save(result, Path(args.build) / "char" / name / "results.json")
 
     for name, result in results.items():
         liberty.write(root, result, physical, Path(args.build) / "lib" / f"nudgebody__{name}.lib", names,
                       args.netlists)
-        print(f"{name}: {result['transients']} transients in {result['seconds']} s")
-    for cell in physical:
+        print(f"{name}: {result['transients']} transients in {result['seconds']} s of sessions")
+    # a cell with no input, such as a tie, has no delay to write
+    timed = [n for n in logic if load(root, n, args.netlists).inputs]
+    for cell in [n for n in names if n not in timed]:
         verilog.write(root / "cells" / cell / f"{cell}.v", Path(args.build) / "verilog" / f"{cell}.v", None)
     if set(ORDER) <= set(results):
-        for cell in logic:
+        for cell in timed:
             tables = {c: verilog.liberty_delays(Path(args.build) / "lib" / f"nudgebody__{c}.lib", cell) for c in ORDER}
             verilog.write(root / "cells" / cell / f"{cell}.v", Path(args.build) / "verilog" / f"{cell}.v",
                           verilog.specify(tables, ORDER))

@@ -64,10 +64,13 @@ class Cell:
 BINDING = {"|": 1, "^": 2, "&": 3}
 
 
+CONSTANT = re.compile(r"1'b[01]")
+
+
 def _tokens(text, where):
-    tokens = re.findall(r"\w+|[~!&|^()]|\S", text)
+    tokens = re.findall(r"1'b[01]|\w+|[~!&|^()]|\S", text)
     for token in tokens:
-        if not re.fullmatch(r"\w+|[~!&|^()]", token):
+        if not re.fullmatch(r"1'b[01]|\w+|[~!&|^()]", token):
             raise CellError(f"{where}: cannot read {token!r} in {text!r}")
     return tokens
 
@@ -84,6 +87,8 @@ def _parse(tokens, where, level=0):
             if not tokens or tokens.pop(0) != ")":
                 raise CellError(f"{where}: unbalanced parentheses")
             return tree
+        if CONSTANT.fullmatch(token):
+            return int(token[-1])
         if not re.fullmatch(r"[A-Za-z_]\w*", token):
             raise CellError(f"{where}: unexpected {token!r}")
         return token
@@ -96,14 +101,16 @@ def _parse(tokens, where, level=0):
 
 
 def _liberty(tree):
-    if isinstance(tree, str):
-        return tree
+    if isinstance(tree, (str, int)):
+        return str(tree)
     if tree[0] == "!":
         return "!" + _liberty(tree[1])
     return f"({_liberty(tree[1])}{tree[0]}{_liberty(tree[2])})"
 
 
 def _value(tree, levels):
+    if isinstance(tree, int):
+        return tree
     if isinstance(tree, str):
         return int(levels[tree])
     if tree[0] == "!":

@@ -9,6 +9,7 @@ from .cells import SUPPLIES
 THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW           # a straight ramp spends this share of its time in 20-80 %
+RAMP_POINTS = 50
 
 
 def node(cell, port):
@@ -60,6 +61,16 @@ def stimulus(cells, drives, loads_ff, default_load_ff, vdd, where):
             value = loads_ff.get((cell.name, output), default_load_ff)
             lines.append(f"alter {capacitor(cell, output)} = {value * 1e-15:.6g}")
     return lines
+
+
+def measured_ramp(start, ramp, before, after):
+    """PWL points of a measured edge. The points along it are breakpoints, which keep the time step
+    under a fiftieth of the ramp while the output switches during a slow edge; with the step cap
+    alone a rising delay at the slowest slew came out 6 % short."""
+    if before == after:
+        return [(start, before), (start + ramp, after)]
+    return [(start + ramp * k / RAMP_POINTS, before + (after - before) * k / RAMP_POINTS)
+            for k in range(RAMP_POINTS + 1)]
 
 
 @dataclass
@@ -116,8 +127,8 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
     drives = {}
     for pin in cell.inputs:
         if pin == edge.pin:
-            drives[(cell.name, pin)] = [(0.0, edge.after), (t1, edge.after), (t1 + ramp, edge.before),
-                                        (t2, edge.before), (t2 + ramp, edge.after)]
+            drives[(cell.name, pin)] = ([(0.0, edge.after), (t1, edge.after), (t1 + ramp, edge.before)]
+                                        + measured_ramp(t2, ramp, edge.before, edge.after))
         else:
             drives[(cell.name, pin)] = [(0.0, edge.side[pin])]
     loads = {(cell.name, output): value for output, value in loads_ff.items()}

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..spice.session import Job
 from . import setup
-from .fixture import RAMP_SHARE, delay_measure, node, slew_measure, source, stimulus, supply
+from .fixture import RAMP_SHARE, delay_measure, measured_ramp, node, slew_measure, source, stimulus, supply
 
 SETTLED = 0.1                   # share of the supply an output may lie from its rail when judged
 LEAKAGE_WINDOW = 0.1            # share of H at the end of a job over which the supply current is averaged
@@ -45,8 +45,8 @@ def sequence_job(name, cells, cell, corner, levels, shifts, ramps_s, loads_ff, d
         first, second = shifts.get(pin, (0.0, 0.0))
         ramp = ramps_s[pin]
         before, between, after = levels[pin]
-        drives[(cell.name, pin)] = [(0.0, before), (t1 + first, before), (t1 + first + ramp, between),
-                                    (t2 + second, between), (t2 + second + ramp, after)]
+        drives[(cell.name, pin)] = ([(0.0, before), (t1 + first, before), (t1 + first + ramp, between)]
+                                    + measured_ramp(t2 + second, ramp, between, after))
     loads = {(cell.name, output): value for output, value in loads_ff.items()}
     alters = stimulus(cells, drives, loads, default_load_ff, corner.vdd, name)
     analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {(t2 - t1) / window_steps:.6g}"

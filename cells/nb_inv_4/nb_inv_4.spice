@@ -1,0 +1,12 @@
+* nb_inv_4: inverter, four fingers of nb_inv_1
+* W values are rewritten by the sizing script; until it runs, NMOS is three times the PMOS width.
+.subckt nb_inv_4 A Y VPWR VGND VPB VNB
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XN3 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XN4 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends

@@ -1,0 +1,10 @@
+from pathlib import Path
+
+from nudgebody.rowcell import Plan, RowCell
+
+PLAN = Plan(n=["XNA", "XNB"], p=["XPA", "XPB"], tracks={"Y": 11}, pins={"A": 7, "B": 9, "Y": 11},
+            start=460, flip={"XNA"})
+
+
+def draw():
+    return RowCell("nb_nor2_1", Path(__file__).with_name("nb_nor2_1.spice"), PLAN).build()

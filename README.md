@@ -67,6 +67,12 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 | `nb_latch_1` | register-file latch bit, transparent while GATE is high | 5.52 x 6.12 | drawn and model checks pass |
 | `nb_icg_1` | write clock gate, GCLK = CLK and GATE latched while CLK is low | 6.44 x 6.12 | drawn and model checks pass |
 | `nb_aoi22_glbb_1` | read select, Y = !(A1 A2 + B1 B2), gate-level body bias, one BBG | 18.40 x 12.24 | drawn and model checks pass |
+| `nb_inv_4` | inverter, four fingers of `nb_inv_1` | 3.22 x 6.12 | drawn and model checks pass |
+| `nb_buf_8` | word-line buffer, X = A, two and eight fingers | 6.90 x 6.12 | drawn and model checks pass |
+| `nb_nand2_1` | Y = !(A B), for the block's decoders | 1.84 x 6.12 | drawn and model checks pass |
+| `nb_nor2_1` | Y = !(A + B), for the block's decoders | 1.84 x 6.12 | drawn and model checks pass |
+| `nb_tie_1` | HI and LO, each the drain of a device held by a diode-connected one | 1.84 x 6.12 | drawn checks and level bench pass |
+| `nb_fill_1` | filler, rails and wells only | 0.46 x 6.12 | drawn checks pass |
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
@@ -87,6 +93,19 @@ input NMOS shares its column with the feedback's clock PMOS, and the input PMOS 
 clock NMOS, which leaves one gate net in every column. The reasons for the latch's topology and its
 margins are in `cells/nb_latch_1/README.md`.
 
+The row cells for the block follow the same plan. `nb_inv_4` and the output stage of `nb_buf_8`
+are fingers of the `nb_inv_1` devices that share their source and drain columns. The buffer's
+output stage is split around its first stage, so that X has a strap at the row's left end, which
+is the only place where it lands on a site track while an A pad does too. Its schematic gives the
+sizing: a word line is 16 latch GATE pins and about 90 um of met1, about 95 fF, and the two stages
+of two and eight fingers each work at a stage effort of 4 to 5. `nb_tie_1` drives HI from a PMOS
+whose gate is held low by a diode-connected NMOS, and LO from an NMOS held by a diode-connected
+PMOS. A cross-coupled tie was tried first and has a second stable state: with 1 G to the other
+rail its operating point at ss_027C_0v30 came out with HI low. The tie has no input, so `signoff`
+judges it by `benches/tie_levels.sp`, whose rows ask for HI above 90 % and LO below 10 % of the
+supply with 10 G to the other rail at every corner. `nb_fill_1` is one site of rails, wells and
+implants.
+
 GLBB cells are double height on `nb_dbl`. Their device rows are placed on the grid of
 `nudgebody/router.py`, a negotiated-congestion router on li1 and met1, which joins them. The well
 plan, the size and what sets it are in `cells/nb_fa_glbb_1/README.md`, and for the read select,
@@ -97,7 +116,7 @@ whose one island and one body n-well cost 11.4 times the area of a ZBB AOI22, in
 
 `lib/nudgebody__tt_027C_0v30.lib`, `lib/nudgebody__ss_027C_0v30.lib` and
 `lib/nudgebody__tt_027C_0v50.lib` come from our own ngspice runs on the netlists of
-`signoff extract`, one ngspice session per corner. The netlist of a GLBB cell carries no well
+`signoff extract`, one ngspice session for each cell and corner. The netlist of a GLBB cell carries no well
 junction, so `python -m nudgebody.junctions` (the `annotate` target) adds the p-well island to
 deep n-well and n-well to substrate junctions of every body net, sized from the wells of the built
 GDS, with the kit's own diode cards less their series resistance. The Liberty header names the
@@ -106,19 +125,21 @@ edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate is slower shor
 last switched. The Verilog models carry `specify` delays read back from these files. The method,
 FO4, the choice of H and the run times are in `doc/characterisation.md`.
 
-| corner | FO4 (us) | slew grid (us) | transients | seconds (8 cores, corners in parallel) |
+| corner | FO4 (us) | slew grid (us) | transients | seconds in sessions |
 |---|---|---|---|---|
-| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2362 | 1565 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133 | 2342 | 1342 |
-| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2382 | 2024 |
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2734 | 544 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133 | 2694 | 522 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2674 | 633 |
+
+The 33 sessions of the row cells' landing took 246 s of wall time on 8 cores (`make characterise`,
+with a CI run sharing the machine).
 
 `signoff` re-simulates the arcs on the netlists without junctions. Where that alone moves a GLBB
 table entry past its 5 %, the entry stands in `signoff/pending` in a row of its own that starts
 with 'tool:' and gives both values.
 
-`make bench` runs `benchmarks/session_speed.py`: the same ten transients took 15.7 s in one
-session and 155.4 s with one ngspice start each, a ratio of 9.9, on a machine that was running
-other simulations at the time.
+`make bench` runs `benchmarks/session_speed.py`: 18 transients took 27.7 s in one session a cell,
+29.4 s in one session on the fixture of all eleven cells and 131.3 s with one ngspice start each.
 
 ## Studies
 

@@ -3,18 +3,18 @@
 The timing and power views come from our own ngspice runs on the netlists that `signoff extract`
 writes (`build/extracted/`), with the well junctions added to GLBB cells (`build/annotated/`, see
 below). `python -m nudgebody.characterise` (the `characterise` target of the Makefile) runs one
-ngspice process per corner, the three corners in parallel, and writes
+ngspice process for each cell and corner, as many in parallel as the machine has cores, and writes
 `build/lib/nudgebody__CORNER.lib` and the Verilog models with their `specify` delays in
 `build/verilog/`. `make views` copies them over the committed ones, and `signoff`'s `rebuilt`
 check compares the two on every run.
 
 ## Session
 
-Each corner's process runs in pipe mode in its own folder (`build/char/CORNER/`), with
-`OMP_NUM_THREADS=1` and `num_threads=1`. It reads the models and every cell's extracted netlist
-once, as one fixture: every cell is instantiated, each input on a piecewise-linear source and each
-output on a capacitor. A job sets every source's waveform and every load of the fixture with
-`alter` and runs one analysis, so that no job inherits another's stimulus and none needs a `reset`.
+Each process runs in pipe mode in its own folder (`build/char/CORNER/CELL/`), with
+`OMP_NUM_THREADS=1` and `num_threads=1`. It reads the models and the cell's netlist once, as a
+fixture: the cell with each input on a piecewise-linear source and each output on a capacitor. A
+job sets every source's waveform and every load of the fixture with `alter` and runs one analysis,
+so that no job inherits another's stimulus and none needs a `reset`. The largest cells start first.
 Every result is echoed with its job's name, and a missing or unreadable value stops the run with
 the job named. Every analysis starts from a DC operating point
 that is printed and checked: a node more than 50 mV outside the rails stops the run with the node
@@ -24,7 +24,7 @@ and its voltage named, so that a diverged solution is never taken for a result.
 |---|---|
 | delay | 50 % of the input to 50 % of the output |
 | slew | 20 % to 80 % of the output, the Liberty's thresholds |
-| input edge | a straight ramp whose 20 to 80 % time is the table's slew |
+| input edge | a straight ramp whose 20 to 80 % time is the table's slew, given as 51 points that are breakpoints of the transient |
 | history | the input makes the opposite edge H before the measured one, so the output last switched H before it |
 | side state | every side state that moves the output is simulated at five grid points (centre and corners); the slowest delay's and the slowest slew's side states of every point run on the rest of the grid, reusing the search runs, and each point keeps the slowest delay in the delay table and the slowest slew in the transition table, which may come from another side state |
 | leakage | DC operating point for every input state, VPWR current times VDD |
@@ -145,36 +145,53 @@ The read select `nb_aoi22_glbb_1` carries 13 um2 of island on its one body net, 
 `signoff` run failed 54 items of `arcs`. Our characteriser on `signoff`'s netlist came within 5 % of
 `signoff` on 48 of them, which stand in 'tool:' rows. The other six are our own misses and stand in
 rows without 'tool:'. Five are rising delays at the slowest slew (32 us at tt_027C_0v30, 133 us at
-ss_027C_0v30), where the output crosses half the supply within about a microsecond of the input and
-`signoff` reads -0.49 to 0.90 us at tt_027C_0v30. The step cap of H/50 is too coarse there: on
-`nb_inv_1` at the same slew and 0.5 fF it gives a rising delay 6.1 % shorter than a cap of H/1000
-(`miss:step_cap_slow_slew`). The sixth is the energy from A1, negative in our table, which the
-internal-energy method of `views:glbb_energy` is to replace.
+ss_027C_0v30), where the output crosses half the supply within about a microsecond of the input.
+There our run on `signoff`'s netlist is 10 to 22 % (150 to 230 ns) from `signoff`'s value. The
+sixth is the energy from A1, negative in our table, which the internal-energy method of
+`views:glbb_energy` is to replace.
+
+At that slowest slew the step cap of H/50 alone made the rising delay of `nb_inv_1` at 0.5 fF 6.1 %
+shorter than a cap of H/1000 (2057 ns against 2191 ns). Since the row cells' landing the measured
+edge is drawn as 51 points, each a breakpoint, which holds the step under a fiftieth of the ramp
+while the output switches: with them the two caps agree within 0.02 % (2186.4 and 2186.1 ns), and
+`tests/test_measurements.py` holds that case to 1 %. The five read-select items stayed, so the step
+was not their cause.
 
 ## Runs
 
-The characterisation of the read select's landing (`make characterise`, 8 cores, three corners in
-parallel, with cell drawing and other characterisation runs sharing the machine):
+The characterisation of the row cells' landing (`make characterise`, 8 cores, 33 sessions of
+eleven cells at three corners, with a CI run sharing the machine) took 246 s of wall time:
 
-| corner | transients | seconds |
+| corner | transients | seconds in sessions |
 |---|---|---|
-| tt_027C_0v30 | 2362 | 1565 |
-| ss_027C_0v30 | 2342 | 1342 |
-| tt_027C_0v50 | 2382 | 2024 |
+| tt_027C_0v30 | 2734 | 544 |
+| ss_027C_0v30 | 2694 | 522 |
+| tt_027C_0v50 | 2674 | 633 |
 
-The read select added about 410 transients a corner to the 1954, 1934 and 1974 of the latch's
-landing. The latch and the clock gate had added about 490 transients a corner. The slowest-slew side states
-that run on the whole grid beside the slowest-delay ones raised the combinational count by a
-third to a half over the first landing (1104, 1004 and 984).
+Until the read select's landing every corner ran in one session whose fixture held every cell,
+and that landing's run took 1342 to 2024 s a corner for 2342 to 2382 transients. A transient
+simulates the whole fixture, so its cost grew with the library: on that landing's fixture of six
+cells an inverter transient took 0.6 s, against 0.017 s with the inverter alone, while reading the
+models takes 6 to 8 s a session. Merging the jobs of different cells into shared runs, one job of
+each cell a run, was tried on the six new cells: at tt_027C_0v30 it cut their runs from 312 to 104
+and their session time from 52 s to 34 s, but it moved delays at the slowest slew by up to 4.8 %
+(`nb_nand2_1`), because the other cells' time points changed the steps there. Each cell therefore
+has a session of its own at each corner, and the models are read 33 times instead of 3. The
+breakpoints along the measured edge added 20 % to the session time (1410 s without them). The
+first landing's `reset`, which re-processed the fixture for every job, has been gone since the
+latch's landing, where `alter` on the sources' and capacitors' instance parameters replaced it.
 
-The first landing changed the stimulus with `alterparam` and `reset`, and the reset re-processed
-the whole fixture: with five cells it took 0.47 s beside a 0.42 s inverter transient. `alter` on
-the sources' and capacitors' instance parameters needs no reset, and on six delays and slews of
-three cells it gave the same delays within 0.01 % and slews within 0.8 %. The characterisation of
-the GLBB adder alone on `signoff`'s netlist took 183 s at tt_027C_0v30 this way, against 351 s with
-`reset`. A transient still simulates every cell of the fixture, so its cost grows with the library.
-`benchmarks/session_speed.py` ran the same ten transients both ways: 15.7 s in one session, models
-read once, against 155.4 s with one ngspice start each, a ratio of 9.9, with equal results.
+`benchmarks/session_speed.py` (`make bench`) runs 18 transients of `nb_inv_1`, `nb_fa_zbb_1` and
+`nb_fa_glbb_1` three ways. On the row cells' landing, with nothing else running:
+
+| way | ngspice starts | seconds | one start each over this |
+|---|---|---|---|
+| one session a cell, as the characteriser runs | 3 | 27.7 | 4.7 |
+| one session on the fixture of all eleven cells | 1 | 29.4 | 4.5 |
+| one ngspice start a transient | 18 | 131.3 | 1 |
+
+Reading the models takes most of the first way's time here. The characteriser runs 52 to 726
+transients in a session of a cell with inputs, over which that start is spread.
 
 ## Checks against hand calculations
 
