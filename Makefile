@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/*.py)
 
-.PHONY: all venv gds lef extract annotate characterise views unit signoff test bench clean
+.PHONY: all venv gds lef extract annotate characterise views sizing unit signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract annotate characterise
@@ -62,6 +62,12 @@ views: lef characterise
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(LIBS) lib/
 
+# SIZING STUDY
+sizing: build/sizing/table.md
+
+build/sizing/table.md: $(ANNOTATED) nudgebody/sizing.py $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) signoff/nudgebody.toml $(foreach c,nb_fa_zbb_1 nb_fa_glbb_1,cells/$(c)/$(c).spice)
+	$(TIMED) sizing $(PY) -m nudgebody.sizing
+
 bench: all
 	$(PY) benchmarks/session_speed.py
 
@@ -71,7 +77,9 @@ unit: all
 signoff: all
 	$(TIMED) signoff signoff run $(CONFIG)
 
-test: unit signoff
+test: unit sizing signoff
+	@echo "--- sizing study (build/sizing/table.md)"
+	@cat build/sizing/table.md
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

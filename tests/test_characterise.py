@@ -4,7 +4,7 @@ import pytest
 
 from nudgebody.characterise import cells, setup
 from nudgebody.characterise.run import Candidate, pick_point, slowest
-from nudgebody.spice.session import Job, SpiceError, check_operating_point, parse
+from nudgebody.spice.session import Job, Session, SpiceError, check_operating_point, parse
 
 GOOD_GRID = """[c]
 slews_ns = [1, 2, 3, 4, 5]
@@ -151,3 +151,12 @@ def test_garbled_constant_names_its_file(tmp_path, body, words):
     path = _verilog(tmp_path, body)
     with pytest.raises(cells.CellError, match=re.escape(f"{path}: HI") + ".*" + words):
         cells._functions(path)
+
+
+def test_a_deck_that_does_not_parse_fails(tmp_path):
+    # 0.063 um is under every bin of the kit's PMOS, so the circuit has no model and is not parsed
+    deck = "vdd vdd 0 {vdd}\nxp out 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.063 l=0.15\n"
+    corner = next(c for c in setup.corners() if c.name == "tt_027C_0v30")
+    with Session(tmp_path / "bad", corner, deck, setup.spice_options()) as session:
+        with pytest.raises(SpiceError, match="circuit not parsed"):
+            session.run([Job("op", analysis="op", measures=[("v", "let v(out)")])])

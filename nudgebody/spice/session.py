@@ -165,8 +165,9 @@ class Session:
             out.append(line.rstrip("\n"))
         text = "\n".join(out)
         self.log.write(text + "\n")
-        if re.search(r"^Error: .*(?:could not find|unknown|syntax)", text, re.M | re.I):
-            raise SpiceError(f"{self.folder}: {_error_near(text, '')}")
+        failed = re.search(r"^Error: .*(?:could not find|unknown|syntax|circuit not parsed).*$", text, re.M | re.I)
+        if failed:
+            raise SpiceError(f"{self.folder}: {failed.group(0).strip()}")
         return text
 
     def run(self, jobs):

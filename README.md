@@ -152,6 +152,13 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 | `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays with and without well junctions at both CI corners |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |
 | `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
+| `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the ZBB adder widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI; `sizing/README.md`) |
+
+The sizing study answers the library's first question. At TT 0.3 V, with the ZBB adder widened
+by 7.67 fingers to the leakage of the GLBB adder with its best BBG followers, the GLBB adder's mean
+delay after H is 1.14 times the ZBB adder's at 1.2 fF, only A to SUM falling is faster (by 3.6 %),
+the ripple-carry stage is 9 to 19 % slower, and the two cost about the same area (389 um2 estimated
+against 383 um2). The schematics are not re-sized yet (`study:sizing` in `signoff/pending`).
 
 The latch margin study on the extracted `nb_latch_1` at 27 C gave these figures, and `signoff`
 runs the same hold bench and write deck as the rows `latch_hold`, `latch_written` and
@@ -170,21 +177,21 @@ supply. The method and the topology comparison are in `cells/nb_latch_1/README.m
 ## CI
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
-each stage with the core count. Its run on a clean clone of the latch and clock gate landing
-(commit ff722de), on 8 cores with nothing else running, took:
+each stage with the core count. Two runs on clean clones of the row cells' landing (commit
+0b76aad), the first on 8 cores while one single-threaded sizing run shared the machine, the
+second pinned to two cores with `taskset -c 0,1 bash .ci/run` while other work ran on the other six:
 
-| stage | seconds |
-|---|---|
-| install (venv and packages) | 57 |
-| layout | 47 |
-| lef | 6 |
-| extract | 3 |
-| annotate | 0 |
-| characterise (three corners in parallel) | 1715 |
-| unit tests | 276 |
-| signoff run | 108 |
-| total | 2212 |
+| stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| install (venv and packages) | 51 | 50 |
+| layout | 45 | 40 |
+| lef | 9 | 9 |
+| extract | 3 | 8 |
+| annotate | 1 | 0 |
+| characterise (33 sessions) | 234 | 819 |
+| unit tests | 230 | 240 |
+| signoff run | 116 | 267 |
+| total | 689 | 1433 |
 
-The characterisation is three quarters of the run. Every transient simulates the whole fixture of
-six cells, so its cost grows with the library. Its three corners are three single-threaded
-processes, so on two cores they would share them; that case has not been run here.
+On two cores the run takes 24 minutes of the 60, which leaves about half an hour for the block's
+flow. The characterisation is the largest stage: its 1700 s of sessions share the two cores.
