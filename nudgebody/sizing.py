@@ -364,7 +364,8 @@ def main(argv=None):
     corner = next(c for c in setup.corners() if c.name == CORNER)
     options = setup.spice_options()
     history = setup.history_ns()
-    folder = Path(args.build) / "sizing"
+    # every session runs in its own folder, so the netlists it includes are named by absolute paths
+    folder = Path(args.build).resolve() / "sizing"
     for name in ("nb_fa_zbb_1", "nb_fa_glbb_1"):
         check_stacks(setup.ROOT / "cells" / name / f"{name}.spice")
 

@@ -208,6 +208,19 @@ A falling output draws 0.015 fJ from the supply. The tests allow 25 % on the del
 the energy, which a factor of two or a swapped edge would break. The leakage of both inverter
 states moves by less than 1 % when gmin drops from 1e-18 to 1e-21.
 
+`tests/test_drive.py` checks the drive of the two strong cells the same way, at tt_027C_0v50 with
+200 fF and a 5 ns input slew, short against the delay as the hand value assumes a step. The
+currents come from whole extracted cells with the output held at a quarter or three quarters of the
+supply. The buffer's hand value adds its first stage, two `nb_inv_1` NMOS driving the eight output
+fingers, whose gates are taken as twice the A pin charge of `nb_inv_4`:
+
+| figure | ngspice | hand | ratio |
+|---|---|---|---|
+| `nb_inv_4` falling delay, C VDD / 2I of its four NMOS | 79.3 ns | 70.7 ns | 1.12 |
+| `nb_buf_8` rising delay, both stages | 398 ns | 13 + 325 ns | 1.18 |
+
+The test allows 30 %.
+
 ## Latch and clock gate
 
 `nb_latch_1` and `nb_icg_1` run in the same session as the combinational cells
