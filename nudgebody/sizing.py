@@ -254,7 +254,8 @@ def adders(folder, fingers, bbg=(1, 1)):
     """The ZBB adder at the finger multiplier, from its extracted netlist, and the GLBB adder with its
     BBG followers at the multipliers bbg (NMOS, PMOS), from its annotated netlist."""
     zbb, glbb = (load(setup.ROOT, name) for name in ("nb_fa_zbb_1", "nb_fa_glbb_1"))
-    folder = Path(folder)
+    # each session runs in its own folder, so the netlists it includes are named by absolute paths
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     widened = folder / "nb_fa_zbb_1.spice"
     widened.write_text(f".param fingers={fingers:.6g}\n" + fingered(Path(zbb.netlist).read_text(), "fingers"))
@@ -364,8 +365,7 @@ def main(argv=None):
     corner = next(c for c in setup.corners() if c.name == CORNER)
     options = setup.spice_options()
     history = setup.history_ns()
-    # every session runs in its own folder, so the netlists it includes are named by absolute paths
-    folder = Path(args.build).resolve() / "sizing"
+    folder = Path(args.build) / "sizing"
     for name in ("nb_fa_zbb_1", "nb_fa_glbb_1"):
         check_stacks(setup.ROOT / "cells" / name / f"{name}.spice")
 

@@ -124,3 +124,12 @@ def test_k_of_one_device_against_the_on_currents(tmp_path):
     hand = (found["n"] / 1.26) / (found["p"] / 0.42)
     ratios, _, _ = sizing.stack_ratios(tmp_path / "stacks", CORNER, setup.spice_options())
     assert ratios[1] == pytest.approx(hand, rel=0.25)
+
+
+@pytest.mark.usefixtures("built")
+def test_variant_netlists_are_named_by_absolute_paths(tmp_path, monkeypatch):
+    # a session runs in a folder of its own, where a relative include would not be found
+    monkeypatch.chdir(tmp_path)
+    cells = sizing.adders(Path("build/sizing/variant"), 2.0, (2, 1))
+    assert all(Path(cell.netlist).is_absolute() and Path(cell.netlist).exists() for cell in cells)
+    assert "m={bbgn}" in Path(cells[1].netlist).read_text()
