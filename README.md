@@ -195,3 +195,6 @@ second pinned to two cores with `taskset -c 0,1 bash .ci/run` while other work r
 
 On two cores the run takes 24 minutes of the 60, which leaves about half an hour for the block's
 flow. The characterisation is the largest stage: its 1700 s of sessions share the two cores.
+The sizing landing added the sizing stage. Its run pinned to two cores (commit 8c45007) took
+1877 s in all, with characterise 790 s, unit tests 267 s, sizing 454 s and signoff 274 s, which
+leaves 29 minutes for the block.
