@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from . import wells
 from .blocks import DIFF_END, RowSpec, draw_row, tap_centre
 from .drawing import Layout
-from .router import HALF, SPACE, X_STEP, Router, _gap, node_x, node_y
+from .router import HALF, SPACE, X_STEP, Router, box_gap, node_x, node_y
 from .rowcell import LayoutError, _run_nodes
 from .schematic import read
 from .template import ROW
@@ -189,7 +189,7 @@ def _check_pin_clear(cell, router, port, box):
         if net == port:
             continue
         x, y = node_x(i), node_y(j)
-        if _gap((x - HALF, y - HALF, x + HALF, y + HALF), box) < SPACE["li"]:
+        if box_gap((x - HALF, y - HALF, x + HALF, y + HALF), box) < SPACE["li"]:
             raise LayoutError(f"{cell}: pin {port} at {box} is too close to {net}")
 
 

@@ -32,7 +32,7 @@ def node_y(j):
     return Y_OFFSET + j * Y_STEP
 
 
-def _gap(box, other):
+def box_gap(box, other):
     """Chebyshev gap between two boxes, negative when they overlap."""
     dx = max(other[0] - box[2], box[0] - other[2])
     dy = max(other[1] - box[3], box[1] - other[3])
@@ -74,7 +74,7 @@ class Router:
             for j in range(j0, j1 + 1):
                 x, y = node_x(i), node_y(j)
                 square = (x - HALF, y - HALF, x + HALF, y + HALF)
-                gap = _gap(square, box)
+                gap = box_gap(square, box)
                 node = (i, j)
                 if gap < 0 and net is not None:
                     if self.owner[layer].get(node, net) != net:
@@ -86,7 +86,7 @@ class Router:
                     self.blocked[layer].add(node)
                 if layer == "m1":
                     pad = (x - PAD[0], y - PAD[1], x + PAD[0], y + PAD[1])
-                    pad_gap = _gap(pad, box)
+                    pad_gap = box_gap(pad, box)
                     if pad_gap < SPACE[layer] and not (gap < 0 and net is not None):
                         self.via_blocked.add(node)
         if terminal:
@@ -100,7 +100,7 @@ class Router:
         for i in range(max(0, box[0] // X_STEP - 2), min(self.columns, box[2] // X_STEP + 3)):
             for j in range(max(0, (box[1] - Y_OFFSET) // Y_STEP - 2), min(self.rows, (box[3] - Y_OFFSET) // Y_STEP + 3)):
                 x, y = node_x(i), node_y(j)
-                if _gap((x - HALF, y - HALF, x + HALF, y + HALF), box) < 190:
+                if box_gap((x - HALF, y - HALF, x + HALF, y + HALF), box) < 190:
                     self.via_blocked.add((i, j))
 
     def terminal(self, net, nodes):

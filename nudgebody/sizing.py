@@ -149,26 +149,24 @@ def stack_job(name, ratios, wn, vdd):
     return Job(name, params=params, analysis="tran 10n 41u 0 50n", measures=measures)
 
 
+DEVICE = re.compile(r"^X\S*\s.*\bsky130_fd_pr__[np]fet_01v8(_lvt)?\b")
+
+
+def _devices(text, change):
+    """The netlist with change applied to every device line."""
+    return "\n".join(change(line) if DEVICE.match(line) else line for line in text.splitlines()) + "\n"
+
+
 def fingered(text, multiplier_param):
     """An extracted netlist whose every device carries m={multiplier_param}."""
-    lines = []
-    for line in text.splitlines():
-        if re.match(r"^X\S*\s.*\bsky130_fd_pr__[np]fet_01v8(_lvt)?\b", line):
-            line = f"{line} m={{{multiplier_param}}}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return _devices(text, lambda line: f"{line} m={{{multiplier_param}}}")
 
 
 def widened(text, factor):
     """An extracted netlist whose every device is one device factor times as wide, across the bins."""
     def scale(match):
         return f"{match.group(1)}={float(match.group(2)) * factor:.6g}"
-    lines = []
-    for line in text.splitlines():
-        if re.match(r"^X\S*\s.*\bsky130_fd_pr__[np]fet_01v8(_lvt)?\b", line):
-            line = re.sub(r"\b(w|ad|as|pd|ps)=([0-9.e+-]+)", scale, line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return _devices(text, lambda line: re.sub(r"\b(w|ad|as|pd|ps)=([0-9.e+-]+)", scale, line))
 
 
 # STUDIES
@@ -217,8 +215,7 @@ def leakage_match(folder, corner, options, bbg=(1, 1)):
         fingers, found = match(ratio)
 
     # the same total width as single devices across the kit's bins
-    wide = adders(Path(folder) / "wide", 1.0, bbg)
-    wide[0].netlist.write_text(widened(Path(load(setup.ROOT, "nb_fa_zbb_1").netlist).read_text(), fingers))
+    wide = adders(Path(folder) / "wide", fingers, bbg, across=True)
     with Session(Path(folder) / "wide" / "run", corner, netlist(wide, LOAD_FF), options) as session:
         jobs = [leakage_job(f"w{k}", wide, wide[0], state, corner) for k, state in enumerate(states)]
         found_wide = session.run(jobs)
@@ -250,16 +247,19 @@ def followers(text, name):
     return "\n".join(lines) + "\n"
 
 
-def adders(folder, fingers, bbg=(1, 1)):
+def adders(folder, fingers, bbg=(1, 1), across=False):
     """The ZBB adder at the finger multiplier, from its extracted netlist, and the GLBB adder with its
-    BBG followers at the multipliers bbg (NMOS, PMOS), from its annotated netlist."""
+    BBG followers at the multipliers bbg (NMOS, PMOS), from its annotated netlist. With across, the
+    ZBB devices are single devices that many times as wide instead of fingers."""
     zbb, glbb = (load(setup.ROOT, name) for name in ("nb_fa_zbb_1", "nb_fa_glbb_1"))
     # each session runs in its own folder, so the netlists it includes are named by absolute paths
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    widened = folder / "nb_fa_zbb_1.spice"
-    widened.write_text(f".param fingers={fingers:.6g}\n" + fingered(Path(zbb.netlist).read_text(), "fingers"))
-    zbb.netlist = widened
+    variant = folder / "nb_fa_zbb_1.spice"
+    text = Path(zbb.netlist).read_text()
+    variant.write_text(widened(text, fingers) if across
+                       else f".param fingers={fingers:.6g}\n" + fingered(text, "fingers"))
+    zbb.netlist = variant
     biased = folder / "nb_fa_glbb_1.spice"
     biased.write_text(f".param bbgn={bbg[0]:g} bbgp={bbg[1]:g}\n" + followers(Path(glbb.netlist).read_text(),
                                                                                 glbb.netlist))

@@ -57,7 +57,8 @@ def main(argv=None):
         if unknown:
             raise setup.SetupError(f"{setup.CONFIG}: no library cell {', '.join(sorted(unknown))}")
         names = [n for n in names if n in args.cells.split(",")]
-    logic = [n for n in names if load(root, n, args.netlists).outputs]
+    infos = {n: load(root, n, args.netlists) for n in names}
+    logic = [n for n in names if infos[n].outputs]
     physical = [n for n in names if n not in logic]
     for corner in corners:
         if corner.name not in grids:
@@ -69,7 +70,7 @@ def main(argv=None):
     else:
         # A session simulates its whole fixture in every transient, so each cell has a session of its
         # own. The largest cells go first, so that the last sessions to start are short.
-        order = sorted(logic, key=lambda n: -Path(load(root, n, args.netlists).netlist).stat().st_size)
+        order = sorted(logic, key=lambda n: -Path(infos[n].netlist).stat().st_size)
         with ProcessPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(order) * len(corners))) as pool:
             futures = {(c.name, n): pool.submit(_one, root, c, grids[c.name], history_ns, args.build, n, options,
                                                 args.netlists)
@@ -84,7 +85,7 @@ def main(argv=None):
                       args.netlists)
         print(f"{name}: {result['transients']} transients in {result['seconds']} s of sessions")
     # a cell with no input, such as a tie, has no delay to write
-    timed = [n for n in logic if load(root, n, args.netlists).inputs]
+    timed = [n for n in logic if infos[n].inputs]
     for cell in [n for n in names if n not in timed]:
         verilog.write(root / "cells" / cell / f"{cell}.v", Path(args.build) / "verilog" / f"{cell}.v", None)
     if set(ORDER) <= set(results):

@@ -67,10 +67,13 @@ BINDING = {"|": 1, "^": 2, "&": 3}
 CONSTANT = re.compile(r"1'b[01]")
 
 
+TOKEN = re.compile(rf"{CONSTANT.pattern}|\w+|[~!&|^()]")
+
+
 def _tokens(text, where):
-    tokens = re.findall(r"1'b[01]|\w+|[~!&|^()]|\S", text)
+    tokens = re.findall(rf"{TOKEN.pattern}|\S", text)
     for token in tokens:
-        if not re.fullmatch(r"1'b[01]|\w+|[~!&|^()]", token):
+        if not TOKEN.fullmatch(token):
             raise CellError(f"{where}: cannot read {token!r} in {text!r}")
     return tokens
 
