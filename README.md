@@ -11,8 +11,8 @@ netlist with our own ngspice runs.
 On a fresh machine, from the project root:
 
 ```
-make          # layout, LEF and extracted netlists of every cell
-make test     # unit tests, signoff run signoff/nudgebody.toml, then the open items
+make          # layout, LEF, extracted and annotated netlists, Liberty and Verilog of every cell
+make test     # unit tests, the sizing study, signoff run signoff/nudgebody.toml, then the open items
 ```
 
 Both targets first create `.venv` and install the Python packages of `pyproject.toml` into it.
