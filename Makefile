@@ -65,7 +65,7 @@ views: lef characterise
 # SIZING STUDY
 sizing: build/sizing/table.md
 
-build/sizing/table.md: $(ANNOTATED) nudgebody/sizing.py $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) signoff/nudgebody.toml $(foreach c,nb_fa_zbb_1 nb_fa_glbb_1,cells/$(c)/$(c).spice)
+build/sizing/table.md: $(ANNOTATED) nudgebody/sizing.py nudgebody/resize.py $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	$(TIMED) sizing $(PY) -m nudgebody.sizing
 
 bench: all
@@ -77,7 +77,9 @@ unit: all
 signoff: all
 	$(TIMED) signoff signoff run $(CONFIG)
 
-test: unit sizing signoff
+# the three stages only read the built views, so they run side by side
+test: all
+	$(MAKE) -j3 unit sizing signoff
 	@echo "--- sizing study (build/sizing/table.md)"
 	@cat build/sizing/table.md
 	@echo "--- signoff/pending"

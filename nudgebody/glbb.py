@@ -6,14 +6,16 @@ from dataclasses import dataclass, field
 from . import wells
 from .blocks import DIFF_END, RowSpec, draw_row, tap_centre
 from .drawing import Layout
-from .router import HALF, SPACE, X_STEP, Router, box_gap, node_x, node_y
+from .router import HALF, SPACE, X_STEP, Y_OFFSET, Y_STEP, Router, box_gap, node_x, node_y
 from .rowcell import LayoutError, _run_nodes
 from .schematic import read
-from .template import ROW
+from .template import ROW, rules
 
 PITCH = 2 * X_STEP
 ISLAND_EDGE = 4670                      # n diffusion bottom in every island
 ISLAND_PADS = (19, 21)
+FOLLOWER_X = 920
+FOLLOWER_EDGE = 560                     # BBG NMOS diffusion, 0.38 um plus the LVTN enclosure from the edge
 SIGNAL_PIN_HEIGHT = 510
 
 
@@ -21,11 +23,53 @@ def up(value, step=PITCH):
     return -(-value // step) * step
 
 
+# PLAN HELPERS
+def widest(devices, names):
+    return max(round(devices[name].w * 1000) for name in names)
+
+
+def first_pad_row(near, lowest=0):
+    """Lowest router row, from lowest up, whose gate pad clears an n diffusion ending at near."""
+    row = lowest
+    while node_y(row) - HALF - near < rules().poly_contact_diff_space:
+        row += 1
+    return row
+
+
+def island_pads(devices, order, edge=ISLAND_EDGE):
+    """ISLAND_PADS, raised by whole rows until they clear the island's widest device."""
+    low = first_pad_row(edge + widest(devices, order), ISLAND_PADS[0])
+    return (low, low + ISLAND_PADS[1] - ISLAND_PADS[0])
+
+
+def follower_rows(devices, nmos, pmos, top=False):
+    """RowSpecs of a BBG pair in the left margin, placed from its widest followers.
+
+    The NMOS grow up from FOLLOWER_EDGE in the substrate and the PMOS sit in the ring above them,
+    their gates running on to the NMOS pads. The pads take the first rows that clear the NMOS,
+    and the PMOS keep the ring's enclosure and their pad clearance. With top set, the pair is
+    mirrored into the upper left corner.
+    """
+    low = first_pad_row(FOLLOWER_EDGE + widest(devices, nmos))
+    pads = (low, low + 2)
+    floor = max(ROW.well_edge + wells.NWELL_ENCLOSE, node_y(pads[1]) + HALF + rules().poly_contact_pdiff_space)
+    p_edge = floor + widest(devices, pmos)
+    if not top:
+        return [RowSpec("n", nmos, FOLLOWER_X, FOLLOWER_EDGE, "above", pads, tap="VGND"),
+                RowSpec("p", pmos, FOLLOWER_X, p_edge, "below", pads, tap="VPWR", own_pads=False)]
+
+    last = (wells.DOUBLE - Y_OFFSET) // Y_STEP
+    pads = tuple(last - row for row in pads)
+    return [RowSpec("n", nmos, FOLLOWER_X, wells.DOUBLE - FOLLOWER_EDGE, "below", pads, tap="VGND"),
+            RowSpec("p", pmos, FOLLOWER_X, wells.DOUBLE - p_edge, "above", pads, tap="VPWR", own_pads=False)]
+
+
 @dataclass
 class Island:
     order: list
     tap: str                            # body net of the island's p-tap
     edge: int = ISLAND_EDGE             # bottom of the n diffusion
+    pad_rows: tuple = ISLAND_PADS
 
 
 @dataclass
@@ -88,7 +132,7 @@ class GlbbCell:
         for index, island in enumerate(plan.islands):
             first = up(left + wells.NDIFF_TO_NWELL + 125)
             _, tap_right = row_length(len(island.order))
-            island_specs.append(RowSpec("n", island.order, first, island.edge, "above", ISLAND_PADS, tap=island.tap))
+            island_specs.append(RowSpec("n", island.order, first, island.edge, "above", island.pad_rows, tap=island.tap))
             right = first + tap_right + wells.PTAP_TO_NWELL
             spans.append((left, right))
             if index < len(plan.islands) - 1:
@@ -113,6 +157,11 @@ class GlbbCell:
                 if x - HALF < 85 or x + HALF > width - 85 or j in (0, router.rows - 1):
                     router.blocked["li"].add((i, j))
                     router.blocked["m1"].add((i, j))
+
+        # Single-height neighbours run their li1 rail on VPWR up to the shared edge, so li1 keeps
+        # its spacing to where that rail would continue into this cell.
+        for x0, x1 in ((-SPACE["li"], 0), (width, width + SPACE["li"])):
+            router.add_shape("li", (x0, ROW.height - ROW.li_rail // 2, x1, ROW.height + ROW.li_rail // 2))
 
         # RAILS
         rail = ROW.rail // 2

@@ -14,12 +14,17 @@ from .schematic import read
 from .template import ROW, rules
 
 BREAK = "|"
+TAP = "tap"                      # a break that holds a substrate and a well tap
 SUPPLY = {"n": "VGND", "p": "VPWR"}
-BODY = {"n": "VNB", "p": "VPB"}
 
 NORMAL_GAP = 230
 WIDE_GAP = 345
 DIFF_END = 125
+TAP_CLEAR = 300                  # device diffusion to tap diffusion
+TAP_HALF = 85
+IMPLANT_SPLIT = 150              # implant edge past the device diffusion, toward a tap
+PTAP = (315, 840)
+NTAP = (5280, 5805)
 
 
 class LayoutError(ValueError):
@@ -28,7 +33,7 @@ class LayoutError(ValueError):
 
 @dataclass
 class Plan:
-    n: list                                   # device names left to right, BREAK between runs
+    n: list                                   # device names left to right, BREAK or TAP between runs
     p: list
     tracks: dict = field(default_factory=dict)    # net: met1 track index in y
     pins: dict = field(default_factory=dict)      # net: track index in y of its li1 pin
@@ -93,22 +98,32 @@ class RowCell:
 
     # COLUMNS AND CONTACTS
     def _runs(self, side):
-        runs, current = [], []
+        runs, current, boundaries = [], [], []
         for entry in getattr(self.plan, side):
-            if entry == BREAK:
+            if entry in (BREAK, TAP):
                 runs.append(current)
+                boundaries.append(entry)
                 current = []
             else:
                 if entry not in self.devices or self.devices[entry].kind != side:
                     raise LayoutError(f"{self.name}: {entry} is not an {side}-side device of the schematic")
                 current.append(entry)
         runs.append(current)
-        return runs
+        return runs, boundaries
 
     def _columns(self):
-        runs = {side: self._runs(side) for side in "np"}
+        runs, boundaries = {}, {}
+        for side in "np":
+            runs[side], boundaries[side] = self._runs(side)
         if [len(r) for r in runs["n"]] != [len(r) for r in runs["p"]]:
             raise LayoutError(f"{self.name}: n and p runs differ in length")
+        if boundaries["n"] != boundaries["p"]:
+            raise LayoutError(f"{self.name}: n and p rows break or tap at different places")
+        ports = set(self.circuit.ports)
+        if TAP in boundaries["n"] and ports & {"VPB", "VNB"}:
+            raise LayoutError(f"{self.name}: a cell with taps ties its bodies to the rails, so VPB and VNB "
+                              "cannot be ports")
+        self.taps = []
         placed = {name for side in "np" for run in runs[side] for name in run}
         missing = set(self.devices) - placed
         if missing:
@@ -123,7 +138,6 @@ class RowCell:
                 for node in run_nodes:
                     count[side][node] = count[side].get(node, 0) + 1
         gate_nets = {d.gate for d in self.devices.values()}
-        ports = set(self.circuit.ports)
 
         def kind(side, node):
             if node == SUPPLY[side]:
@@ -155,7 +169,12 @@ class RowCell:
                     mid.left = columns[-1]
                 elif index > 0:
                     previous_end = max(mids[-1].x + DIFF_END, columns[-1].x + 75 + self.rules.diff_past_gate)
-                    x = previous_end + self.rules.diff_space + DIFF_END
+                    if boundaries["n"][index - 1] == TAP:
+                        tap_x = previous_end + TAP_CLEAR + TAP_HALF
+                        self.taps.append(tap_x)
+                        x = tap_x + TAP_HALF + TAP_CLEAR + DIFF_END
+                    else:
+                        x = previous_end + self.rules.diff_space + DIFF_END
                 mid.x = x
                 mids.append(mid)
                 if position < last:
@@ -372,8 +391,38 @@ class RowCell:
 
     def _bands(self):
         layout, width = self.layout, self.width
-        draw_row_frame(layout)
+        bodies = {"VPB", "VNB"} <= set(self.circuit.ports)
+        draw_row_frame(layout, tapped=bool(self.taps), body_pins=bodies)
         layout.rect("lvtn", 0, ROW.edge_clear, width, ROW.lvtn_top)
+        if not self.taps:
+            return
+
+        # IMPLANTS AROUND THE TAP COLUMNS
+        # Each tap gets a box of the other implant, as in nb_tap_1, so that no two boxes of one
+        # implant meet at a corner.
+        low, high = PTAP[1] + IMPLANT_SPLIT, NTAP[0] - IMPLANT_SPLIT
+        layout.rect("nsdm", 0, low, width, ROW.well_edge)
+        layout.rect("psdm", 0, ROW.well_edge, width, high)
+        edges = [0]
+        for x in self.taps:
+            edges += [x - TAP_HALF - TAP_CLEAR + IMPLANT_SPLIT, x + TAP_HALF + TAP_CLEAR - IMPLANT_SPLIT]
+        edges.append(width)
+        for x0, x1 in zip(edges[0::2], edges[1::2]):
+            layout.rect("nsdm", x0, ROW.edge_clear, x1, low)
+            layout.rect("psdm", x0, high, x1, ROW.height - ROW.edge_clear)
+        for x0, x1 in zip(edges[1::2], edges[2::2]):
+            layout.rect("psdm", x0, ROW.edge_clear, x1, low)
+            layout.rect("nsdm", x0, high, x1, ROW.height - ROW.edge_clear)
+
+        # SUBSTRATE TAP TO VGND, WELL TAP TO VPWR
+        for x in self.taps:
+            x0, x1 = x - TAP_HALF, x + TAP_HALF
+            layout.rect("tap", x0, PTAP[0], x1, PTAP[1])
+            layout.rect("licon", x0, PTAP[0] + 120, x1, PTAP[0] + 290)
+            layout.rect("li", x0, -ROW.li_rail // 2, x1, PTAP[0] + 370)
+            layout.rect("tap", x0, NTAP[0], x1, NTAP[1])
+            layout.rect("licon", x0, NTAP[0] + 120, x1, NTAP[0] + 290)
+            layout.rect("li", x0, NTAP[0] + 40, x1, ROW.height + ROW.li_rail // 2)
 
     def _ports(self):
         layout = self.layout
@@ -410,8 +459,9 @@ def _keep_apart(cell, what, boxes, space):
                               f"at x={max(a[0], b[0])}, y={max(a[1], b[1])}")
 
 
-def draw_row_frame(layout, tapped=False):
-    """Rails, n-well and implant bands of a single-height cell."""
+def draw_row_frame(layout, tapped=False, body_pins=True):
+    """Rails, n-well and implant bands of a single-height cell; a tapped cell draws its own implants,
+    and a cell whose taps tie its bodies has no body pins."""
     width = layout.width
     rail = ROW.rail // 2
     layout.rect("m1", 0, -rail, width, rail)
@@ -429,6 +479,8 @@ def draw_row_frame(layout, tapped=False):
     if not tapped:
         layout.rect("nsdm", 0, ROW.edge_clear, width, ROW.well_edge)
         layout.rect("psdm", 0, ROW.well_edge, width, ROW.height - ROW.edge_clear)
+    if not body_pins:
+        return
     layout.rect("nwell.pin", 145, ROW.height - 170, 315, ROW.height)
     layout.label("nwell.label", "VPB", 230, ROW.height - 85)
     layout.rect("pwell.pin", 145, 0, 315, 170)

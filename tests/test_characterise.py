@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from nudgebody.characterise import __main__ as characterise_main
 from nudgebody.characterise import cells, setup
 from nudgebody.characterise.run import Candidate, pick_point, slowest
 from nudgebody.spice.session import Job, Session, SpiceError, check_operating_point, parse
@@ -160,3 +161,34 @@ def test_a_deck_that_does_not_parse_fails(tmp_path):
     with Session(tmp_path / "bad", corner, deck, setup.spice_options()) as session:
         with pytest.raises(SpiceError, match="circuit not parsed"):
             session.run([Job("op", analysis="op", measures=[("v", "let v(out)")])])
+
+
+# SESSIONS A PIN
+
+def _netlist_cell(tmp_path, devices):
+    path = tmp_path / "big.spice"
+    lines = [".subckt big A B Y VPWR VGND"]
+    lines += [f"X{k} Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15" for k in range(devices)]
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return cells.Cell("big", ["A", "B", "Y", "VPWR", "VGND"], ["A", "B"], ["Y"], netlist=path)
+
+
+@pytest.mark.parametrize("devices, split", [(100, False), (101, True)])
+def test_large_cells_run_a_session_a_pin(tmp_path, devices, split):
+    assert characterise_main._split(_netlist_cell(tmp_path, devices)) == split
+
+
+def test_sessions_of_one_cell_are_merged():
+    part_a = {"cells": {"c": {"leakage_w": {"A=0": 1.0}, "search": {"22": {"Ar_B0_Y": [1, 2]}},
+                              "arcs": {"A/Y/rise": {"delay_ns": [[1]]}}, "capacitance": {"A": {"rise_ff": 1}},
+                              "sense": {"A/Y": "negative_unate"}}},
+              "transients": 3, "seconds": 1.0}
+    part_b = {"cells": {"c": {"leakage_w": {"A=0": 1.0}, "search": {"22": {"Br_A0_Y": [3, 4]}},
+                              "arcs": {"B/Y/rise": {"delay_ns": [[2]]}}, "capacitance": {"B": {"rise_ff": 2}},
+                              "sense": {"A/Y": "negative_unate"}}},
+              "transients": 4, "seconds": 2.0}
+    whole = characterise_main._gather([part_a, part_b])
+    cell = whole["cells"]["c"]
+    assert set(cell["search"]["22"]) == {"Ar_B0_Y", "Br_A0_Y"}
+    assert set(cell["arcs"]) == {"A/Y/rise", "B/Y/rise"} and set(cell["capacitance"]) == {"A", "B"}
+    assert whole["transients"] == 7 and whole["seconds"] == 3.0

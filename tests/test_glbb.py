@@ -6,7 +6,7 @@ from nudgebody import wells
 from nudgebody.blocks import RowSpec, draw_row
 from nudgebody.build import generator
 from nudgebody.drawing import Layout
-from nudgebody.glbb import GlbbCell
+from nudgebody.glbb import GlbbCell, follower_rows, island_pads
 from nudgebody.router import Router
 from nudgebody.rowcell import LayoutError
 from nudgebody.schematic import read
@@ -49,6 +49,8 @@ def test_deep_well_too_near_an_edge_is_refused():
 @pytest.mark.parametrize("edge, fits", [(835, True), (836, False)])
 def test_pad_clearance_to_its_diffusion(edge, fits):
     circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    for name in ("XBNC", "XBNS"):
+        circuit.devices[name].w = 0.42
     spec = RowSpec("n", ["XBNC", "XBNS"], 920, edge, "above", (4, 6), tap="VGND")
     layout = Layout("clearance_test", 6000, wells.DOUBLE)
     router = Router(6000, wells.DOUBLE)
@@ -58,6 +60,38 @@ def test_pad_clearance_to_its_diffusion(edge, fits):
     else:
         with pytest.raises(LayoutError, match="too close"):
             draw_row(layout, router, circuit, spec, contacted)
+
+
+# a single-height neighbour's li1 rail on VPWR reaches the shared edge at 6.035 to 6.205 um
+def test_li_keeps_clear_of_the_neighbours_rail(adder):
+    for x0, y0, x1, y1 in adder.shapes["li"]:
+        if y0 < 6205 + 170 and y1 > 6035 - 170:
+            assert x0 >= 170 and adder.width - x1 >= 170
+
+
+def test_wide_followers_keep_their_pad_clearance():
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    for name in ("XBNC", "XBNS", "XBPC", "XBPS", "XBNCO", "XBNSO", "XBPCO", "XBPSO"):
+        circuit.devices[name].w = 1.68
+    lower = follower_rows(circuit.devices, ["XBNC", "XBNS"], ["XBPC", "XBPS"])
+    upper = follower_rows(circuit.devices, ["XBNCO", "XBNSO"], ["XBPCO", "XBPSO"], top=True)
+    assert lower[0].pad_rows == (7, 9) and upper[0].pad_rows == (28, 26)
+    assert [a.edge + b.edge for a, b in zip(lower, upper)] == [wells.DOUBLE, wells.DOUBLE]
+    layout = Layout("follower_test", 6000, wells.DOUBLE)
+    router = Router(6000, wells.DOUBLE)
+    contacted = {"vb_carry", "vb_sum", "vb_cout", "vb_sout", "VPWR", "VGND"}
+    for spec in lower + upper:
+        draw_row(layout, router, circuit, spec, contacted)
+
+
+# row 19 puts the pad's contact at 6545 nm, 190 nm above a 1685 nm diffusion from the island edge
+@pytest.mark.parametrize("width, rows", [(1.26, (19, 21)), (1.685, (19, 21)), (1.686, (20, 22))])
+def test_island_pads_clear_the_widest_device(width, rows):
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    for name in ("XNSA3", "XNSB3", "XNSC3"):
+        circuit.devices[name].w = 1.26
+    circuit.devices["XNSB3"].w = width
+    assert island_pads(circuit.devices, ["XNSA3", "XNSB3", "XNSC3"]) == rows
 
 
 def test_row_off_the_grid_is_refused():

@@ -38,8 +38,8 @@ def test_deck_by_hand_meets_the_table(tmp_path):
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     found = dict(re.findall(r"^(delay_\w+) = ([0-9.eE+-]+)$", run.stdout, re.M))
-    assert set(found) == {"delay_low", "delay_high"}, run.stdout[-2000:] + run.stderr[-2000:]
+    assert set(found) == {"delay_low", "delay_high", "delay_bc", "delay_cb"}, run.stdout[-2000:] + run.stderr[-2000:]
     by_hand = max(float(v) for v in found.values()) * 1e9
     entry = table(LIBERTY, "nb_fa_glbb_1", "A", "SUM", "cell_rise")[POINT[0]][POINT[1]]
-    print(f"A to SUM rising at 5 us, 5 fF: deck by hand {by_hand:.1f} ns, Liberty {entry:.1f} ns")
+    print(f"A to SUM rising at 5 us, 5 fF: deck by hand {by_hand:.1f} ns ({found}), Liberty {entry:.1f} ns")
     assert by_hand == pytest.approx(entry, rel=0.05)

@@ -5,7 +5,7 @@ import pytest
 
 from nudgebody.build import generator
 from nudgebody.drawing import write_gds
-from nudgebody.rowcell import BREAK, LayoutError, Plan, RowCell
+from nudgebody.rowcell import BREAK, TAP, LayoutError, Plan, RowCell
 from nudgebody.template import ROW
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +26,7 @@ def on_track(box):
     return (x - ROW.site // 2) % ROW.site == 0 and (y - ROW.track // 2) % ROW.track == 0
 
 
-@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 18), ("nb_inv_4", 7),
+@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 101), ("nb_inv_4", 7),
                                          ("nb_buf_8", 15), ("nb_nand2_1", 4), ("nb_nor2_1", 4), ("nb_tie_1", 4),
                                          ("nb_fill_1", 1)])
 def test_cells_fill_whole_sites(cell, sites):
@@ -51,9 +51,9 @@ def test_rails_are_at_least_the_template_width():
 
 def test_missing_device_is_refused():
     plan = adder_plan()
-    plan.n.remove("XNSC")
-    plan.p.remove("XPSC")
-    with pytest.raises(LayoutError, match="XNSC"):
+    plan.n.remove("XNSC_1")
+    plan.p.remove("XPSC_1")
+    with pytest.raises(LayoutError, match="XNSC_1"):
         build(plan)
 
 
@@ -66,7 +66,7 @@ def test_colliding_pads_are_refused():
 
 def test_wrong_order_is_refused():
     plan = adder_plan()
-    index = plan.n.index("XNSA3")
+    index = plan.n.index("XNSA3_1")
     plan.n[index], plan.n[index + 1] = plan.n[index + 1], plan.n[index]
     with pytest.raises(LayoutError):
         build(plan)
@@ -137,3 +137,33 @@ def test_output_with_neither_track_nor_pin_is_refused():
     del tie.plan.pins["HI"]
     with pytest.raises(LayoutError, match="HI \\(p side\\) needs a track"):
         tie.build()
+
+
+# TAP COLUMNS
+
+def test_tap_in_a_cell_with_body_ports_is_refused():
+    plan = copy.deepcopy(generator("nb_buf_8").PLAN)
+    plan.n.insert(2, TAP)
+    plan.p.insert(2, TAP)
+    with pytest.raises(LayoutError, match="VPB and VNB cannot be ports"):
+        RowCell("nb_buf_8", ROOT / "cells/nb_buf_8/nb_buf_8.spice", plan)
+
+
+def test_taps_at_different_places_in_the_rows_are_refused():
+    plan = adder_plan()
+    index = plan.n.index(TAP)
+    plan.p[index] = BREAK
+    with pytest.raises(LayoutError, match="break or tap at different places"):
+        build(plan)
+
+
+def test_tap_columns_keep_clear_of_the_devices():
+    cell = RowCell("nb_fa_zbb_1", ROOT / "cells/nb_fa_zbb_1/nb_fa_zbb_1.spice", adder_plan())
+    layout = cell.build()
+    assert cell.taps
+    for x in cell.taps:
+        for x0, _, x1, _ in layout.shapes["diff"]:
+            assert x0 >= x + 85 + 300 or x1 <= x - 85 - 300
+    for n in layout.shapes["nsdm"]:
+        for p in layout.shapes["psdm"]:
+            assert min(n[2], p[2]) <= max(n[0], p[0]) or min(n[3], p[3]) <= max(n[1], p[1])

@@ -9,11 +9,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_reads_the_adder():
-    adder = read(ROOT / "cells/nb_fa_zbb_1/nb_fa_zbb_1.spice")
-    assert adder.ports == ["A", "B", "CIN", "COUT", "SUM", "VPWR", "VGND", "VPB", "VNB"]
-    assert len(adder.devices) == 28
-    assert sum(d.kind == "n" for d in adder.devices.values()) == 14
-    assert adder.devices["XNSC3"].w == pytest.approx(1.26)
+    adder = read(ROOT / "cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    assert adder.ports == ["A", "B", "CIN", "COUT", "SUM", "VPWR", "VGND"]
+    assert len(adder.devices) == 36
+    assert sum(d.kind == "n" for d in adder.devices.values()) == 18
+    assert adder.devices["XNSC3"].w == pytest.approx(1.83)
 
 
 def test_kit_units_in_micro():

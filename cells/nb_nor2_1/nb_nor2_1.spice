@@ -1,9 +1,9 @@
 * nb_nor2_1: two-input NOR
-* W values are rewritten by the sizing script; until it runs, NMOS is three times the PMOS width and
-* the series PMOS keep equal widths.
+* W values written by python -m nudgebody.sizing --write: each network is sized as a stack of
+* its depth for equal rise and fall at TT 0.3 V, the narrower device at 0.42 um.
 .subckt nb_nor2_1 A B Y VPWR VGND VPB VNB
-XNA Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
-XNB Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XNA Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.17 l=0.15
+XNB Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.17 l=0.15
 XPA pp A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XPB Y B pp VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

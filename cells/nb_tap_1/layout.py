@@ -1,9 +1,7 @@
 from nudgebody.drawing import Layout
-from nudgebody.rowcell import draw_row_frame
+from nudgebody.rowcell import NTAP, PTAP, draw_row_frame
 from nudgebody.template import ROW
 
-PTAP = (315, 840)
-NTAP = (5280, 5805)
 IMPLANT = 125
 WIDTH = 2 * ROW.site
 X0, X1 = WIDTH // 2 - 85, WIDTH // 2 + 85

@@ -14,20 +14,44 @@ from .run import characterise, save
 
 # Verilog min:typ:max
 ORDER = ("tt_027C_0v50", "tt_027C_0v30", "ss_027C_0v30")
+SPLIT_DEVICES = 100
 
 
-def _one(root, corner, grid, history_ns, build, name, options, netlists):
-    folder = Path(build) / "char" / corner.name / name
-    result = characterise(root, corner, grid, history_ns, folder, [name], options, netlists)
+def _split(cell):
+    """Combinational cells with more devices than SPLIT_DEVICES in their netlist run a session for
+    each input pin."""
+    if cell.kind != "combinational" or len(cell.inputs) < 2:
+        return False
+    text = Path(cell.netlist).read_text()
+    return sum(1 for line in text.splitlines() if line[:1] in "XxMm") > SPLIT_DEVICES
+
+
+def _one(root, corner, grid, history_ns, build, name, options, netlists, pin=None):
+    folder = Path(build) / "char" / corner.name / (f"{name}_{pin}" if pin else name)
+    result = characterise(root, corner, grid, history_ns, folder, [name], options, netlists,
+                          [pin] if pin else None)
     save(result, folder / "results.json")
     return result
 
 
+def _merge(entry, part):
+    """A cell's figures with those of another session on other input pins added."""
+    for key, value in part.items():
+        if key in ("search", "arcs", "capacitance"):
+            for inner, figures in value.items():
+                entry.setdefault(key, {}).setdefault(inner, {})
+                entry[key][inner] = dict(entry[key][inner], **figures) if key == "search" else figures
+        else:
+            entry.setdefault(key, value)
+    return entry
+
+
 def _gather(parts):
-    """One corner's results from those of its cells, in the order given."""
+    """One corner's results from those of its sessions, in the order given."""
     whole = dict(parts[0], cells={}, transients=0, seconds=0.0)
     for part in parts:
-        whole["cells"].update(part["cells"])
+        for name, entry in part["cells"].items():
+            _merge(whole["cells"].setdefault(name, {}), entry)
         whole["transients"] += part["transients"]
         whole["seconds"] = round(whole["seconds"] + part["seconds"], 1)
     return whole
@@ -69,14 +93,17 @@ def main(argv=None):
                    for c in corners}
     else:
         # A session simulates its whole fixture in every transient, so each cell has a session of its
-        # own. The largest cells go first, so that the last sessions to start are short.
+        # own, and a cell past SPLIT_DEVICES has one for each input pin. The largest go first, so that
+        # the last sessions to start are short.
         order = sorted(logic, key=lambda n: -Path(infos[n].netlist).stat().st_size)
-        with ProcessPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(order) * len(corners))) as pool:
-            futures = {(c.name, n): pool.submit(_one, root, c, grids[c.name], history_ns, args.build, n, options,
-                                                args.netlists)
-                       for n in order for c in corners}
+        sessions = [(n, pin) for n in order
+                    for pin in (infos[n].inputs if _split(infos[n]) else [None])]
+        with ProcessPoolExecutor(max_workers=min(len(os.sched_getaffinity(0)), len(sessions) * len(corners))) as pool:
+            futures = {(c.name, n, pin): pool.submit(_one, root, c, grids[c.name], history_ns, args.build, n, options,
+                                                     args.netlists, pin)
+                       for n, pin in sessions for c in corners}
             parts = {key: future.result() for key, future in futures.items()}
-        results = {c.name: _gather([parts[(c.name, n)] for n in logic]) for c in corners}
+        results = {c.name: _gather([parts[(c.name, n, pin)] for n, pin in sessions if n in logic]) for c in corners}
         for name, result in results.items():
             save(result, Path(args.build) / "char" / name / "results.json")
 

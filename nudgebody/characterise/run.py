@@ -88,8 +88,9 @@ def _state_name(state):
     return ",".join(f"{pin}={value}" for pin, value in state.items())
 
 
-def characterise(root, corner, grid, history_ns, folder, names, options, netlists=NETLISTS):
-    """All figures of the named cells at one corner; returns a JSON-ready dictionary."""
+def characterise(root, corner, grid, history_ns, folder, names, options, netlists=NETLISTS, pins=None):
+    """All figures of the named cells at one corner, or of the arcs and capacitances of the input
+    pins given; returns a JSON-ready dictionary."""
     started = time.time()
     cells = [load(root, name, netlists) for name in names]
     logic = [cell for cell in cells if cell.outputs]
@@ -121,7 +122,7 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
             entry["leakage_w"] = {_state_name(s): found[f"leak{k}"]["leakage_w"] for k, s in enumerate(states)}
 
             # SLOWEST SIDE STATES AT THE SEARCH POINTS
-            options_found = candidates(cell)
+            options_found = [c for c in candidates(cell) if pins is None or c.pin in pins]
             jobs = [job(f"g{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
                         [("delay", c.output, c.rises), ("slew", c.output, c.rises), ("energy",)])
                     for c in options_found for i, j in setup.SEARCH]
@@ -179,7 +180,7 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
 
             # PIN CAPACITANCE: charge over swing at the grid centre slew, other inputs low
             caps = {}
-            for pin in cell.inputs:
+            for pin in [p for p in cell.inputs if pins is None or p in pins]:
                 side = tuple((p, 0) for p in cell.inputs if p != pin)
                 pair = []
                 for before in (0, 1):

@@ -12,24 +12,36 @@
 
 vpwr vpwr 0 {vdd}
 
-* A falls, waits H, then rises; the side inputs are the two states in which SUM follows A
+* SUM rises in four states: A rising with B = CIN, after A fell H before, and A falling with B and
+* CIN apart, after A rose H before
 va a 0 pwl(0 {vdd} {ramp} {vdd} {2 * ramp} 0 {ramp + hist} 0 {2 * ramp + hist} {vdd})
+vna na 0 pwl(0 0 {ramp} 0 {2 * ramp} {vdd} {ramp + hist} {vdd} {2 * ramp + hist} 0)
 vlow low 0 0
 vhigh high 0 {vdd}
 
 xlow a low low cout_low sum_low vpwr 0 nb_fa_glbb_1
 xhigh a high high cout_high sum_high vpwr 0 nb_fa_glbb_1
+xbc na low high cout_bc sum_bc vpwr 0 nb_fa_glbb_1
+xcb na high low cout_cb sum_cb vpwr 0 nb_fa_glbb_1
 csum_low sum_low 0 {load}
 csum_high sum_high 0 {load}
+csum_bc sum_bc 0 {load}
+csum_cb sum_cb 0 {load}
 ccout_low cout_low 0 0.5f
 ccout_high cout_high 0 0.5f
+ccout_bc cout_bc 0 0.5f
+ccout_cb cout_cb 0 0.5f
 
 .control
 set num_threads=1
 tran 20n 1.2m 0 8u
 meas tran delay_low trig v(a) val=0.15 rise=1 targ v(sum_low) val=0.15 rise=1 td=400u
 meas tran delay_high trig v(a) val=0.15 rise=1 targ v(sum_high) val=0.15 rise=1 td=400u
+meas tran delay_bc trig v(na) val=0.15 fall=1 targ v(sum_bc) val=0.15 rise=1 td=400u
+meas tran delay_cb trig v(na) val=0.15 fall=1 targ v(sum_cb) val=0.15 rise=1 td=400u
 echo "delay_low = $&delay_low"
 echo "delay_high = $&delay_high"
+echo "delay_bc = $&delay_bc"
+echo "delay_cb = $&delay_cb"
 .endc
 .end

@@ -62,7 +62,7 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 |---|---|---|---|
 | `nb_inv_1` | inverter | 1.38 x 6.12 | drawn and model checks pass |
 | `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
-| `nb_fa_zbb_1` | mirror full adder, zero body bias | 8.28 x 6.12 | drawn and model checks pass |
+| `nb_fa_zbb_1` | mirror full adder, zero body bias, six legs at the GLBB adder's leakage, taps inside | 46.46 x 6.12 | drawn and model checks pass |
 | `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn and model checks pass |
 | `nb_latch_1` | register-file latch bit, transparent while GATE is high | 5.52 x 6.12 | drawn and model checks pass |
 | `nb_icg_1` | write clock gate, GCLK = CLK and GATE latched while CLK is low | 6.44 x 6.12 | drawn and model checks pass |
@@ -76,8 +76,8 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 
 Each cell lives in `cells/NAME/`: the schematic `NAME.spice` (the one source of topology and
 sizes), the Verilog model `NAME.v`, the layout generator `layout.py` and the LEF `NAME.lef`
-written by Magic from the built GDS (`scripts/write_lef.tcl`). Device widths follow a three to
-one NMOS to PMOS ratio until the sizing script rewrites them.
+written by Magic from the built GDS (`scripts/write_lef.tcl`). The sizing script writes the device
+widths (`sizing/README.md`).
 
 The full adder is one diffusion row for each polarity, in the Euler order of
 `cells/nb_fa_zbb_1/layout.py`. Inputs meet on met1 tracks in the channel, and the parallel
@@ -86,6 +86,15 @@ VPB and VNB, and `nb_tap_1` ties them. The tap cell is two sites wide, so that i
 the 0.84 um minimum width on its own. Implants and LVTN of single-height cells stop 0.19 um short
 of the top and bottom edges, so that cells meeting only at a corner across a rail keep their
 spacing.
+
+`nb_fa_zbb_1` is the GLBB adder's twin at equal leakage, so the sizing script widens it into six
+identical legs in one row. In the schematic the devices and internal nets of leg k end in `_k`, and
+`layout.py` reads the leg count from there. All carry inverter fingers sit at the left end and all
+sum inverter fingers at the right. Odd legs follow the Euler order and even legs its mirror image,
+so each pair of legs shares a VGND contact. Every diffusion must lie within 15 um of a tap (LU.2,
+LU.3), which a row of more than three legs between tap cells breaks, so a tap column of the row
+generator separates the pairs. The taps tie the bodies to the rails, so unlike the other ZBB cells
+the adder has no VPB and VNB pins and needs no tap cell beside it.
 
 The latch and the clock gate use the same generator. Their input transmission gate and clocked
 feedback inverter need both clock phases on opposite devices, so the two are paired crosswise: the
@@ -152,49 +161,51 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 | `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays with and without well junctions at both CI corners |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |
 | `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
-| `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the ZBB adder widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI; `sizing/README.md`) |
+| `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the ZBB adder widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI, fails when a schematic does not carry its widths; `--write` rewrites them; `sizing/README.md`) |
 
 The sizing study answers the library's first question. At TT 0.3 V, with the ZBB adder widened
-by 7.67 fingers to the leakage of the GLBB adder with its best BBG followers, the GLBB adder's mean
-delay after H is 1.14 times the ZBB adder's at 1.2 fF, only A to SUM falling is faster (by 3.6 %),
-the ripple-carry stage is 9 to 19 % slower, and the two cost about the same area (389 um2 estimated
-against 383 um2). The schematics are not re-sized yet (`study:sizing` in `signoff/pending`).
+into six legs to the GLBB adder's leakage (19.9 pW), the GLBB adder's mean delay after H at 1.2 fF
+is 0.78 times the ZBB adder's, every arc is 11 to 33 % faster and the ripple-carry stage 22 to 25 %
+faster. After H/10 the advantage is gone (1.09 times). The GLBB adder takes 1.35 times the area
+(382.9 against 284.3 um2). The method and tables are in `sizing/README.md`.
 
-The latch margin study on the extracted `nb_latch_1` at 27 C gave these figures, and `signoff`
+The latch margin study on the sizing landing's extracted `nb_latch_1` at 27 C gave these figures, and `signoff`
 runs the same hold bench and write deck as the rows `latch_hold`, `latch_written` and
 `latch_write_time`:
 
 | supply (V) | hold at SS (mV) | hold at SS (% of supply) | slower write at SS (us) |
 |---|---|---|---|
-| 0.50 | 202.9 | 40.6 | 7.3 |
-| 0.30 | 107.5 | 35.8 | 45.5 |
-| 0.20 | 57.1 | 28.5 | 275.3 |
+| 0.50 | 197.6 | 39.5 | 7.6 |
+| 0.30 | 103.4 | 34.5 | 47.7 |
+| 0.20 | 54.9 | 27.5 | 300.4 |
 
-The lowest supply is 0.17 V at SS, where the write in one 532 us GATE pulse (the high phase of the
-80 FO4 clock at SS 0.3 V) runs out, and 0.15 V at TT, where the hold margin falls under 10 % of the
-supply. The method and the topology comparison are in `cells/nb_latch_1/README.md`.
+The lowest supply is 0.18 V at SS, below which the write in one 532 us GATE pulse (the high phase of
+the 80 FO4 clock at SS 0.3 V) runs out, and 0.14 V at TT, below which the hold margin falls under
+10 % of the supply. The method and the topology comparison are in `cells/nb_latch_1/README.md`.
 
 ## CI
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
-each stage with the core count. Two runs on clean clones of the row cells' landing (commit
-0b76aad), the first on 8 cores while one single-threaded sizing run shared the machine, the
-second pinned to two cores with `taskset -c 0,1 bash .ci/run` while other work ran on the other six:
+each stage with the core count. `make test` builds the views and then runs the unit tests, the
+sizing study and `signoff run` side by side. Runs on clean clones of the sizing landing's tree,
+while the three stages still ran one after another: one on 8 cores while single-threaded studies
+shared the machine, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`), and one pinned to
+cores 0 and 1 at the same time, stopped after its characterisation:
 
-| stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| install (venv and packages) | 51 | 50 |
-| layout | 45 | 40 |
-| lef | 9 | 9 |
-| extract | 3 | 8 |
-| annotate | 1 | 0 |
-| characterise (33 sessions) | 234 | 819 |
-| unit tests | 230 | 240 |
-| signoff run | 116 | 267 |
-| total | 689 | 1433 |
+| stage | 8 cores (s) | 6 cores (s) | 2 cores (s) |
+|---|---|---|---|
+| install (venv and packages) | 51 | 55 | 53 |
+| layout | 29 | 31 | 35 |
+| lef | 15 | 17 | 17 |
+| extract | 3 | 4 | 7 |
+| annotate | 0 | 0 | 1 |
+| characterise (39 sessions) | 782 | 867 | 2332 |
+| unit tests | 280 | 301 | |
+| sizing | 208 | 295 | |
+| signoff run | 160 | 182 | |
+| total | 1528 | 1752 | |
 
-On two cores the run takes 24 minutes of the 60, which leaves about half an hour for the block's
-flow. The characterisation is the largest stage: its 1700 s of sessions share the two cores.
-The sizing landing added the sizing stage. Its run pinned to two cores (commit 8c45007) took
-1877 s in all, with characterise 790 s, unit tests 267 s, sizing 454 s and signoff 274 s, which
-leaves 29 minutes for the block.
+The six-leg ZBB adder has 168 devices and took 3670 of the 4920 s of sessions in the 6-core run, so
+it has a session for each input pin. On two cores the characterisation alone takes 39 of the 60
+minutes, and the stages after it took at least 17 more on the earlier landings, so a two-core
+machine has no room for the block's flow.

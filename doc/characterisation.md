@@ -43,9 +43,13 @@ fourth, so that its input edge comes from an FO4 stage. `python -m nudgebody.stu
 
 | corner | rise (us) | fall (us) | FO4 (us) |
 |---|---|---|---|
-| tt_027C_0v30 | 3.074 | 3.222 | 3.148 |
-| ss_027C_0v30 | 13.27 | 13.33 | 13.30 |
-| tt_027C_0v50 | 0.181 | 0.165 | 0.173 |
+| tt_027C_0v30 | 3.104 | 3.303 | 3.204 |
+| ss_027C_0v30 | 13.57 | 13.82 | 13.70 |
+| tt_027C_0v50 | 0.176 | 0.162 | 0.169 |
+
+These are from the run on the sizing landing's `nb_inv_1` (NMOS 1.17 um). The grids were set from
+the earlier inverter's 3.148, 13.30 and 0.173 us and are kept, so they now span 0.23 to 9.7 FO4 at
+SS and 0.25 to 10 FO4 at the other two corners.
 
 The first landing drove the measured stage from an inverter that drove only it, a sharp edge, and
 gave 2.08 us, 8.78 us and 0.11 us. With the side copies' outputs left free the chain gave 3.27 us
@@ -57,9 +61,9 @@ past 10 FO4, with five points each.
 input capacitances and the output capacitance of the extracted inverter, and I the on current of
 the pulling device at |VGS| = VDD and VDS = VDD / 2. In subthreshold the input ramp of an FO4 stage
 lasts about as long as its output's and the device conducts fully only near its end, so the 50 %
-point comes about C VDD / I after the input's. The run gave C = 11.38 fF, I_p = 0.928 nA and
-I_n = 0.940 nA, so 3.68 us rising and 3.63 us falling by hand against 3.07 us and 3.22 us in the
-chain (16 % and 11 % low). At TT 0.5 V the NMOS is 8.5 times the stronger, each edge's input ramp
+point comes about C VDD / I after the input's. The run on the sizing landing gave C = 10.95 fF,
+I_p = 0.928 nA and I_n = 0.840 nA, so 3.54 us rising and 3.91 us falling by hand against 3.10 us
+and 3.30 us in the chain (12 % and 16 % low). At TT 0.5 V the NMOS is 8.5 times the stronger, each edge's input ramp
 is set by the other device, and the hand value per edge is off by 47 % and a factor of 4 while the
 mean is 9 % off, so the check runs at 0.3 V.
 
@@ -78,28 +82,30 @@ the check on the inverter.
 A GLBB gate is slower when its output switched recently, because its body nets follow the output
 slowly. `python -m nudgebody.studies.history` measures A to SUM (B = CIN = 0, SUM rising, 5 fF) on
 the netlists with well junctions against the time from the previous output edge to this input edge.
-The input slew is about one FO4 (2 us at TT, 8 us at SS). Delays in us, from the run of this
-landing:
+The input slew is about one FO4 (2 us at TT, 8 us at SS). Delays in us, from the run on the sizing
+landing's cells, the ZBB adder in six legs at the GLBB adder's leakage:
 
 | corner | cell | 2 us | 5 us | 10 us | 20 us | 50 us | 100 us | 200 us | 500 us | 1 ms | 2 ms | 5 ms |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_0v30 | nb_fa_glbb_1 | 7.73 | 7.71 | 7.62 | 7.46 | 7.10 | 6.72 | 6.27 | 5.69 | 5.37 | 5.21 | 5.18 |
-| tt_027C_0v30 | nb_fa_zbb_1 | 6.58 | 6.74 | 6.80 | 6.86 | 6.93 | 6.96 | 6.98 | 6.98 | 6.98 | 6.98 | 6.99 |
-| ss_027C_0v30 | nb_fa_glbb_1 | 26.12 | 26.70 | 27.04 | 27.14 | 27.13 | 27.00 | 26.64 | 25.76 | 24.80 | 23.81 | 23.02 |
-| ss_027C_0v30 | nb_fa_zbb_1 | 26.57 | 27.44 | 28.13 | 28.62 | 28.96 | 29.22 | 29.45 | 29.66 | 29.73 | 29.75 | 29.75 |
+| tt_027C_0v30 | nb_fa_glbb_1 | 6.86 | 6.80 | 6.64 | 6.40 | 5.95 | 5.55 | 5.15 | 4.71 | 4.52 | 4.48 | 4.48 |
+| tt_027C_0v30 | nb_fa_zbb_1 | 5.18 | 5.37 | 5.43 | 5.49 | 5.55 | 5.58 | 5.60 | 5.59 | 5.60 | 5.60 | 5.60 |
+| ss_027C_0v30 | nb_fa_glbb_1 | 23.09 | 23.66 | 23.98 | 24.00 | 23.72 | 23.23 | 22.42 | 20.92 | 19.74 | 18.90 | 18.55 |
+| ss_027C_0v30 | nb_fa_zbb_1 | 19.59 | 20.58 | 21.57 | 22.10 | 22.40 | 22.64 | 22.82 | 23.01 | 23.04 | 23.07 | 23.08 |
 
-At TT the GLBB adder is 49 % slower two microseconds after its last edge than when settled, and
-still 10 % slower at 500 us. The junctions slow the body nets: without them the same run of the
-first landing gave 37 % and 4 to 7 %. The ZBB twin moves the other way by 6 %, as the internal
-nodes of its series stacks discharge. At SS the GLBB curve rises to 27.1 us at 20 to 50 us and
-falls to 23.0 us when settled. On this arc the GLBB adder is faster than its twin at SS after any
-history, and at TT only after about 100 us.
+At TT the GLBB adder is 53 % slower two microseconds after its last edge than when settled, and
+still 5 % slower at 500 us. The ZBB twin moves the other way by 8 %, as the internal nodes of its
+series stacks discharge. At both corners the GLBB adder is faster than its twin on this arc only
+after about 100 to 200 us, and settled it is 20 % faster at TT and SS. Before the sizing landing,
+with the one-leg twin at a sixth of the leakage, the same run gave 49 % and 10 % for the GLBB
+adder at TT, and the junctions had raised those from the 37 % and 4 to 7 % of a run without them.
 
 H is 400 us, given to sign-off as `step_ns = 400000` and read from there by the characteriser.
-Three times the slowest SS delay on the grid (130.8 us, `nb_fa_zbb_1` B to SUM falling at 133 us
-slew and 30 fF) is 392 us, longer than one 80 FO4 period at TT (252 us), so the SS bound sets H.
-The top of the SS slew grid is held at 10 FO4 for this reason: at 140 us the same arc takes
-133.9 us, and three times that is more than H. The block's clock period must be at least H.
+It was set when the slowest SS delay on the grid was 130.8 us (`nb_fa_zbb_1` B to SUM falling at
+133 us slew and 30 fF, before the sizing landing), three times which is 392 us, longer than one
+80 FO4 period at TT (252 us), so the SS bound sets H. The top of the SS slew grid is held at 10 FO4
+for this reason. Since the sizing landing the slowest SS delay on the grid is 117.3 us
+(`nb_icg_1` CLK to GCLK rising at 133 us and 30 fF), and three times that is 352 us, inside H. The
+block's clock period must be at least H.
 
 ## Well junctions
 
@@ -114,23 +120,24 @@ without their series resistance. That resistance of 9e-10 ohm is a conductance o
 body nets of 1e-11 to 1e-15 S, past double precision, and with it the operating point of the first
 well-junction study put body nets at -0.35 V and +0.64 V.
 
-`tests/test_junctions.py` probes vb_sum of the adder at 100 kHz with all inputs low. The junctions
-add 18.01 fF (41.40 fF against 23.39 fF), and the hand value from the kit's cj, mj, pb, cjsw,
-mjsw and php with the drawn areas and perimeters at the operating point (vb_sum at 0.183 V) is
-17.99 fF. The same file runs the first study's netlist, with the kit's cards as they stand, and
-sees the operating-point check stop it.
+`tests/test_junctions.py` probes vb_sum of the adder at 100 kHz with all inputs low. Before the
+sizing landing the junctions added 18.01 fF (41.40 fF against 23.39 fF), and the hand value from the
+kit's cj, mj, pb, cjsw, mjsw and php with the drawn areas and perimeters at the operating point
+(vb_sum at 0.183 V) is 17.99 fF. The same file runs the first study's netlist, with the kit's cards
+as they stand, and sees the operating-point check stop it.
 
 `python -m nudgebody.studies.well_junctions` times three arcs at the grid centre's slew, 5 fF and
-the history H, on the netlists of `signoff extract` without and with the junctions:
+the history H, on the netlists of `signoff extract` without and with the junctions (run on the
+sizing landing's cells):
 
 | corner | arc | without (us) | with (us) | change | vb_sum at the edge, without / with (V) |
 |---|---|---|---|---|---|
-| tt_027C_0v30 | A to SUM rising | 7.15 | 7.44 | +4.1 % | 0.165 / 0.151 |
-| tt_027C_0v30 | CIN to COUT rising | 7.32 | 7.73 | +5.7 % | 0.069 / 0.080 |
-| tt_027C_0v30 | CIN to COUT falling | 5.83 | 6.12 | +5.0 % | 0.164 / 0.150 |
-| ss_027C_0v30 | A to SUM rising | 30.72 | 32.64 | +6.2 % | 0.146 / 0.128 |
-| ss_027C_0v30 | CIN to COUT rising | 33.74 | 35.96 | +6.6 % | 0.093 / 0.109 |
-| ss_027C_0v30 | CIN to COUT falling | 27.72 | 29.35 | +5.9 % | 0.150 / 0.132 |
+| tt_027C_0v30 | A to SUM rising | 6.22 | 6.39 | +2.7 % | 0.189 / 0.180 |
+| tt_027C_0v30 | CIN to COUT rising | 6.04 | 6.23 | +3.2 % | 0.073 / 0.084 |
+| tt_027C_0v30 | CIN to COUT falling | 5.87 | 6.11 | +4.0 % | 0.186 / 0.178 |
+| ss_027C_0v30 | A to SUM rising | 26.61 | 27.88 | +4.8 % | 0.159 / 0.145 |
+| ss_027C_0v30 | CIN to COUT rising | 26.39 | 27.85 | +5.5 % | 0.107 / 0.123 |
+| ss_027C_0v30 | CIN to COUT falling | 28.29 | 29.91 | +5.7 % | 0.160 / 0.147 |
 
 The Liberty, the history study and the studies to come use the netlists with junctions.
 `signoff` re-simulates on its own netlist, without them, and its first run on this Liberty failed
@@ -138,16 +145,22 @@ The Liberty, the history study and the studies to come use the netlists with jun
 `signoff`'s own netlist (`--netlists build/extracted`) gave each of those items within 4.2 % of
 `signoff`'s value, so the junctions are the cause, and each item stands in `signoff/pending` in a
 'tool:' row of its own with the three values. `tests/test_liberty_by_hand.py` runs a deck written
-by hand in `tests/cases/` for A to SUM rising at 5 us and 5 fF on the netlist with junctions: it
-gave 9.16 us against 9.33 us in the table.
+by hand in `tests/cases/` for A to SUM rising at 5 us and 5 fF on the netlist with junctions, in
+all four side states in which SUM rises. On the sizing landing it gave 8.740 us against 8.742 us in
+the table, from A falling with B low and CIN high. The deck first held only the two states in which
+A rises, which were the slowest before the sizing landing and gave 6.82 us after it.
 
 The read select `nb_aoi22_glbb_1` carries 13 um2 of island on its one body net, and its first
 `signoff` run failed 54 items of `arcs`. Our characteriser on `signoff`'s netlist came within 5 % of
-`signoff` on 48 of them, which stand in 'tool:' rows. The other six are our own misses and stand in
-rows without 'tool:'. Five are rising delays at the slowest slew (32 us at tt_027C_0v30, 133 us at
-ss_027C_0v30), where the output crosses half the supply within about a microsecond of the input.
-There our run on `signoff`'s netlist is 10 to 22 % (150 to 230 ns) from `signoff`'s value. The
-sixth is the energy from A1, negative in our table, which the internal-energy method of
+`signoff` on 48 of them, which stand in 'tool:' rows. The other six were our own misses: five rising
+delays at the slowest slew, where the output crosses half the supply within about a microsecond of
+the input, and the energy from A1, negative in our table.
+
+On the sizing landing's cells `signoff` fails 64 items of `arcs`, 24 of `nb_fa_glbb_1` and 40 of
+`nb_aoi22_glbb_1`. Our run on `signoff`'s netlist comes within 5 % on 60 of them, the 'tool:' rows.
+The other four stand in rows without 'tool:'. Two are rising read-select delays at the slowest slew
+at tt_027C_0v30 (A1 and A2 to Y), where our run is 7.8 and 8.3 % from `signoff`. The other two are
+energies from A1 at tt_027C_0v30 and from A2 at tt_027C_0v50, which the internal-energy method of
 `views:glbb_energy` is to replace.
 
 At that slowest slew the step cap of H/50 alone made the rising delay of `nb_inv_1` at 0.5 fF 6.1 %
@@ -194,6 +207,10 @@ Reading the models takes most of the first way's time here. The characteriser ru
 transients in a session of a cell with inputs, over which that start is spread.
 
 ## Checks against hand calculations
+
+The figures in this section are from the runs on the row cells' landing, before the sizing landing
+re-sized the NMOS of `nb_inv_1` and its fingers from 1.26 to 1.17 um. The tests run on every landing,
+and they were not printed again.
 
 `tests/test_measurements.py` runs the measurement code on the extracted inverter at
 tt_027C_0v50, where the NMOS drives nine times the PMOS current at half swing, with 200 fF:

@@ -1,86 +1,128 @@
 # Sizing
 
-`python -m nudgebody.sizing` (`make sizing`, run by CI) sizes the adders at TT, 0.3 V and 27 C,
-with 500 ps input slews and 1.2 fF of load, and writes `build/sizing/table.md`. The figures below
-are from its run on the sizing landing's tree; CI prints the table again on every run.
+`python -m nudgebody.sizing` (`make sizing`, run by CI) sizes every logic cell at TT, 0.3 V and
+27 C, with 500 ps input slews and 1.2 fF of load, and writes `build/sizing/table.md`. With `--write`
+it rewrites the W values of the schematics. Without it the run fails when a committed schematic does
+not carry the widths it finds, so CI holds the cells to the script. The layouts follow from the
+generators. The figures below are from the run on the sizing landing's tree; CI prints the table
+again on every run.
 
 ## Method
 
 - **k.** A test gate for each stack depth (one, two and three devices) has its NMOS and its PMOS in
   series stacks of that depth, all devices of a stack equal in width, driving 1.2 fF. k, the PMOS
-  width over the NMOS width, is bisected in log k between 0.05 and 20 in 14 steps, all depths in
-  lockstep, until rise and fall delay agree within 2 %. The narrower device never goes below the
-  kit's 0.42 um, so for k under 1/3 the NMOS is widened instead.
-- **Equal leakage.** The GLBB adder, on its annotated netlist with the well junctions, leaks 6.3
-  times as much as its ZBB twin at equal width, averaged over the eight input states. The GLBB
-  adder cannot shrink, since its PMOS are at the 0.42 um minimum, so the ZBB adder is widened. The
-  finger multiplier of every ZBB device is bisected in 16 steps between 1 and 32 until the mean
-  leakages agree within 2 %.
-- **Fingers or width.** The script widens by fingers of the drawn devices. Their currents and
-  leakage scale exactly with the count, so k found at the drawn width holds at every width step, and
-  a finger fits the 6.12 um row where a 9.7 um device does not. The script checks the other way
-  too. As single devices 6.30 times as wide, across the kit's width bins, the ZBB adder leaks 0.73
-  times as much as with 6.30 fingers, and at the kept 7.67 times the drawn width k found on single
-  devices is 2.73 for one device against 0.36 with fingers.
+  width over the NMOS width, is bisected in log k between 0.05 and 20 in 14 steps until rise and fall
+  agree within 2 %. The narrower device sits at the width unit, so at k under one the PMOS is the unit
+  and the NMOS is the unit over k. k is found again at every unit from 0.42 to 0.63 um in 0.01 um
+  steps, because the kit's models are binned by width.
+- **Widths.** Each network of a cell is sized as a stack of its own depth: the most devices in series
+  on a path from an output or port, through nets that only join devices of one kind, to the rail. A
+  device on no such path (a transmission gate) counts as one. The NMOS stops at the widest that the
+  cell's plan draws, 1.83 um in the single-height plans and the GLBB plans and 1.53 um in
+  `nb_icg_1`, whose pads on track 6 sit above its keeper stack. Widths are written to 0.01 um.
+  `nb_tie_1`, `nb_tap_1` and `nb_fill_1` have no logic and keep their widths.
+- **Equal leakage.** At equal widths the GLBB adder, on its annotated netlist with the well
+  junctions, leaks about six times as much as the ZBB adder, averaged over the eight input states.
+  The GLBB adder cannot shrink, since its PMOS are at the 0.42 um minimum, so the ZBB adder is
+  widened. It is widened in legs: identical copies of the whole mirror adder in parallel, sharing
+  inputs, outputs and the gate nets cob and sb. For every unit the script takes one leg's mean
+  leakage from its schematic (leakage is a DC figure, so no extraction is needed), and every leg
+  count from 1 to 12 is a candidate, with a leakage ratio of count times that leakage over the GLBB
+  adder's. From two legs up the candidates leave no gap in total width. Of those within 2 % of equal
+  leakage the script keeps the narrowest unit, so that the legs keep the other cells' unit where
+  they can.
+- **Legs or width.** Legs are fingers of a drawn width: their currents scale exactly with the
+  count, so k at the unit holds for the whole adder, and a leg fits the 6.12 um row where a device
+  six times as wide does not. The script checks the other way too. As single devices as wide as the
+  kept legs together, across the bins, the ZBB adder leaks 0.73 times as much (14.68 against 20.06 pW), and
+  k at that width is 1.081, 0.847 and 0.746 for stacks of one, two and three, against 0.359, 0.269
+  and 0.228 at the unit. The rise and fall
+  balance therefore does not carry across bins, and the script uses legs.
 - **BBG followers.** The four NMOS followers (`nfet_01v8_lvt`) and the four PMOS followers
-  (`pfet_01v8`) are swept apart over 1, 2, 4 and 8 fingers of the drawn 0.42 um devices. For each
-  of the 16 sizings the ZBB adder is matched again to the GLBB adder's leakage, and the sizing with
-  the least mean delay (A to SUM and CIN to COUT, both edges, after H, 1.2 fF) is kept.
+  (`pfet_01v8`) are swept apart over single devices of 0.42, 0.84, 1.26 and 1.68 um on the annotated
+  GLBB adder. For each of the 16 sizings the legs are matched again to the GLBB adder's leakage, and
+  the sizing with the least GLBB over ZBB mean delay (A to SUM and CIN to COUT, both edges, after H,
+  1.2 fF) is kept. In this sweep the ZBB adder is simulated from its schematic, without wiring, so
+  its ratios rank the sizings but are not the comparison below. `nb_aoi22_glbb_1` takes the adder's
+  follower widths; no sweep of its own is run.
 
 ## Results
 
-| stack | k | paper's Table 1, ZBB, pull-up over pull-down |
-|---|---|---|
-| 1 | 0.359 | 1.5 |
-| 2 | 0.270 | 1.8 |
-| 3 | 0.230 | 1.83 |
+k at the drawn unit, and the rise and fall of each test gate at the widths written (run of
+`python -m nudgebody.sizing` on the sizing landing's tree):
+
+| stack | k | paper's Table 1, ZBB, pull-up over pull-down | NMOS / PMOS written (um) | rise over fall as written |
+|---|---|---|---|---|
+| 1 | 0.360 | 1.5 | 1.17 / 0.42 | 1.005 |
+| 2 | 0.270 | 1.8 | 1.55 / 0.42 | 0.997 |
+| 3 | 0.230 | 1.83 | 1.83 / 0.42 | 1.002 |
 
 The paper's ratios ("Ultra-Low-Voltage Self-Body Biasing Scheme and Its Application to Basic
 Arithmetic Circuits", Section 3, Table 1) are for 45 nm devices and are context only. In SKY130 at
-0.3 V a 0.42 um `pfet_01v8` carries as much current as a 1.26 um `nfet_01v8_lvt` (0.93 and 0.94 nA
-with the drain at half the supply, in the extracted `nb_inv_1`), so the PMOS is the narrower
-device. From those on currents k is 0.337 by hand against 0.359 from the search
-(`tests/test_sizing.py` allows 25 %). Unlike the paper's, our k falls with the stack depth.
+0.3 V a 0.42 um `pfet_01v8` carries as much current as a 1.26 um `nfet_01v8_lvt`, so the PMOS is the
+narrower device, and unlike the paper's our k falls with the stack depth. `tests/test_sizing.py`
+compares k of one device with the ratio of the extracted inverter's on currents per micron (within
+25 %). Between units of 0.42 and 0.63 um, k of one device moves from 0.360 to 0.403 and k of three
+from 0.230 to 0.252.
 
-| BBG fingers (NMOS, PMOS) | GLBB leakage (pW) | ZBB fingers at equal leakage | GLBB over ZBB, mean delay after H |
+The written widths are the same in every single-height cell and both GLBB cells, apart from the
+keeper stack of `nb_icg_1` at 1.53 um. The ZBB adder is six legs at a unit of 0.43 um (PMOS 0.43,
+NMOS 1.20, 1.60 and 1.83 um for stacks of one, two and three, the last held to the row's limit),
+46.46 x 6.12 um with two tap columns.
+
+Equal leakage at TT 0.3 V, from the drawn and extracted cells:
+
+| adder | widening | mean leakage (pW) | area (um2) |
 |---|---|---|---|
-| 1, 1 (drawn) | 18.62 | 6.30 | 1.202 |
-| 2, 2 | 20.54 | 6.95 | 1.146 |
-| 4, 4 (kept) | 22.67 | 7.67 | 1.137 |
-| 8, 8 | 25.13 | 8.50 | 1.214 |
+| `nb_fa_zbb_1` | six legs at 0.43 um | 19.89 | 284.3 |
+| `nb_fa_glbb_1` | BBG NMOS 1.26 um, PMOS 0.42 um | 19.85 | 382.9 |
 
-At the kept sizing, equal leakage (22.67 pW), delays in ns:
+At equal widths one leg leaks 3.14 pW, so the width ratio of the two adders at equal leakage is
+6.1, six legs at a unit 2 % wider than the GLBB adder's. The drawn legs leak 19.89 pW against
+20.06 pW for six times one leg's schematic, so the search from the schematic holds within 1 % after
+extraction.
+
+All 16 follower sizings are drawn clean by the GLBB plans. At equal leakage their GLBB over ZBB mean
+delay in the sweep runs from 1.531 (NMOS 1.68, PMOS 0.42) to 1.669 (0.84, 1.68). The drawn 1.26 and
+0.42 um come within 0.1 % of the best, so they are kept. The kept GLBB body nets swing between 44
+and 60 mV low and 197 and 219 mV high.
+
+Delays of the drawn adders at equal leakage, in ns:
 
 | case | arc | ZBB after H | GLBB after H | GLBB after H/10 | GLBB over ZBB after H |
 |---|---|---|---|---|---|
-| 1.2 fF | A to SUM fall | 4397 | 4236 | 5928 | 0.964 |
-| 1.2 fF | A to SUM rise | 3536 | 4063 | 5700 | 1.149 |
-| 1.2 fF | CIN to COUT fall | 3214 | 3773 | 5222 | 1.174 |
-| 1.2 fF | CIN to COUT rise | 3525 | 4615 | 6543 | 1.309 |
-| 5 fF | A to SUM fall | 4552 | 4493 | 6283 | 0.987 |
-| 5 fF | A to SUM rise | 3697 | 4372 | 6094 | 1.182 |
-| 5 fF | CIN to COUT fall | 3358 | 4020 | 5564 | 1.197 |
-| 5 fF | CIN to COUT rise | 3710 | 4968 | 7026 | 1.339 |
-| ripple stage | CIN to COUT fall | 4090 | 4440 | 6162 | 1.086 |
-| ripple stage | CIN to COUT rise | 4618 | 5511 | 7787 | 1.193 |
+| 1.2 fF | A to SUM fall | 7102 | 4772 | 6660 | 0.672 |
+| 1.2 fF | A to SUM rise | 4212 | 3317 | 4584 | 0.788 |
+| 1.2 fF | CIN to COUT fall | 4829 | 3999 | 5590 | 0.828 |
+| 1.2 fF | CIN to COUT rise | 3966 | 3538 | 5004 | 0.892 |
+| 5 fF | A to SUM fall | 7344 | 5088 | 7095 | 0.693 |
+| 5 fF | A to SUM rise | 4414 | 3608 | 4970 | 0.818 |
+| 5 fF | CIN to COUT fall | 5050 | 4302 | 6013 | 0.852 |
+| 5 fF | CIN to COUT rise | 4201 | 3862 | 5440 | 0.919 |
+| ripple stage | CIN to COUT fall | 6529 | 4891 | 6859 | 0.749 |
+| ripple stage | CIN to COUT rise | 5670 | 4423 | 6243 | 0.780 |
 
 In the ripple stage each adder's COUT drives the CIN of a second adder of its own kind, whose
 carry propagates (A high, B low). The ZBB delays after H/10 are within 2 % of those after H. The
-kept GLBB body nets swing between 26 and 42 mV low and 202 and 215 mV high.
+final rise over fall after H at 1.2 fF is 0.593 (A to SUM) and 0.821 (CIN to COUT) for the ZBB
+adder and 0.695 and 0.885 for the GLBB adder. A to SUM falls through the three-device PMOS stack of
+the sum gate (B and CIN low) and rises through a stack of two, which the per-stack k cannot balance.
+
+The sweep's ZBB adder runs from its schematic at about half the delay of the drawn one (2552 against
+5027 ns mean): the six legs make the shared nets cob, sb, A, B and CIN 46 um long, and their wiring
+is what the drawn adder adds.
 
 ## Conclusion
 
-At TT 0.3 V and equal leakage the GLBB adder is not faster than its ZBB twin. Its mean delay over
-the four arcs after H is 1.14 times the ZBB adder's at the best BBG sizing, and only A to SUM
-falling is faster, by 3.6 % at 1.2 fF and 1.3 % at 5 fF. In the ripple stage the carry is 9 and 19 %
-slower. After H/10, the history a gate has when it switches every few microseconds, the GLBB adder
-is 35 to 89 % slower than the ZBB adder after H. The cost in area is about equal: the ZBB adder with 7.67
-fingers is estimated at 389 um2 (the drawn 50.7 um2 times the finger count, not drawn), against
-383 um2 for the GLBB adder.
+At TT 0.3 V and equal leakage the GLBB adder is faster than its ZBB twin once its outputs have been
+settled for H. Its mean delay over the four arcs at 1.2 fF is 0.78 times the ZBB adder's (3907
+against 5027 ns), 0.80 times at 5 fF, and the ripple-carry stage is 22 to 25 % faster. Every arc is
+faster, by 11 to 33 %. After H/10, the history a gate has when it switches every few tens of
+microseconds, the advantage is gone: the GLBB mean is 1.09 times the ZBB adder's after H. The cost
+is area: the GLBB adder is 382.9 um2 against 284.3 um2 for its twin, 1.35 times as much.
 
-## Not done
+## Not run
 
-The script does not rewrite the schematics yet, so the cells keep their drawn widths and nothing
-downstream is re-sized. The widened ZBB adder needs 7.67 fingers of every device, which the row
-generator does not draw, and k was searched on ZBB stack gates only, not on GLBB gates with their
-BBG. These stand in `signoff/pending` under `study:sizing`.
+- A follower sweep of `nb_aoi22_glbb_1` itself. It takes the adder's widths.
+- A k search on GLBB stacks with their BBG. The GLBB cells take the k of the plain stacks.
+- Other corners and temperatures. Every figure here is at TT 0.3 V and 27 C.

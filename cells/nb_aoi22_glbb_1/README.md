@@ -3,8 +3,8 @@
 The read select of the register file is an AOI22, Y = !(A1 A2 + B1 B2), with gate-level body bias.
 It is one stage, so it has one BBG and one body net, vb_y. The four NMOS sit in one p-well island
 inside the deep n-well, and the four PMOS in an n-well of their own. The BBG drives both wells from
-Y through two minimum followers: `XBN` (`nfet_01v8_lvt`, in the substrate) and `XBP` (`pfet_01v8`,
-in the ring n-well). The cell ties its own substrate and ring, so it has no VPB or VNB.
+Y through two followers: `XBN` (`nfet_01v8_lvt`, in the substrate) and `XBP` (`pfet_01v8`, in the
+ring n-well), at the widths that the sizing study keeps for the adder's followers. The cell ties its own substrate and ring, so it has no VPB or VNB.
 
 | port | direction | function |
 |---|---|---|
@@ -15,9 +15,9 @@ in the ring n-well). The cell ties its own substrate and ring, so it has no VPB 
 
 | devices | place | W (um) |
 |---|---|---|
-| XNA1, XNA2, XNB1, XNB2 | p-well island, one diffusion VGND A2 na A1 Y B1 nb B2 VGND | 1.26 |
+| XNA1, XNA2, XNB1, XNB2 | p-well island, one diffusion VGND A2 na A1 Y B1 nb B2 VGND | 1.55 |
 | XPA1, XPA2, XPB1, XPB2 | body n-well, one diffusion Y B1 pm A1 VPWR A2 pm B2 Y | 0.42 |
-| XBN, XBP | left margin, beside the lower VGND rail | 0.42 |
+| XBN, XBP | left margin, beside the lower VGND rail | 1.26, 0.42 |
 
 ## Size
 

@@ -3,7 +3,9 @@
 The GLBB mirror full adder is the 28-device mirror adder of `nb_fa_zbb_1` with four body-bias
 generators, one for each stage. Each stage's NMOS sit in a p-well island of their own inside one
 deep n-well, and its PMOS in an n-well of their own. The BBG of a stage drives both wells from the
-stage output through two minimum followers (`XBN*` in the substrate, `XBP*` in the ring n-well).
+stage output through two followers, `XBN*` in the substrate and `XBP*` in the ring n-well, whose
+widths (1.26 and 0.42 um) the sizing study's sweep keeps. The plan places the follower rows and the
+island pads from the schematic's widths.
 
 | stage | output | body net | island | body n-well |
 |---|---|---|---|---|
@@ -83,17 +85,17 @@ The schematic holds MOS devices only, so the extracted netlist carries no well j
 nets. The layout generator writes the net of every island and body n-well beside the GDS, and
 `python -m nudgebody.junctions` adds the island to deep n-well and n-well to substrate junctions,
 sized from the drawn wells, to the netlist that the characteriser and the studies simulate. From
-`python -m nudgebody.studies.well_junctions` on this landing (hand value of both junctions with the
-net at half the supply, TT):
+`python -m nudgebody.studies.well_junctions` on the sizing landing (hand value of both junctions with
+the net at half the supply, TT):
 
 | body net | island (um2 / um) | n-well (um2 / um) | extracted to VPWR / VGND (fF) | junctions (fF) |
 |---|---|---|---|---|
-| vb_carry | 14.62 / 15.33 | 2.99 / 8.80 | 3.08 / 2.18 | 15.66 |
-| vb_cout | 6.87 / 11.00 | 1.44 / 5.12 | 1.75 / 1.15 | 9.24 |
-| vb_sout | 6.87 / 11.00 | 1.44 / 5.12 | 1.69 / 1.21 | 9.24 |
-| vb_sum | 16.75 / 16.52 | 3.76 / 10.64 | 4.45 / 1.51 | 17.90 |
+| vb_carry | 14.62 / 15.33 | 2.99 / 8.80 | 2.74 / 1.73 | 15.66 |
+| vb_cout | 6.87 / 11.00 | 1.44 / 5.12 | 3.34 / 1.02 | 9.24 |
+| vb_sout | 6.87 / 11.00 | 1.44 / 5.12 | 1.63 / 0.73 | 9.24 |
+| vb_sum | 16.75 / 16.52 | 3.76 / 10.64 | 2.99 / 1.63 | 17.90 |
 
 The junctions add 9 to 18 fF to each body net. On vb_sum an AC probe read 23.4 fF without them
-and 41.4 fF with them (`tests/test_junctions.py`), and the adder's arcs come out 4 to 7 % slower
-at 0.3 V with the history H. The delays with and without them, and the 'tool:' rows
+and 41.4 fF with them (`tests/test_junctions.py`, before the sizing landing), and the adder's arcs
+come out 3 to 6 % slower at 0.3 V with the history H. The delays with and without them, and the 'tool:' rows
 that follow from `signoff` re-simulating without them, are in `doc/characterisation.md`.

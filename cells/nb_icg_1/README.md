@@ -9,12 +9,12 @@ and the gate. The cell is 6.44 by 6.12 um, one row.
 
 | devices | job | gate | NMOS W (um) | PMOS W (um) |
 |---|---|---|---|---|
-| XNC, XPC | CLK inverter, out cb | CLK | 1.26 | 0.42 |
-| XNT, XPT | input transmission gate, GATE to m | cb, CLK | 1.26 | 0.42 |
-| XNF, XPF | forward inverter, m to eb | m | 1.26 | 0.42 |
-| XNK2, XPK2 | feedback data devices, eb to m | eb | 1.26 | 0.42 |
-| XNK1, XPK1 | feedback clock devices, on the VGND and VPWR side | CLK, cb | 1.26 | 0.42 |
-| XNA, XNE, XPA, XPE | GCLK = !(cb or eb), PMOS in series | cb, eb | 1.26 | 0.42 |
+| XNC, XPC | CLK inverter, out cb | CLK | 1.17 | 0.42 |
+| XNT, XPT | input transmission gate, GATE to m | cb, CLK | 1.17 | 0.42 |
+| XNF, XPF | forward inverter, m to eb | m | 1.17 | 0.42 |
+| XNK2, XPK2 | feedback data devices, eb to m | eb | 1.53 | 0.42 |
+| XNK1, XPK1 | feedback clock devices, on the VGND and VPWR side | CLK, cb | 1.53 | 0.42 |
+| XNA, XNE, XPA, XPE | GCLK = !(cb or eb), PMOS in series | cb, eb | 1.17 | 0.42 |
 
 The Liberty marks the cell `clock_gating_integrated_cell : "latch_posedge"`, with CLK as the clock
 gate's clock pin, GATE as its enable pin and GCLK as its output, whose `state_function` is

@@ -8,12 +8,12 @@ The cell is 5.52 by 6.12 um, one row.
 
 | devices | job | gate | NMOS W (um) | PMOS W (um) |
 |---|---|---|---|---|
-| XNG, XPG | GATE inverter, out gb | GATE | 1.26 | 0.42 |
-| XNT, XPT | input transmission gate, D to m | GATE, gb | 1.26 | 0.42 |
-| XNF, XPF | forward inverter, m to qb | m | 1.26 | 0.42 |
-| XNK2, XPK2 | feedback data devices, qb to m | qb | 1.26 | 0.42 |
-| XNK1, XPK1 | feedback clock devices, on the VGND and VPWR side | gb, GATE | 1.26 | 0.42 |
-| XNO, XPO | output inverter, qb to Q | qb | 1.26 | 0.42 |
+| XNG, XPG | GATE inverter, out gb | GATE | 1.17 | 0.42 |
+| XNT, XPT | input transmission gate, D to m | GATE, gb | 1.17 | 0.42 |
+| XNF, XPF | forward inverter, m to qb | m | 1.17 | 0.42 |
+| XNK2, XPK2 | feedback data devices, qb to m | qb | 1.55 | 0.42 |
+| XNK1, XPK1 | feedback clock devices, on the VGND and VPWR side | gb, GATE | 1.55 | 0.42 |
+| XNO, XPO | output inverter, qb to Q | qb | 1.17 | 0.42 |
 
 Every device has L = 0.15 um. The NMOS are `nfet_01v8_lvt` and the PMOS `pfet_01v8`.
 
@@ -34,18 +34,19 @@ swing. The bit counts as written when Q is within 10 % of its new rail as GATE f
 
 | supply (V) | hold, stored 1 / 0 (mV) | hold (% of supply) | write 0 to 1 (us) | write 1 to 0 (us) |
 |---|---|---|---|---|
-| 0.50 | 202.9 / 203.3 | 40.6 | 7.3 | 6.7 |
-| 0.30 | 107.8 / 107.5 | 35.8 | 45.5 | 42.1 |
-| 0.20 | 59.0 / 57.1 | 28.5 | 259.3 | 275.3 |
+| 0.50 | 197.6 / 208.8 | 39.5 | 7.6 | 7.1 |
+| 0.30 | 103.4 / 113.2 | 34.5 | 47.7 | 45.1 |
+| 0.20 | 54.9 / 63.3 | 27.5 | 281.4 | 300.4 |
 
 All figures are from `.venv/bin/python -m nudgebody.studies.latch_margins` on the netlist of
-`signoff extract`, at 27 C. The hold bench under `signoff sim` printed the same hold figures at
-the three supplies, and the write deck under `signoff sim` the same write times at SS 0.3 V.
+`signoff extract`, at 27 C, on the sizing landing's cell. Before that landing, with every NMOS at
+1.26 um, the hold bench and the write deck under `signoff sim` printed the same figures as the
+study; `signoff` runs them as its rows on every landing.
 
 As a second method, `tests/test_latch_margins.py` puts two noise sources in series with the loop's
 gate inputs, in opposite senses, and sweeps them until the state flips. At SS 0.3 V the flips came
-at 107.73 and 107.55 mV against 107.76 and 107.54 mV from the butterfly (stored 1 and 0). At SS
-0.2 V both methods gave 59.02 and 57.06 mV.
+at 103.35 and 113.13 mV against 103.37 and 113.15 mV from the butterfly (stored 1 and 0). At SS
+0.2 V the two methods gave 54.94 and 63.26 mV against 54.94 and 63.27 mV.
 
 ## Lowest supply
 
@@ -53,15 +54,13 @@ The study steps the supply down from 0.5 V by 10 mV until the write or the hold 
 
 | process | lowest supply (V) | hold there (% of supply) | slower write there (us) | what fails 10 mV lower |
 |---|---|---|---|---|
-| SS | 0.17 | 24.0 | 508.0 | write, 624.9 us past the 532 us pulse |
-| TT | 0.15 | 11.1 | 174.2 | hold, 7.0 % of the supply |
+| SS | 0.18 | 25.0 | 452.2 | write, 1 to 0 takes 558.7 us, longer than the 532 us pulse |
+| TT | 0.14 | 12.7 | 236.5 | hold, 8.9 % of the supply |
 
 At SS the write limits the supply, since the hold still has a quarter of the supply there. At TT
-the hold margin is lower than at SS at every supply we ran (100.1 against 107.5 mV at 0.3 V, 47.2
-against 57.1 mV at 0.2 V). The three to one widths balance the inverters better at SS. In the
-forward sweeps at 0.2 V that the study leaves under `build/study/latch_margins/sweep/`, the
-forward inverter switches at 0.57 of the supply at SS and at 0.63 at TT, and its peak gain is 11.7
-against 9.9. The hold row therefore covers `tt_027C_0v30` at the same three supplies as well as SS.
+the hold margin is lower than at SS at every supply we ran (96.8 against 103.4 mV at 0.3 V, 48.1
+against 54.9 mV at 0.2 V), so the hold row covers `tt_027C_0v30` at the same three supplies as
+well as SS.
 
 ## Why the clocked feedback
 
@@ -69,7 +68,8 @@ We compared the cell with an unclocked variant for this study only, in
 `tests/cases/nb_latch_unclocked.spice`. It keeps the same transmission gate, forward and output
 inverters, and holds with an always-on feedback inverter of minimum size (0.42 um NMOS and PMOS).
 Both run from their schematics, without parasitics, through the same hold measurement and write
-deck (`.venv/bin/python -m nudgebody.studies.latch_margins compare`).
+deck (`.venv/bin/python -m nudgebody.studies.latch_margins compare`). The comparison was run before
+the sizing landing, with every NMOS of both at 1.26 um, and not again.
 
 | latch at SS | supply (V) | hold, stored 1 / 0 (mV) | write 0 to 1 (us) | write 1 to 0 (us) |
 |---|---|---|---|---|
@@ -96,8 +96,9 @@ figures the rows judge. A keeper with longer channels was not tried.
 | D and GATE exchanged in the schematic, the layout following | `tests/faults/latch_d_gate_swap.patch` | logic, with lvs passing |
 | XNK1 and XNK2 cut to 0.42 um | `tests/faults/latch_feedback_cut.patch` | hold row at SS 0.2 V only |
 
-With the feedback cut, the hold measurement on the extracted cell of a patched copy of the project
-gave these margins.
+With the feedback cut from 1.26 um, before the sizing landing, the hold measurement on the extracted
+cell of a patched copy of the project gave these margins. Since that landing the patch cuts 1.55 um,
+and `signoff`'s faults check still sees the hold row fail; the margins were not measured again.
 
 | supply (V) | SS, stored 1 / 0 (mV) | SS (% of supply) | TT, stored 1 / 0 (mV) | TT (% of supply) |
 |---|---|---|---|---|
