@@ -2,10 +2,10 @@
 * W values written by python -m nudgebody.sizing --write: each network is sized as a stack of
 * its depth for equal rise and fall at TT 0.3 V, the narrower device at 0.42 um.
 * SIZING
-* A word line reaches 16 latch GATE pins (5.07 fF each in lib/nudgebody__tt_027C_0v30.lib) and about
-* 90 um of met1 along the row (16 latches of 5.52 um, 0.1 fF/um estimated), so about 95 fF. With the
-* nb_inv_1 input at 2.38 fF in the same file, eight fingers present 19 fF, a stage effort of 5 on the
-* output stage, and two fingers present 4.8 fF, a stage effort of 4 on the first, so each stage
+* A word line reaches 16 latch GATE pins (4.91 fF each in lib/nudgebody__tt_027C_0v30.lib) and about
+* 90 um of met1 along the row (16 latches of 5.52 um, 0.1 fF/um estimated), so about 88 fF. With the
+* nb_inv_1 input at 2.29 fF in the same file, eight fingers present 18 fF, a stage effort of 5 on the
+* output stage, and two fingers present 4.6 fF, a stage effort of 4 on the first, so each stage
 * works near FO4.
 .subckt nb_buf_8 A X VPWR VGND VPB VNB
 * FIRST STAGE, two fingers

@@ -106,7 +106,7 @@ The row cells for the block follow the same plan. `nb_inv_4` and the output stag
 are fingers of the `nb_inv_1` devices that share their source and drain columns. The buffer's
 output stage is split around its first stage, so that X has a strap at the row's left end, which
 is the only place where it lands on a site track while an A pad does too. Its schematic gives the
-sizing: a word line is 16 latch GATE pins and about 90 um of met1, about 95 fF, and the two stages
+sizing: a word line is 16 latch GATE pins and about 90 um of met1, about 88 fF, and the two stages
 of two and eight fingers each work at a stage effort of 4 to 5. `nb_tie_1` drives HI from a PMOS
 whose gate is held low by a diode-connected NMOS, and LO from an NMOS held by a diode-connected
 PMOS. A cross-coupled tie was tried first and has a second stable state: with 1 G to the other
