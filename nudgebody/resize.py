@@ -8,8 +8,6 @@ from .schematic import read
 RAILS = {"n": "VGND", "p": "VPWR"}
 SUPPLY_NETS = {"VPWR", "VGND", "VPB", "VNB"}
 GRID = 0.01                     # written widths, um
-W_MIN = 0.42
-NOTE = "* W values written by python -m nudgebody.sizing --write"
 
 
 class ResizeError(ValueError):
@@ -167,11 +165,11 @@ def write(path, text):
     temporary.replace(path)
 
 
-def check_written(path, text):
-    """The text must read back as a schematic before it replaces the committed one."""
-    temporary = Path(path).with_suffix(".check.spice")
-    temporary.write_text(text)
+def parse(text, name, folder):
+    """The subcircuit name of schematic text, read through a file in folder, which is removed."""
+    path = Path(folder) / f"{name}.check.spice"
+    path.write_text(text)
     try:
-        read(temporary)
+        return read(path, name)
     finally:
-        temporary.unlink()
+        path.unlink()

@@ -258,13 +258,7 @@ def twin_text(ratios, unit, legs=1, multiplied=True):
 
 
 def read_text(text, name):
-    folder = Path(os.environ.get("TMPDIR", "/tmp"))
-    path = folder / f"nudgebody_{os.getpid()}_{name}.spice"
-    path.write_text(text)
-    try:
-        return read(path, name)
-    finally:
-        path.unlink()
+    return resize.parse(text, name, os.environ.get("TMPDIR", "/tmp"))
 
 
 def leg_point(folder, corner, options, unit):
@@ -548,7 +542,7 @@ def main(argv=None):
         # the drawn cells no longer match what is written, so they are measured after the rebuild
         for name in stale:
             path = setup.ROOT / "cells" / name / f"{name}.spice"
-            resize.check_written(path, texts[name])
+            resize.parse(texts[name], name, path.parent)
             resize.write(path, texts[name])
             print(f"wrote {path}")
         return 0
