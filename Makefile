@@ -42,8 +42,9 @@ $(LEF) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).v) scripts/write_lef.tcl
 # EXTRACTION
 extract: $(EXTRACTED)
 
+# GLBB cells sign off on their annotated netlists, so their Magic netlists are asked for with that unset
 $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
-	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
+	$(TIMED) extract signoff extract -D annotated= $(CONFIG) $(CELLS)
 
 # WELL JUNCTIONS
 annotate: $(ANNOTATED)

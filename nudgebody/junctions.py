@@ -30,6 +30,13 @@ TOUCH = 0.001                           # um, a gap this small counts as touchin
 # operating point then puts body nets outside the rails. The junctions are kept without it.
 DROPPED = {"rs"}
 HAND = ("cj", "mj", "pb", "cjsw", "mjsw", "php")
+# The product netlists carry each junction as a linear capacitor at this reverse bias, the middle of
+# the 0.3 V swing, because signoff refuses a diode whose model is no kit device. Across 0 to 0.3 V the
+# depletion capacitance moves by about +8 and -6 % from it.
+REVERSE_V = 0.15
+NOMINAL = "tt"                          # process whose card values the capacitors carry
+CAPACITOR_MARK = "Cjunction_"
+FORMS = ("capacitor", "diode")
 
 
 class JunctionError(ValueError):
@@ -240,6 +247,14 @@ def junction_capacitance(values, area, perimeter, reverse_v):
             + values["cjsw"] * perimeter / (1 + reverse_v / values["php"]) ** values["mjsw"])
 
 
+def corner_factor(card):
+    """The kit's global parameter that scales a card's area and sidewall capacitance with the corner."""
+    names = set(re.findall(r"sw_func_\w+", card.values["cjsw"], re.I))
+    if len(names) != 1:
+        raise JunctionError(f"{card.path}: the cjsw of {card.name} names {len(names)} corner factors, not one")
+    return names.pop().lower()
+
+
 def body_capacitance(process, wells, island_reverse_v, well_reverse_v, path=None):
     """Hand value in F of the junctions on one body net: its island to the deep n-well at
     island_reverse_v and its n-well to the substrate at well_reverse_v. The cards' temperature
@@ -365,7 +380,7 @@ def _named_wells(gds, record):
 # NETLISTS
 
 def instances(found, island=ISLAND_JUNCTION, well=WELL_JUNCTION):
-    """One island and one n-well junction per body net."""
+    """One island and one n-well junction diode per body net."""
     lines = []
     for net, entry in sorted(found.items()):
         if entry.island_area:
@@ -374,6 +389,29 @@ def instances(found, island=ISLAND_JUNCTION, well=WELL_JUNCTION):
         if entry.well_area:
             lines.append(f"Xjunction_well_{net} {SUBSTRATE_NET} {net} {well} "
                          f"area={entry.well_area:.6g} perim={entry.well_perimeter:.6g}")
+    return lines
+
+
+def capacitors(found, path=None):
+    """One island and one n-well junction capacitor per body net: the nominal card's area and sidewall
+    capacitance at REVERSE_V, multiplied in the netlist by the kit's corner factor of that card."""
+    parameters = Parameters(NOMINAL)
+    cards = {}
+    for kind, card_name in (("island", ISLAND_CARD), ("well", WELL_CARD)):
+        card = read_card(card_name, path)
+        factor = corner_factor(card)
+        values = {key: parameters.evaluate(card.values[key], card.path) for key in HAND}
+        cards[kind] = (factor, parameters.value(factor), values)
+    lines = []
+    for net, entry in sorted(found.items()):
+        for kind, area, perimeter, nodes in (
+                ("island", entry.island_area, entry.island_perimeter, (net, DEEP_NET)),
+                ("well", entry.well_area, entry.well_perimeter, (SUBSTRATE_NET, net))):
+            if not area:
+                continue
+            factor, scale, values = cards[kind]
+            farads = junction_capacitance(values, area, perimeter, REVERSE_V) / scale
+            lines.append(f"{CAPACITOR_MARK}{kind}_{net} {nodes[0]} {nodes[1]} {farads:.6g} m={{{factor}}}")
     return lines
 
 
@@ -391,8 +429,11 @@ def write_text(path, text):
         raise
 
 
-def annotated_text(extracted, name, found, kit=None):
-    """The extracted netlist with the junction subcircuits before cell name and its instances inside."""
+def annotated_text(extracted, name, found, kit=None, form="capacitor"):
+    """The extracted netlist with a junction of every body net inside cell name: linear capacitors, or
+    the kit's diode cards without rs, whose subcircuits then stand before the cell."""
+    if form not in FORMS:
+        raise ValueError(f"junction form {form!r} is none of {', '.join(FORMS)}")
     extracted = Path(extracted)
     try:
         text = extracted.read_text()
@@ -416,15 +457,24 @@ def annotated_text(extracted, name, found, kit=None):
     for net in found:
         if net not in nodes:
             raise JunctionError(f"{extracted}: {name} has no net {net}")
-    header = ["* well junctions, the kit's diode cards without their series resistance", subcircuits(kit).rstrip("\n")]
-    body = lines[:start] + header + lines[start:end] + instances(found) + lines[end:]
+    if form == "diode":
+        header = ["* well junctions, the kit's diode cards without their series resistance",
+                  subcircuits(kit).rstrip("\n")]
+        added = instances(found)
+    else:
+        island, well = (corner_factor(read_card(card, kit)) for card in (ISLAND_CARD, WELL_CARD))
+        header = [f"* well junctions written by nudgebody.junctions as linear capacitors: the {NOMINAL} area and",
+                  f"* sidewall capacitance of {ISLAND_CARD} and {WELL_CARD}",
+                  f"* at {REVERSE_V:g} V reverse bias, times the corner factors {island} and {well}"]
+        added = capacitors(found, kit)
+    body = lines[:start] + header + lines[start:end] + added + lines[end:]
     return "\n".join(body) + "\n"
 
 
-def annotate(extracted, gds, record, target):
+def annotate(extracted, gds, record, target, form="capacitor"):
     """Writes the extracted netlist with the well junctions of its GDS; returns {body net: BodyWells}."""
     name, found = _named_wells(gds, record)
-    write_text(target, annotated_text(extracted, name, found))
+    write_text(target, annotated_text(extracted, name, found, form=form))
     return found
 
 

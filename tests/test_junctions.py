@@ -230,10 +230,61 @@ def test_record_of_a_cell_without_deep_well_fails(tmp_path):
 
 # ANNOTATION
 
-def test_annotation_places_definitions_and_instances(tmp_path):
+def _hand_farads(card, process, area, perimeter):
+    return junctions.junction_capacitance(junctions.card_values(junctions.read_card(card), process), area, perimeter,
+                                          junctions.REVERSE_V)
+
+
+def test_annotation_places_one_capacitor_per_junction_inside_the_cell(tmp_path):
     target = tmp_path / "out" / "nb_wells.spice"
     junctions.annotate(CASES / "junction_cell.spice", _gds(tmp_path / "cell.gds"),
                        _record(tmp_path / "cell.wells.json"), target)
+    lines = target.read_text().splitlines()
+    start = lines.index(".subckt nb_wells A Y VPWR VGND")
+    end = lines.index(".ends nb_wells")
+    added = [line.split() for line in lines[end - 4:end]]
+    assert [words[:3] + words[4:] for words in added] == [
+        ["Cjunction_island_vb_a", "vb_a", "VPWR", "m={sw_func_pw_dnw_cj}"],
+        ["Cjunction_well_vb_a", "VGND", "vb_a", "m={sw_func_nw_pw_cj}"],
+        ["Cjunction_island_vb_b", "vb_b", "VPWR", "m={sw_func_pw_dnw_cj}"],
+        ["Cjunction_well_vb_b", "VGND", "vb_b", "m={sw_func_nw_pw_cj}"]]
+    hand = [_hand_farads(junctions.ISLAND_CARD, "tt", 42, 26), _hand_farads(junctions.WELL_CARD, "tt", 8, 12),
+            _hand_farads(junctions.ISLAND_CARD, "tt", 48, 28), _hand_farads(junctions.WELL_CARD, "tt", 12, 14)]
+    assert [float(words[3]) for words in added] == pytest.approx(hand, rel=1e-5)
+    assert not any(line.lower().startswith((".subckt nb_junction", "xjunction")) for line in lines)
+    assert "0.15 V reverse bias" in "\n".join(lines[:start])
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_corner_factor_scales_the_whole_card(process):
+    parameters = junctions.Parameters(process)
+    for card_name in (junctions.ISLAND_CARD, junctions.WELL_CARD):
+        card = junctions.read_card(card_name)
+        factor = parameters.value(junctions.corner_factor(card))
+        assert factor != pytest.approx(1.0, abs=0.01)
+        corner = junctions.card_values(card, process)
+        nominal = junctions.card_values(card, "tt")
+        assert corner["cj"] / nominal["cj"] == pytest.approx(factor, rel=1e-9)
+        assert corner["cjsw"] / nominal["cjsw"] == pytest.approx(factor, rel=1e-9)
+
+
+def test_card_with_no_corner_factor_fails():
+    card = replace(junctions.read_card(junctions.WELL_CARD), values={"cjsw": "5.822e-16"})
+    with pytest.raises(junctions.JunctionError, match="names 0 corner factors"):
+        junctions.corner_factor(card)
+
+
+def test_unknown_junction_form_fails(tmp_path):
+    with pytest.raises(ValueError, match="nokit"):
+        junctions.annotate(CASES / "junction_cell.spice", _gds(tmp_path / "cell.gds"),
+                           _record(tmp_path / "cell.wells.json"), tmp_path / "out.spice", form="nokit")
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_diode_form_places_definitions_and_instances(tmp_path):
+    target = tmp_path / "out" / "nb_wells.spice"
+    junctions.annotate(CASES / "junction_cell.spice", _gds(tmp_path / "cell.gds"),
+                       _record(tmp_path / "cell.wells.json"), target, form="diode")
     lines = target.read_text().splitlines()
     start = lines.index(".subckt nb_wells A Y VPWR VGND")
     end = lines.index(".ends nb_wells")
@@ -276,7 +327,7 @@ def test_cli_annotates_glbb_and_copies_the_rest(tmp_path, capsys):
     (tmp_path / "extracted" / "nb_plain.spice").write_text(plain)
     assert junctions.main(["nb_wells", "nb_plain", "--build", str(tmp_path)]) == 0
     assert (tmp_path / "annotated" / "nb_plain.spice").read_text() == plain
-    assert "Xjunction_well_vb_b" in (tmp_path / "annotated" / "nb_wells.spice").read_text()
+    assert "Cjunction_well_vb_b" in (tmp_path / "annotated" / "nb_wells.spice").read_text()
     assert re.search(r"vb_a\s+42\.000 /  26\.000\s+8\.000 /  12\.000", capsys.readouterr().out)
 
 
@@ -327,10 +378,13 @@ def _probe(source, target):
     return target
 
 
-def test_junctions_add_the_hand_capacitance_on_vb_sum(tmp_path):
-    corner = _corner("tt_027C_0v30")
+# The diode form is read at the operating point's bias, the capacitor form at its fixed bias and with
+# the corner factor of the slow corner, which only the session applies
+@pytest.mark.parametrize("form, corner_name", [("diode", "tt_027C_0v30"), ("capacitor", "ss_027C_0v30")])
+def test_junctions_add_the_hand_capacitance_on_vb_sum(tmp_path, form, corner_name):
+    corner = _corner(corner_name)
     annotated = tmp_path / "annotated.spice"
-    found = junctions.annotate(EXTRACTED, GDS, junctions.record_path(GDS), annotated)
+    found = junctions.annotate(EXTRACTED, GDS, junctions.record_path(GDS), annotated, form=form)
     jobs = [Job("op", analysis="op", measures=[("body_v", "let v(body)")]),
             Job("ac", analysis=f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
                 measures=[("c", f"let imag(1/v(body))/(2*pi*{PROBE_HZ:g})")]),
@@ -346,8 +400,14 @@ def test_junctions_add_the_hand_capacitance_on_vb_sum(tmp_path):
     for label in read:
         assert 0 < read[label]["still"]["g"] < 0.01 * 2 * math.pi * PROBE_HZ * read[label]["ac"]["c"]
     added = read["annotated"]["ac"]["c"] - read["extracted"]["ac"]["c"]
-    hand = junctions.body_capacitance(corner.process, found["vb_sum"], corner.vdd - body_v, body_v)
-    assert added == pytest.approx(hand, rel=0.10)
+    if form == "diode":
+        hand = junctions.body_capacitance(corner.process, found["vb_sum"], corner.vdd - body_v, body_v)
+        assert added == pytest.approx(hand, rel=0.10)
+    else:
+        bias = junctions.REVERSE_V
+        hand = junctions.body_capacitance(corner.process, found["vb_sum"], bias, bias)
+        assert hand > 1.05 * junctions.body_capacitance("tt", found["vb_sum"], bias, bias)
+        assert added == pytest.approx(hand, rel=0.03)
 
 
 def test_kit_cards_with_their_series_resistance_fail_the_guard(tmp_path):

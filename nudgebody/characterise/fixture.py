@@ -10,6 +10,8 @@ THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW           # a straight ramp spends this share of its time in 20-80 %
 RAMP_POINTS = 50
+SETTLED = 0.05          # an output within this share of the supply of its new rail has switched
+END_SHARE = 0.1         # the end current is the mean over this last share of the window
 
 
 def node(cell, port):
@@ -109,20 +111,46 @@ def slew_measure(cell, output, rises, after, vdd):
             f"targ v({out}) val={second * vdd:.6g} {direction}=1 td={after:.6g}")
 
 
+def _larger(first, second):
+    return f"(({first}) + ({second}) + abs(({first}) - ({second}))) / 2"
+
+
+def switching_measures(cell, outputs, t2, ramp, vdd):
+    """The end of the switching window, when the input ramp is over and every output in outputs
+    [(output, rises)] is within SETTLED of its new rail, and the supply charge up to it."""
+    taken = []
+    end = f"{t2 + ramp:.6g}"
+    for output, rises in outputs:
+        level = (1 - SETTLED) * vdd if rises else SETTLED * vdd
+        key = f"settled_{output}".lower()
+        taken.append((key, f"tran {{key}} when v({node(cell, output)})={level:.6g} "
+                           f"{'rise' if rises else 'fall'}=1 td={t2:.6g}"))
+        end = _larger(end, key)
+    taken.append(("switched", f"let {end}"))
+    taken.append(("charge_switching", f"tran {{key}} integ i({supply(cell)}) from={t2:.6g} to=$&switched"))
+    return taken
+
+
 def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff, history_ns,
-                   window_steps, measures):
-    """A job whose measured input edge follows one opposite edge by history_ns.
+                   window_steps, measures, window_ns=None):
+    """A job whose measured input edge follows one opposite edge by history_ns, and whose window after
+    that edge lasts window_ns (history_ns unless given).
 
     measures lists what to take: ("delay", output, output_rises), ("slew", output, output_rises),
-    ("energy",) or ("charge",), all over the window after the measured edge.
+    ("energy",) or ("charge",) over the window after the measured edge, ("switching", [(output,
+    output_rises)]) up to the end of the switching, and ("end",), the supply charge over the last
+    END_SHARE of the window.
     """
     ramp = slew_ns / RAMP_SHARE * 1e-9
     history = history_ns * 1e-9
     if history <= ramp:
         raise ValueError(f"job {name}: a history of {history_ns:g} ns is no longer than the {ramp * 1e9:g} ns ramp")
+    window = history if window_ns is None else window_ns * 1e-9
+    if window <= ramp:
+        raise ValueError(f"job {name}: a window of {window * 1e9:g} ns is no longer than the {ramp * 1e9:g} ns ramp")
     t1 = ramp
     t2 = t1 + history
-    stop = t2 + history
+    stop = t2 + window
     cell = edge.cell
     drives = {}
     for pin in cell.inputs:
@@ -145,11 +173,17 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
             taken.append(("charge_vdd", f"tran {{key}} integ i({supply(cell)}) from={t2:.6g} to={stop:.6g}"))
         elif kind == "charge":
             taken.append(("charge_pin", f"tran {{key}} integ i({source(cell, edge.pin)}) from={t2:.6g} to={stop:.6g}"))
+        elif kind == "switching":
+            taken += switching_measures(cell, measure[1], t2, ramp, vdd)
+        elif kind == "end":
+            taken.append(("charge_end", f"tran {{key}} integ i({supply(cell)}) "
+                                        f"from={stop - END_SHARE * window:.6g} to={stop:.6g}"))
         else:
             raise ValueError(f"unknown measure {kind}")
     analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {history / window_steps:.6g}"
     alters = stimulus(cells, drives, loads, default_load_ff, vdd, name)
-    return Job(name, analysis=analysis, measures=taken, alters=alters, times={"t1": t1, "t2": t2})
+    return Job(name, analysis=analysis, measures=taken, alters=alters,
+               times={"t1": t1, "t2": t2, "stop": stop, "ramp": ramp})
 
 
 def leakage_job(name, cells, cell, state, corner):

@@ -7,9 +7,9 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..spice.session import Session
-from . import sequential, setup
+from . import body, sequential, setup
 from .cells import NETLISTS, load
-from .fixture import Edge, leakage_job, netlist, transition_job
+from .fixture import END_SHARE, RAMP_SHARE, Edge, leakage_job, netlist, transition_job
 
 
 @dataclass(frozen=True)
@@ -78,10 +78,34 @@ def _edge(cell, candidate):
     return Edge(cell, candidate.pin, candidate.before, dict(candidate.side))
 
 
-def _rising_outputs(cell, candidate):
+def _moved_outputs(cell, candidate):
+    """[(output, rises)] of every output that the candidate's edge moves."""
     start = dict(candidate.side, **{candidate.pin: candidate.before})
     end = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
-    return [o for o in cell.outputs if cell.evaluate(o, end) > cell.evaluate(o, start)]
+    return [(o, cell.evaluate(o, end) > cell.evaluate(o, start)) for o in cell.outputs
+            if cell.evaluate(o, end) != cell.evaluate(o, start)]
+
+
+def body_edges(cell):
+    """For each input pin and direction, the edge that moves the most outputs, ties to the first in
+    name order: the edges on which a GLBB cell's body nets are timed."""
+    chosen = {}
+    for candidate in sorted(candidates(cell), key=lambda c: c.name):
+        key = (candidate.pin, candidate.before)
+        moved = len(_moved_outputs(cell, candidate))
+        if key not in chosen or moved > len(_moved_outputs(cell, chosen[key])):
+            chosen[key] = candidate
+    return {c.name.rsplit("_", 1)[0]: _edge(cell, c) for c in chosen.values()}
+
+
+def end_power(values, window, vdd):
+    """Supply power over the last END_SHARE of a window of window s."""
+    return -values["charge_end"] / (END_SHARE * window) * vdd
+
+
+def internal_energy(values, edge_time, power, charged, vdd):
+    """Supply energy up to the end of the switching, less power over that time and charged, in J."""
+    return -values["charge_switching"] * vdd - power * (values["switched"] - edge_time) - charged
 
 
 def _state_name(state):
@@ -101,11 +125,23 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
     result = {"corner": asdict(corner), "history_ns": history_ns, "options": options, "netlists": str(netlists),
               "grid": asdict(grid), "cells": {}}
 
-    def job(name, cell, candidate, slew, load_ff, measures):
+    def job(name, cell, candidate, slew, load_ff, measures, window_ns=None):
         loads = {o: default_load for o in cell.outputs}
         loads[candidate.output] = load_ff
         return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads, default_load,
-                              history_ns, setup.WINDOW_STEPS, measures)
+                              history_ns, setup.WINDOW_STEPS, measures, window_ns)
+
+    def measures(cell, candidate):
+        return [("delay", candidate.output, candidate.rises), ("slew", candidate.output, candidate.rises),
+                ("switching", _moved_outputs(cell, candidate)), ("end",)]
+
+    def charged(cell, candidate, load_ff):
+        loads = {o: default_load for o in cell.outputs}
+        loads[candidate.output] = load_ff
+        return sum(loads[o] * 1e-15 * vdd * vdd for o, rises in _moved_outputs(cell, candidate) if rises)
+
+    def edge_time(slew_ns):
+        return slew_ns / RAMP_SHARE * 1e-9 + window
 
     with Session(folder, corner, netlist(cells, default_load), options) as session:
         for cell in logic:
@@ -123,8 +159,7 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
 
             # SLOWEST SIDE STATES AT THE SEARCH POINTS
             options_found = [c for c in candidates(cell) if pins is None or c.pin in pins]
-            jobs = [job(f"g{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
-                        [("delay", c.output, c.rises), ("slew", c.output, c.rises), ("energy",)])
+            jobs = [job(f"g{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j], measures(cell, c))
                     for c in options_found for i, j in setup.SEARCH]
             found = session.run(jobs)
             winners = {}
@@ -137,6 +172,31 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                         winners.setdefault(key, set()).add(candidate)
                 entry["search"][f"{i}{j}"] = {c.name: [delays[c] * 1e9, slews[c] * 1e9] for c in options_found}
 
+            # BODY WINDOW: a GLBB cell's end current is taken after five body time constants, in one run
+            # of each winner at the grid centre, since its body nets are still moving at the end of H
+            powers = {}
+            if body.body_nets(cell.netlist):
+                followed = body.time_constants(session, cells, cell, body_edges(cell), corner, centre_slew,
+                                               default_load, history_ns, setup.WINDOW_STEPS)
+                centre_load = grid.loads_ff[setup.CENTRE[1]]
+                winners_all = sorted({c for chosen in winners.values() for c in chosen}, key=lambda c: c.name)
+                long = session.run([job(f"body_{c.name}", cell, c, centre_slew, centre_load,
+                                        [("switching", _moved_outputs(cell, c)), ("energy",), ("end",)],
+                                        followed["window_ns"]) for c in winners_all])
+                body_window = followed["window_ns"] * 1e-9
+                followed["arcs"] = {}
+                for c in winners_all:
+                    values = long[f"body_{c.name}"]
+                    power = end_power(values, body_window, vdd)
+                    load_charge = charged(cell, c, centre_load)
+                    switching = internal_energy(values, edge_time(centre_slew), power, load_charge, vdd)
+                    whole = -values["charge_vdd"] * vdd - power * body_window - load_charge
+                    powers[c] = power
+                    followed["arcs"][c.name] = {"end_power_w": power, "switching_fj": switching * 1e15,
+                                                "window_fj": whole * 1e15,
+                                                "body_following_fc": (whole - switching) / vdd * 1e15}
+                entry["body"] = followed
+
             # GRID: every winner of an arc runs on the rest of the grid, and each point keeps the slowest
             # delay in the delay table and the slowest slew, which may be another side state's, in the
             # transition table
@@ -145,8 +205,7 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                 runs = {}
                 for candidate in sorted(chosen, key=lambda c: c.name):
                     jobs = [job(f"g{i}{j}_{candidate.name}", cell, candidate, slew, load_ff,
-                                [("delay", candidate.output, candidate.rises),
-                                 ("slew", candidate.output, candidate.rises), ("energy",)])
+                                measures(cell, candidate))
                             for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(grid.loads_ff)
                             if (i, j) not in setup.SEARCH]
                     runs[candidate] = session.run(jobs)
@@ -159,15 +218,12 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                     for j, load_ff in enumerate(grid.loads_ff):
                         candidate, slew_candidate = pick_point(runs, f"g{i}{j}", out)
                         values = runs[candidate][f"g{i}{j}_{candidate.name}"]
-                        after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
-                        leak = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
-                        loads = {o: default_load for o in cell.outputs}
-                        loads[candidate.output] = load_ff
-                        charged = sum(loads[o] * 1e-15 * vdd * vdd for o in _rising_outputs(cell, candidate))
-                        supplied = -values["charge_vdd"] * vdd
+                        power = powers.get(candidate, end_power(values, window, vdd))
+                        energy_j = internal_energy(values, edge_time(grid.slews_ns[i]), power,
+                                                   charged(cell, candidate, load_ff), vdd)
                         rows[0].append(values[f"delay_{out}"] * 1e9)
                         rows[1].append(runs[slew_candidate][f"g{i}{j}_{slew_candidate.name}"][f"slew_{out}"] * 1e9)
-                        rows[2].append((supplied - leak * window - charged) * 1e15)
+                        rows[2].append(energy_j * 1e15)
                         rows[3].append(candidate.name)
                         rows[4].append(slew_candidate.name)
                     for table, row in zip((delay, slew_table, energy, picked, picked_slew), rows):

@@ -98,22 +98,26 @@ def main():
         print(f"| {net} | {entry.island_area:.2f} / {entry.island_perimeter:.2f} "
               f"| {entry.well_area:.2f} / {entry.well_perimeter:.2f} | {to_vpwr:.2f} / {to_vgnd:.2f} | {hand:.2f} |")
 
-    # DELAYS
-    annotated = study / f"{CELL}.spice"
-    junctions.annotate(extracted, gds, record, annotated)
+    # DELAYS: the product's capacitors against the kit's diode cards, which follow the bias
+    netlists = {"without": extracted}
+    for form in junctions.FORMS:
+        netlists[form] = study / f"{CELL}_{form}.spice"
+        junctions.annotate(extracted, gds, record, netlists[form], form=form)
     for name in CORNERS:
         corner = corners[name]
         slew = grid[name].slews_ns[setup.CENTRE[0]]
-        without = delays(root, corner, grid[name], history, options, extracted, study / f"{name}_extracted")
-        with_junctions = delays(root, corner, grid[name], history, options, annotated, study / f"{name}_annotated")
+        found = {label: delays(root, corner, grid[name], history, options, path, study / f"{name}_{label}")
+                 for label, path in netlists.items()}
         print(f"\n{name}: slew {slew / 1000:g} us, {LOAD_FF:g} fF, history {history / 1000:g} us")
-        print(f"| arc | without junctions (us) | with junctions (us) | change "
-              f"| {PROBE} at the edge without / with (V) |")
-        print("|---|---|---|---|---|")
-        for label, (delay, body) in without.items():
-            delay_with, body_with = with_junctions[label]
-            print(f"| {label} | {delay * 1e6:.2f} | {delay_with * 1e6:.2f} | {(delay_with / delay - 1) * 100:+.1f} % "
-                  f"| {body:.3f} / {body_with:.3f} |")
+        print(f"| arc | without junctions (us) | capacitors (us) | diodes (us) | capacitors against without "
+              f"| capacitors against diodes | {PROBE} at the edge, without / capacitors / diodes (V) |")
+        print("|---|---|---|---|---|---|---|")
+        for label, (delay, body) in found["without"].items():
+            delay_caps, body_caps = found["capacitor"][label]
+            delay_diodes, body_diodes = found["diode"][label]
+            print(f"| {label} | {delay * 1e6:.2f} | {delay_caps * 1e6:.2f} | {delay_diodes * 1e6:.2f} "
+                  f"| {(delay_caps / delay - 1) * 100:+.1f} % | {(delay_caps / delay_diodes - 1) * 100:+.1f} % "
+                  f"| {body:.3f} / {body_caps:.3f} / {body_diodes:.3f} |")
     return 0
 
 

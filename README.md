@@ -128,8 +128,11 @@ whose one island and one body n-well cost 11.4 times the area of a ZBB AOI22, in
 `signoff extract`, one ngspice session for each cell and corner. The netlist of a GLBB cell carries no well
 junction, so `python -m nudgebody.junctions` (the `annotate` target) adds the p-well island to
 deep n-well and n-well to substrate junctions of every body net, sized from the wells of the built
-GDS, with the kit's own diode cards less their series resistance. The Liberty header names the
-cells so annotated. Every arc holds its inputs and outputs for the history H = 400 us before its
+GDS. Each junction is a linear capacitor inside the cell, the kit's area and sidewall capacitance at
+0.15 V of reverse bias times the kit's corner factor, so one netlist serves every corner. `signoff`
+signs both GLBB cells off on that annotated netlist (`extracted` in `signoff/nudgebody.toml`), so
+our tables and its re-simulation see the same circuit. The Liberty header names the cells so
+annotated. Every arc holds its inputs and outputs for the history H = 400 us before its
 edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate is slower shortly after its output
 last switched. The Verilog models carry `specify` delays read back from these files. The method,
 FO4, the choice of H and the run times are in `doc/characterisation.md`.
@@ -143,9 +146,9 @@ FO4, the choice of H and the run times are in `doc/characterisation.md`.
 The 33 sessions of the row cells' landing took 246 s of wall time on 8 cores (`make characterise`,
 with a CI run sharing the machine).
 
-`signoff` re-simulates the arcs on the netlists without junctions. Where that alone moves a GLBB
-table entry past its 5 %, the entry stands in `signoff/pending` in a row of its own that starts
-with 'tool:' and gives both values.
+A GLBB cell's internal energy takes its end current after five body time constants, because its
+body nets are still moving at the end of H. The method and the body-following charge that it
+reports apart are in `doc/characterisation.md`.
 
 `make bench` runs `benchmarks/session_speed.py`: 18 transients took 27.7 s in one session a cell,
 29.4 s in one session on the fixture of all eleven cells and 131.3 s with one ngspice start each.

@@ -97,5 +97,6 @@ the net at half the supply, TT):
 
 The junctions add 9 to 18 fF to each body net. On vb_sum an AC probe read 23.4 fF without them
 and 41.4 fF with them (`tests/test_junctions.py`, before the sizing landing), and the adder's arcs
-come out 3 to 6 % slower at 0.3 V with the history H. The delays with and without them, and the 'tool:' rows
-that follow from `signoff` re-simulating without them, are in `doc/characterisation.md`.
+come out 3 to 6 % slower at 0.3 V with the history H. The netlist that the Liberty and `signoff`
+both simulate carries them as linear capacitors at 0.15 V of reverse bias. The delays without
+them, with the capacitors and with the kit's diode cards are in `doc/characterisation.md`.
