@@ -11,34 +11,63 @@ GOOD_GRID = """[c]
 slews_ns = [1, 2, 3, 4, 5]
 loads_ff = [0.5, 1, 2, 4, 8]
 """
+COUNTS = {"c": 5}
 
 
 def grid_file(tmp_path, text):
-    path = tmp_path / "grid.toml"
+    path = tmp_path / "lib" / "grid.toml"
+    path.parent.mkdir(exist_ok=True)
     path.write_text(text)
     return path
 
 
-def test_grid_of_the_counts_is_read(tmp_path):
-    grid = setup.grids(grid_file(tmp_path, GOOD_GRID))["c"]
-    assert len(grid.slews_ns) == setup.SLEWS and len(grid.loads_ff) == setup.LOADS
+@pytest.mark.parametrize("count, slews", [(5, "[1, 2, 3, 4, 5]"), (6, "[1, 2, 3, 4, 5, 6]")])
+def test_grid_of_its_own_count_is_read(tmp_path, count, slews):
+    text = GOOD_GRID.replace("[1, 2, 3, 4, 5]", slews)
+    grid = setup.grids(grid_file(tmp_path, text), {"c": count})["c"]
+    assert len(grid.slews_ns) == count and len(grid.loads_ff) == setup.LOADS
 
 
-@pytest.mark.parametrize("line, words", [
-    ("slews_ns = [1, 2, 3, 4, 5, 6]", "must hold 5"),
-    ("slews_ns = [1, 2, 3, 4]", "must hold 5"),
-    ("slews_ns = [1, 2, 3, 3, 5]", "must rise"),
-    ("slews_ns = [0, 2, 3, 4, 5]", "positive"),
+@pytest.mark.parametrize("count, line, words", [
+    (5, "slews_ns = [1, 2, 3, 4, 5, 6]", "must hold 5"),
+    (5, "slews_ns = [1, 2, 3, 4]", "must hold 5"),
+    (6, "slews_ns = [1, 2, 3, 4, 5]", "must hold 6"),
+    (6, "slews_ns = [1, 2, 3, 4, 5, 6, 7]", "must hold 6"),
+    (5, "slews_ns = [1, 2, 3, 3, 5]", "must rise"),
+    (6, "slews_ns = [1, 2, 3, 4, 6, 5]", "must rise"),
+    (5, "slews_ns = [0, 2, 3, 4, 5]", "positive"),
 ])
-def test_grid_just_past_its_limits_is_refused(tmp_path, line, words):
+def test_grid_just_past_its_limits_is_refused(tmp_path, count, line, words):
     text = GOOD_GRID.replace("slews_ns = [1, 2, 3, 4, 5]", line)
-    with pytest.raises(setup.SetupError, match=words):
-        setup.grids(grid_file(tmp_path, text))
+    with pytest.raises(setup.SetupError, match=f"lib/grid.toml: .*{words}"):
+        setup.grids(grid_file(tmp_path, text), {"c": count})
+
+
+def test_grid_without_a_count_is_refused(tmp_path):
+    with pytest.raises(setup.SetupError, match="lib/grid.toml: no slew count is set for c"):
+        setup.grids(grid_file(tmp_path, GOOD_GRID), {"d": 5})
 
 
 def test_garbled_grid_names_its_file(tmp_path):
-    with pytest.raises(setup.SetupError, match="grid.toml"):
-        setup.grids(grid_file(tmp_path, "[c\nslews_ns = "))
+    with pytest.raises(setup.SetupError, match="lib/grid.toml"):
+        setup.grids(grid_file(tmp_path, "[c\nslews_ns = "), COUNTS)
+    with pytest.raises(setup.SetupError, match="lib/grid.toml: c is not a table"):
+        setup.grids(grid_file(tmp_path, "c = 1\n"), COUNTS)
+
+
+@pytest.mark.parametrize("count, last", [(5, 4), (6, 5)])
+def test_search_and_constraint_points_sit_on_the_grid_ends(count, last):
+    grid = setup.Grid([float(k + 1) for k in range(count)], [0.5, 1, 2, 4, 8])
+    assert grid.search_points() == [setup.CENTRE, (0, 0), (0, 4), (last, 0), (last, 4)]
+    assert grid.constraint_slews() == (0, last)
+
+
+def test_committed_grids_keep_their_centre():
+    # the Verilog delays are the centre entries, so an added slew must leave the centre slew in place
+    grids = setup.grids()
+    assert {name: len(grid.slews_ns) for name, grid in grids.items()} == setup.SLEWS
+    assert [grids[name].slews_ns[setup.CENTRE[0]] for name in ("tt_027C_0v30", "ss_027C_0v30", "tt_027C_0v50")] \
+        == [5000, 20000, 280]
 
 
 def test_missing_history_is_refused(tmp_path):

@@ -1,6 +1,6 @@
 import pytest
 
-from nudgebody.characterise import sequential
+from nudgebody.characterise import liberty, sequential
 from nudgebody.characterise.cells import Cell, CellError, Latch, _latches
 from nudgebody.characterise.sequential import ConstraintError, bisect, judge
 
@@ -106,3 +106,45 @@ def test_verilog_with_another_always_block_is_refused(tmp_path):
                     "    always @(posedge CLK)\n        Q <= D;\nendmodule\n")
     with pytest.raises(CellError, match="nb_flop.v"):
         _latches(path)
+
+
+# CONSTRAINT RESOLUTION IN THE LIBERTY HEADER
+def constrained(brackets, steps=8):
+    tables = {f"{kind}/{edge}": [[0.0, 0.0], [0.0, 0.0]] for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    widths = {key: [[1000.0, 2000.0], [3000.0, 4000.0]] for key in tables}
+    widths.update(brackets)
+    return {"kind": "latch", "constraints": tables, "constraint_brackets_ns": widths, "bisection_steps": steps}
+
+
+@pytest.mark.parametrize("first, second", [(162048.0, 100.0), (100.0, 162048.0)])
+def test_resolution_is_the_widest_bracket_over_the_steps(first, second):
+    entry = constrained({"setup/rise": [[first, 0.5], [1.0, 2.0]], "hold/fall": [[1.0, 2.0], [3.0, second]]})
+    assert liberty.resolutions({"nb_latch_1": entry, "nb_inv_1": {"arcs": {}}}) == {"nb_latch_1": 633.0}
+
+
+def test_resolution_note_names_each_cell():
+    note = liberty._resolution_note({"nb_latch_1": constrained({"setup/rise": [[25600.0, 1.0], [1.0, 1.0]]}),
+                                     "nb_icg_1": dict(constrained({}, steps=4), kind="icg")})
+    assert "nb_latch_1 100 ns (8 steps), nb_icg_1 250 ns (4 steps)." in note[-1]
+    assert liberty._resolution_note({"nb_inv_1": {"arcs": {}}}) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"constraint_brackets_ns": None}, "no bracket"),
+    ({"constraint_brackets_ns": {"setup/rise": [[1.0]]}}, "no bracket"),
+    ({"bisection_steps": None}, "no bisection step"),
+    ({"bisection_steps": 0}, "no bisection step"),
+    ({"constraint_brackets_ns": {key: [["x"]] for key in ("setup/rise", "setup/fall", "hold/rise", "hold/fall")}},
+     "cannot read"),
+    ({"constraint_brackets_ns": {key: [[0.0]] for key in ("setup/rise", "setup/fall", "hold/rise", "hold/fall")}},
+     "not positive"),
+])
+def test_missing_or_garbled_brackets_fail(change, words):
+    entry = dict(constrained({}), **change)
+    with pytest.raises(liberty.LibertyError, match=f"nb_latch_1: .*{words}"):
+        liberty.resolutions({"nb_latch_1": entry})
+
+
+@pytest.mark.parametrize("slews, names", [(5, ("delay_5x5", "energy_5x5")), (6, ("delay_6x5", "energy_6x5"))])
+def test_templates_follow_the_grid(slews, names):
+    assert liberty.templates({"slews_ns": list(range(slews)), "loads_ff": list(range(5))}) == names

@@ -5,7 +5,7 @@ import pytest
 from nudgebody.characterise import setup
 from nudgebody.junctions import JunctionError, record_path
 from nudgebody.spice.session import Corner, Job, Session
-from nudgebody.studies import history, well_junctions
+from nudgebody.studies import history, slew_points, well_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -69,3 +69,101 @@ def test_long_history_meets_a_settled_start(tmp_path):
     with Session(tmp_path / "settled", corner, netlist, options) as session:
         settled = session.run([job])["settled"]["delay"] * 1e9
     assert points[0][1] == pytest.approx(settled, rel=0.03)
+
+
+# SLEW POINTS
+SLEWS, LOADS = [1.0, 2.0, 4.0], [1.0, 3.0]
+VALUES = [[10.0, 30.0], [20.0, 60.0], [40.0, 100.0]]
+
+
+def test_interpolation_meets_the_table_and_is_bilinear_between():
+    assert slew_points.interpolate(SLEWS, LOADS, VALUES, 4.0, 3.0) == 100.0
+    assert slew_points.interpolate(SLEWS, LOADS, VALUES, 1.0, 1.0) == 10.0
+    # a quarter of the way from slew 2 to 4 and half way from load 1 to 3
+    assert slew_points.interpolate(SLEWS, LOADS, VALUES, 2.5, 2.0) == pytest.approx(
+        0.75 * 0.5 * 20 + 0.75 * 0.5 * 60 + 0.25 * 0.5 * 40 + 0.25 * 0.5 * 100)
+
+
+@pytest.mark.parametrize("slew, load, words", [(0.999, 2.0, "outside the slew"), (4.001, 2.0, "outside the slew"),
+                                               (2.0, 0.999, "outside the load"), (2.0, 3.001, "outside the load")])
+def test_interpolation_just_off_the_table_fails(slew, load, words):
+    with pytest.raises(slew_points.StudyError, match=words):
+        slew_points.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+def test_table_of_another_shape_fails():
+    with pytest.raises(slew_points.StudyError, match="does not match"):
+        slew_points.interpolate(SLEWS, LOADS, VALUES[:2], 2.0, 2.0)
+    with pytest.raises(slew_points.StudyError, match="does not rise"):
+        slew_points.interpolate([1.0, 1.0, 4.0], LOADS, VALUES, 2.0, 2.0)
+
+
+LIBERTY = """  lu_table_template (delay_3x2) {
+    index_1 ("1, 2, 4");
+    index_2 ("1, 3");
+  }
+  cell (nb_inv_1) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3x2) {
+          values ( \\
+            "10, 30", \\
+            "20, 60", \\
+            "40, 100"\\
+          );
+        }
+      }
+    }
+  }
+"""
+
+
+def test_liberty_table_is_read_with_its_template(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LIBERTY)
+    assert slew_points.liberty_table(path, "nb_inv_1", "A", "Y", "cell_rise") == (SLEWS, LOADS, VALUES)
+
+
+@pytest.mark.parametrize("text, words", [(LIBERTY.replace("delay_3x2) {\n    index", "other) {\n    index"),
+                                          "no template"),
+                                         (LIBERTY.replace('"20, 60"', '"20, 6x"'), "cannot read"),
+                                         (LIBERTY.replace("cell_rise", "cell_fall"), "no cell_rise"),
+                                         (LIBERTY.replace("nb_inv_1", "nb_inv_4"), "no cell nb_inv_1")])
+def test_missing_or_garbled_liberty_table_fails(tmp_path, text, words):
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    with pytest.raises(slew_points.StudyError, match=words):
+        slew_points.liberty_table(path, "nb_inv_1", "A", "Y", "cell_rise")
+    with pytest.raises(slew_points.StudyError, match="missing.lib"):
+        slew_points.liberty_table(tmp_path / "missing.lib", "nb_inv_1", "A", "Y", "cell_rise")
+
+
+def straight(slews, loads, bend_at=None, bend=1.0):
+    """Delay and slew that rise straight with the slew, but for one swept point off the line."""
+    return {(s, c): {key: (s * c) * (bend if s == bend_at else 1.0) for key in ("delay_y", "slew_y")}
+            for s in slews for c in loads}
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 0.95), (0.95, 1.10)])
+def test_worst_interpolation_error_taken_in_both_orders(first, second):
+    tables = straight([1.0, 2.0, 3.0, 4.0, 5.0], LOADS)
+    for key in tables[(2.0, 1.0)]:
+        tables[(2.0, 1.0)][key] *= first
+        tables[(4.0, 3.0)][key] *= second
+    error, slew, load, _ = slew_points.worst_between([1.0, 5.0], LOADS, tables, 3.0, [2.0, 3.0, 4.0], 1.0, 5.0)
+    larger = max(first, second, key=lambda f: abs(1 / f - 1))
+    assert (slew, load) == ((2.0, 1.0) if larger == first else (4.0, 3.0))
+    assert error == pytest.approx(1 / larger - 1)
+
+
+def test_worst_error_without_a_swept_point_fails():
+    tables = straight([1.0, 3.0, 5.0], LOADS)
+    with pytest.raises(slew_points.StudyError, match="no swept slew"):
+        slew_points.worst_between([1.0, 5.0], LOADS, tables, 3.0, [1.0, 3.0, 5.0], 1.0, 5.0)
+
+
+def test_candidate_without_a_simulation_fails():
+    tables = straight([1.0, 2.0], LOADS)
+    with pytest.raises(slew_points.StudyError, match="no simulation"):
+        slew_points.candidate_errors([1.0, 2.0], LOADS, tables, {}, 1.0)

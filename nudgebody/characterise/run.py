@@ -125,11 +125,11 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
             options_found = [c for c in candidates(cell) if pins is None or c.pin in pins]
             jobs = [job(f"g{i}{j}_{c.name}", cell, c, grid.slews_ns[i], grid.loads_ff[j],
                         [("delay", c.output, c.rises), ("slew", c.output, c.rises), ("energy",)])
-                    for c in options_found for i, j in setup.SEARCH]
+                    for c in options_found for i, j in grid.search_points()]
             found = session.run(jobs)
             winners = {}
             entry["search"] = {}
-            for i, j in setup.SEARCH:
+            for i, j in grid.search_points():
                 delays = {c: found[f"g{i}{j}_{c.name}"][f"delay_{c.output.lower()}"] for c in options_found}
                 slews = {c: found[f"g{i}{j}_{c.name}"][f"slew_{c.output.lower()}"] for c in options_found}
                 for figure in (delays, slews):
@@ -148,13 +148,13 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                                 [("delay", candidate.output, candidate.rises),
                                  ("slew", candidate.output, candidate.rises), ("energy",)])
                             for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(grid.loads_ff)
-                            if (i, j) not in setup.SEARCH]
+                            if (i, j) not in grid.search_points()]
                     runs[candidate] = session.run(jobs)
                     runs[candidate].update({f"g{i}{j}_{candidate.name}": found[f"g{i}{j}_{candidate.name}"]
-                                            for i, j in setup.SEARCH})
+                                            for i, j in grid.search_points()})
                 delay, slew_table, energy, picked, picked_slew = [], [], [], [], []
                 out = key[1].lower()
-                for i in range(setup.SLEWS):
+                for i in range(len(grid.slews_ns)):
                     rows = [[], [], [], [], []]
                     for j, load_ff in enumerate(grid.loads_ff):
                         candidate, slew_candidate = pick_point(runs, f"g{i}{j}", out)

@@ -214,7 +214,7 @@ def characterise_cell(session, cells, cell, corner, grid, history_ns, default_lo
                                          t1, t2, stop, setup.WINDOW_STEPS, measures))
         found = session.run(jobs)
         delay, slew_table, energy = [], [], []
-        for i in range(setup.SLEWS):
+        for i in range(len(grid.slews_ns)):
             rows = [[], [], []]
             for j, load_ff in enumerate(grid.loads_ff):
                 values = found[f"g{i}{j}"]
@@ -231,14 +231,15 @@ def characterise_cell(session, cells, cell, corner, grid, history_ns, default_lo
     # CONSTRAINTS
     reference = max(max(max(row) for row in arc["delay_ns"]) for arc in entry["arcs"].values()) * 1e-9
     entry["constraints"] = {}
-    indices = setup.CONSTRAINT_SLEWS
+    entry["constraint_brackets_ns"] = {}
+    indices = grid.constraint_slews()
     for kind in ("setup", "hold"):
         for data_rises in (True, False):
             levels, expected = constraint_plan(cell, kind, data_rises)
             closed = 1 - r.open_level
-            table = []
+            table, brackets = [], []
             for i in indices:
-                row = []
+                row, widths = [], []
                 for j in indices:
                     ramps = {r.clock: grid.slews_ns[i] / RAMP_SHARE * 1e-9,
                              r.data: grid.slews_ns[j] / RAMP_SHARE * 1e-9}
@@ -258,14 +259,18 @@ def characterise_cell(session, cells, cell, corner, grid, history_ns, default_lo
                         value = session.run([job])[name].get("final")
                         return judge(value, target, vdd, name)
 
+                    late, early = ramps[r.clock] + ramps[r.data], -span
                     if kind == "setup":
-                        offset = bisect(passes, ramps[r.clock] + ramps[r.data], -span, setup.BISECTION_STEPS)
+                        offset = bisect(passes, late, early, setup.BISECTION_STEPS)
                         row.append(-offset * 1e9)
                     else:
-                        offset = bisect(passes, -span, ramps[r.clock] + ramps[r.data], setup.BISECTION_STEPS)
+                        offset = bisect(passes, early, late, setup.BISECTION_STEPS)
                         row.append(offset * 1e9)
+                    widths.append((late - early) * 1e9)
                 table.append(row)
+                brackets.append(widths)
             entry["constraints"][f"{kind}/{'rise' if data_rises else 'fall'}"] = table
+            entry["constraint_brackets_ns"][f"{kind}/{'rise' if data_rises else 'fall'}"] = brackets
 
     # PIN CAPACITANCE: charge over swing at the grid centre slew, the other input low. The charge
     # is taken over two ramps only, since a data pin on a transmission gate draws leakage that
@@ -289,4 +294,5 @@ def characterise_cell(session, cells, cell, corner, grid, history_ns, default_lo
                      "fall_ff": abs(found[f"cap_{pin}1"]["charge_pin"]) / vdd * 1e15}
     entry["capacitance"] = caps
     entry["constraint_slews_ns"] = [grid.slews_ns[i] for i in indices]
+    entry["bisection_steps"] = setup.BISECTION_STEPS
     return entry

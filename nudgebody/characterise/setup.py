@@ -11,12 +11,10 @@ CONFIG = ROOT / "signoff" / "nudgebody.toml"
 GRID = ROOT / "lib" / "grid.toml"
 
 # COUNTS
-SLEWS = 5
+SLEWS = {"tt_027C_0v30": 5, "ss_027C_0v30": 6, "tt_027C_0v50": 5}
 LOADS = 5
-CENTRE = (2, 2)                 # grid point of the Verilog delays
-SEARCH = [(2, 2), (0, 0), (0, 4), (4, 0), (4, 4)]    # grid points at which side states are compared
+CENTRE = (2, 2)                 # grid point of the Verilog delays, 20 us and 5 fF at SS
 WINDOW_STEPS = 50               # time step cap: the history window over this many steps
-CONSTRAINT_SLEWS = (0, 4)       # slew grid points of the setup and hold tables
 BISECTION_STEPS = 8
 
 
@@ -90,13 +88,26 @@ class Grid:
     slews_ns: list
     loads_ff: list
 
+    def search_points(self):
+        """The centre and the four corners, at which side states are compared."""
+        slew, load = len(self.slews_ns) - 1, len(self.loads_ff) - 1
+        return [CENTRE, (0, 0), (0, load), (slew, 0), (slew, load)]
 
-def grids(path=GRID):
+    def constraint_slews(self):
+        """Slew grid points of the setup and hold tables."""
+        return (0, len(self.slews_ns) - 1)
+
+
+def grids(path=GRID, slew_counts=SLEWS):
     data = _read(path)
     found = {}
     for name, entry in data.items():
+        if not isinstance(entry, dict):
+            raise SetupError(f"{path}: {name} is not a table")
+        if name not in slew_counts:
+            raise SetupError(f"{path}: no slew count is set for {name}")
         slews, loads = entry.get("slews_ns"), entry.get("loads_ff")
-        for label, values, count in (("slews_ns", slews, SLEWS), ("loads_ff", loads, LOADS)):
+        for label, values, count in (("slews_ns", slews, slew_counts[name]), ("loads_ff", loads, LOADS)):
             if not isinstance(values, list) or len(values) != count:
                 raise SetupError(f"{path}: {name}.{label} must hold {count} values")
             if any(not isinstance(v, (int, float)) or v <= 0 for v in values):

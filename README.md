@@ -137,7 +137,7 @@ FO4, the choice of H and the run times are in `doc/characterisation.md`.
 | corner | FO4 (us) | slew grid (us) | transients | seconds in sessions |
 |---|---|---|---|---|
 | tt_027C_0v30 | 3.148 | 0.75 to 32 | 2734 | 544 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133 | 2694 | 522 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133, six points | 2694 | 522 |
 | tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2674 | 633 |
 
 The 33 sessions of the row cells' landing took 246 s of wall time on 8 cores (`make characterise`,

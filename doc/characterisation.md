@@ -31,9 +31,13 @@ and its voltage named, so that a diverged solution is never taken for a result.
 | internal energy | supply energy over H after the edge, less the after-state leakage over H and C V squared of every output that rises |
 | pin capacitance | charge from the input source over H, divided by VDD, for a rising and a falling edge with the other inputs low |
 
-The counts (five slews, five loads, the five search points, 50 time steps over H) are set in
-`nudgebody/characterise/setup.py`. The index grids are fixed per corner in `lib/grid.toml`, and each
-slew grid spans 0.25 to 10 FO4 of its corner.
+The counts (five slews at the TT corners and six at SS, five loads, 50 time steps over H) are set
+in `nudgebody/characterise/setup.py`, and a grid in `lib/grid.toml` whose slews or loads do not
+match its count, or do not rise, stops the run. The index grids are fixed per corner, and each slew
+grid spans 0.25 to 10 FO4 of its corner. The five search points are the centre and the four corners
+of each grid, and the setup and hold tables use the two ends of its slew grid. The centre is the
+third slew and third load of every grid (20 us and 5 fF at SS), and the Verilog delays are taken
+there.
 
 ## FO4
 
@@ -76,6 +80,73 @@ of SUM came out 3.89 us with the cap at H/20 and 1.73 us with it at H/1000. With
 above the delays of three GLBB arcs moved by less than 0.2 % and their slews by less than 2 %
 over the same range of caps, and the cap of H/50 is kept. `tests/test_measurements.py` repeats
 the check on the inverter.
+
+## Sixth SS slew
+
+A re-simulation of arcs drawn at random between grid points found two of `nb_inv_1`'s A to Y
+rising tables off by more than 5 % at ss_027C_0v30 on the five-point slew grid (3.3, 8, 20, 52 and
+133 us):
+
+- the delay at 71.4 us and 6.89 fF, between 52 and 133 us
+- the transition at 9.49 us and 2.682 fF, between 8 and 20 us
+
+One added slew can help only one of the two intervals. `python -m nudgebody.studies.slew_points
+sweep` simulated the arc on the sizing landing's netlist at 19 candidate slews and the five grid
+slews, at the grid loads around both points (2, 5 and 12 fF), with the characteriser's own jobs, and
+took every error against the two points simulated with a step cap of H/10000. The last column is
+the largest error of linear interpolation, delay or transition at 2, 5 or 12 fF, at the swept slews
+between 52 and 133 us:
+
+| sixth slew (us) | delay at 71.4 us, 6.89 fF | transition at 9.49 us, 2.682 fF | worst from 52 to 133 us |
+|---|---|---|---|
+| none | -5.56 % | +5.35 % | -4.63 % |
+| 9 | -5.56 % | +2.90 % | -4.63 % |
+| 10 | -5.56 % | +1.97 % | -4.63 % |
+| 11 | -5.56 % | +2.46 % | -4.63 % |
+| 12 | -5.56 % | +2.94 % | -4.63 % |
+| 13 | -5.56 % | +3.37 % | -4.63 % |
+| 14 | -5.56 % | +3.74 % | -4.63 % |
+| 15 | -5.56 % | +4.10 % | -4.63 % |
+| 16 | -5.56 % | +4.43 % | -4.63 % |
+| 18 | -5.56 % | +4.98 % | -4.63 % |
+| 60 | -3.95 % | +5.35 % | -3.39 % |
+| 65 | -3.04 % | +5.35 % | -2.72 % |
+| 70 | -2.16 % | +5.35 % | -2.21 % |
+| 75 | -2.22 % | +5.35 % | -1.78 % |
+| 80 | -2.58 % | +5.35 % | -1.40 % |
+| 85 | -2.94 % | +5.35 % | -1.26 % |
+| 90 | -3.27 % | +5.35 % | -1.57 % |
+| 100 | -3.88 % | +5.35 % | -2.23 % |
+| 110 | -4.44 % | +5.35 % | -2.94 % |
+| 120 | -4.95 % | +5.35 % | -3.65 % |
+
+We added the slew to the larger miss, the delay. Every candidate from 60 to 120 us brings it under
+5 %, and 85 us leaves the smallest worst error over the interval, so the SS grid is now 3.3, 8, 20,
+52, 85 and 133 us. A point at 70 us would be 0.8 % closer on the drawn delay but sits 1.4 us from it
+and leaves the interval at -2.21 %. The same sweep found the interval from 8 to 20 us worse than its
+drawn point: the transition at 12 us and 2 fF interpolates 5.95 % high on the grid slews.
+
+After the change, `python -m nudgebody.characterise --cells nb_inv_1 --corners ss_027C_0v30` and
+`python -m nudgebody.studies.slew_points survivors` on its Liberty (bilinear in slew and load, as
+OpenSTA interpolates inside a table) gave:
+
+| table | slew (ns) | load (fF) | interpolated (ns) | simulated, H/50 cap (ns) | simulated, H/10000 cap (ns) |
+|---|---|---|---|---|---|
+| cell_rise | 71412 | 6.89 | 35753 | 36836 | 36836 |
+| rise_transition | 9488.8 | 2.682 | 4356 | 4172 | 4135 |
+
+The delay is now 2.9 % short. The transition is 4.4 % high against the characteriser's own step cap
+and 5.3 % high against the fine one, and it stays in `signoff/pending`. The transition at this point
+ends after the last breakpoint of the input ramp, where the cap of H/50 lets the step grow: it came
+out 0.9 % long there, and up to 0.9 % long at the grid points of 8 and 20 us with 2 to 12 fF
+(4135 ns at H/10000 agrees with the value that the review's re-simulation gave). The delays moved by
+less than 0.5 % between the two caps. The rows of the five earlier slews came out identical to the
+committed tables, so the Verilog delays do not move.
+
+The sixth slew costs `nb_inv_1` ten transients at SS, 62 against 52, one more grid point for each
+load of each arc. Its session took 10.7 to 10.9 s against 9.3 to 11.7 s before, three runs each on
+a shared machine, most of which is reading the models. Every arc of the library gains five grid
+points at SS, and the side-state search and the constraints are unchanged.
 
 ## History H
 
@@ -260,7 +331,13 @@ and the inputs of a sequential cell have edges of their own, moved against the s
 Setup and hold are found by bisection with a fixed count of 8 halvings, after both ends of the
 bracket have been checked, on a 2 by 2 table of the clock and data slews at the ends of the
 corner's slew grid. The bracket spans both ramps and twice the cell's slowest delay. Each
-bisection costs ten transients.
+bisection costs ten transients. The passing end is kept, so a setup or hold is pessimistic by up to
+its bracket over 2 to the power of 8, and the Liberty header states the widest such bound of each
+cell. For `nb_latch_1` that is 1040 ns at tt_027C_0v30 and 4341 ns at ss_027C_0v30, both at the
+slowest clock and data slews. At tt_027C_0v30 with GATE 750 ns and D 32000 ns the bound is 633 ns,
+and a run of the same characteriser with 12 halvings put the rising-D setup at 13783 ns against the
+table's 14377 ns. In that run all 16 setup and hold entries of the latch came out at or below the
+8-step ones, each by less than its bound.
 
 ## Not characterised
 
