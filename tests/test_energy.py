@@ -20,25 +20,25 @@ def _arc(value):
 
 @pytest.mark.parametrize("rise, fall", [(0.3, -0.3), (-0.3, 0.3)])
 def test_one_negative_edge_with_a_cycle_at_zero_is_written(rise, fall):
-    lines = liberty._energies("  ", _arc(rise), _arc(fall), "case")
+    lines = liberty._energies("  ", _arc(rise), _arc(fall), "case", "energy_2x2")
     assert sum(line.strip().startswith(("rise_power", "fall_power")) for line in lines) == 2
 
 
 @pytest.mark.parametrize("rise, fall", [(0.3, -0.30001), (-0.30001, 0.3)])
 def test_cycle_just_under_zero_is_refused(rise, fall):
     with pytest.raises(liberty.LibertyError, match="case: the rise plus fall energy at slew 0 and load 0"):
-        liberty._energies("  ", _arc(rise), _arc(fall), "case")
+        liberty._energies("  ", _arc(rise), _arc(fall), "case", "energy_2x2")
 
 
 def test_lone_negative_edge_is_refused():
     with pytest.raises(liberty.LibertyError, match="negative"):
-        liberty._energies("  ", None, _arc(-0.01), "case")
+        liberty._energies("  ", None, _arc(-0.01), "case", "energy_2x2")
 
 
 @pytest.mark.parametrize("value", [float("nan"), None, "0.2", True])
 def test_garbled_energy_is_refused(value):
     with pytest.raises(liberty.LibertyError, match="case: fall energy .* is not a number"):
-        liberty._energies("  ", _arc(0.3), _arc(value), "case")
+        liberty._energies("  ", _arc(0.3), _arc(value), "case", "energy_2x2")
 
 
 # SWITCHING WINDOW
