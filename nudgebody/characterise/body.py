@@ -15,6 +15,10 @@ WINDOW_CONSTANTS = 5            # energy window of a GLBB cell, in body time con
 SPAN_HISTORIES = 40             # a time-constant run lasts this many H after its edge
 SAMPLES = 60                    # body samples of a run, spaced evenly in log time
 FIRST_SHARE = 1e-4              # the first sample lies this share of the span after the edge
+# The end current of an energy window is a mean over a few of its steps, so the step is capped at the
+# window over this count: with the usual cap of H/50 the mean over the last tenth of a 118 us window
+# at tt_027C_0v50 read 71 to 241 pW for one state, and 119 to 123 pW with a cap of W/400.
+ENERGY_STEPS = 400
 
 # LIMITS
 MOVED_V = 0.01                  # a body net that moves less on an edge is not timed there

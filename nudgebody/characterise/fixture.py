@@ -132,9 +132,10 @@ def switching_measures(cell, outputs, t2, ramp, vdd):
 
 
 def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff, history_ns,
-                   window_steps, measures, window_ns=None):
+                   window_steps, measures, window_ns=None, step_ns=None):
     """A job whose measured input edge follows one opposite edge by history_ns, and whose window after
-    that edge lasts window_ns (history_ns unless given).
+    that edge lasts window_ns (history_ns unless given). The time step is capped at step_ns, or else
+    at history_ns over window_steps.
 
     measures lists what to take: ("delay", output, output_rises), ("slew", output, output_rises),
     ("energy",) or ("charge",) over the window after the measured edge, ("switching", [(output,
@@ -180,7 +181,8 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
                                         f"from={stop - END_SHARE * window:.6g} to={stop:.6g}"))
         else:
             raise ValueError(f"unknown measure {kind}")
-    analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {history / window_steps:.6g}"
+    cap = history / window_steps if step_ns is None else step_ns * 1e-9
+    analysis = f"tran {stop / 2000:.6g} {stop:.6g} 0 {cap:.6g}"
     alters = stimulus(cells, drives, loads, default_load_ff, vdd, name)
     return Job(name, analysis=analysis, measures=taken, alters=alters,
                times={"t1": t1, "t2": t2, "stop": stop, "ramp": ramp})

@@ -128,9 +128,9 @@ def write(root, result, physical, path, cells, netlists):
         f"   Every arc holds its inputs and outputs for the history H = {result['history_ns']:g} ns before its edge.",
         "   Internal energy is the supply energy from the edge until the input ramp is over and every output",
         f"   it moves is within {SETTLED * 100:g} % of the supply of its new rail, less C V squared of the rising outputs",
-        "   and less the supply power at the end of a window (its last tenth) over the same time. The window is H,",
-        "   and five body time constants for GLBB cells. Latch and clock gate energy is taken over H, less the",
-        "   settled leakage.",
+        "   and less the settled leakage of the new state over the same time. For GLBB cells the supply power at",
+        "   the end of a window of five body time constants (the mean over its last tenth) takes the place of",
+        "   that leakage. Latch and clock gate energy is taken over H, less the settled leakage.",
     ] + _body_note(result) + [
         f"   {result['transients']} transients, one ngspice session a cell.",
     ] + _resolution_note(result["cells"])

@@ -128,12 +128,13 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
     def job(name, cell, candidate, slew, load_ff, measures, window_ns=None):
         loads = {o: default_load for o in cell.outputs}
         loads[candidate.output] = load_ff
+        step_ns = None if window_ns is None else window_ns / body.ENERGY_STEPS
         return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads, default_load,
-                              history_ns, setup.WINDOW_STEPS, measures, window_ns)
+                              history_ns, setup.WINDOW_STEPS, measures, window_ns, step_ns)
 
     def measures(cell, candidate):
         return [("delay", candidate.output, candidate.rises), ("slew", candidate.output, candidate.rises),
-                ("switching", _moved_outputs(cell, candidate)), ("end",)]
+                ("switching", _moved_outputs(cell, candidate))]
 
     def charged(cell, candidate, load_ff):
         loads = {o: default_load for o in cell.outputs}
@@ -172,8 +173,9 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                         winners.setdefault(key, set()).add(candidate)
                 entry["search"][f"{i}{j}"] = {c.name: [delays[c] * 1e9, slews[c] * 1e9] for c in options_found}
 
-            # BODY WINDOW: a GLBB cell's end current is taken after five body time constants, in one run
-            # of each winner at the grid centre, since its body nets are still moving at the end of H
+            # BODY WINDOW: a ZBB cell's power over the switching is its settled leakage. A GLBB cell's is
+            # its current after five body time constants, in one run of each winner at the grid centre,
+            # since its body nets are still moving at the end of H.
             powers = {}
             if body.body_nets(cell.netlist):
                 followed = body.time_constants(session, cells, cell, body_edges(cell), corner, centre_slew,
@@ -218,7 +220,9 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                     for j, load_ff in enumerate(grid.loads_ff):
                         candidate, slew_candidate = pick_point(runs, f"g{i}{j}", out)
                         values = runs[candidate][f"g{i}{j}_{candidate.name}"]
-                        power = powers.get(candidate, end_power(values, window, vdd))
+                        after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
+                        settled = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
+                        power = powers.get(candidate, settled)
                         energy_j = internal_energy(values, edge_time(grid.slews_ns[i]), power,
                                                    charged(cell, candidate, load_ff), vdd)
                         rows[0].append(values[f"delay_{out}"] * 1e9)
