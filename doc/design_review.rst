@@ -80,11 +80,14 @@ covers it now. Where the covering test does not exist yet, the last column names
      - medium
      - The hold row asks for a static noise margin of 10 % of the supply at SS at 0.2, 0.3 and
        0.5 V; a fault that escapes is listed as a miss.
-     - the ``latch_hold`` row of ``signoff/nudgebody.toml`` (``benches``, SS and TT at 0.2, 0.3
-       and 0.5 V) and the ``latch_feedback_cut`` fault. The real latch holds 57.1, 107.5 and
-       202.9 mV at SS; with the feedback NMOS cut it keeps 25.7 % of the supply at 0.3 V and falls
-       under the row only at SS 0.2 V (9.6 %), so the catch is narrow
-       (``cells/nb_latch_1/README.md``)
+     - the ``latch_hold`` row of ``signoff/nudgebody.toml`` (SS and TT at 0.2, 0.3 and 0.5 V),
+       the ``latch_hold_mismatch`` row (20 samples at SS 0.2 V) and the ``latch_feedback_cut`` and
+       ``latch_feedback_cut_mismatch`` faults. The real latch holds 54.9, 103.4 and 197.6 mV at SS
+       and at least 18.6 % of the supply over the mismatch samples. With the feedback NMOS cut the
+       stored 0 keeps 19.93 mV at SS 0.2 V against the row's 20 mV, so the nominal catch is
+       0.07 mV, and every other corner and supply holds. Under mismatch 8 of 19 samples fall under
+       10 %, but one sample gives no value, so the mismatch fault is not counted as caught and is
+       pending ``nudgebody:faults:latch_feedback_cut_mismatch`` (``cells/nb_latch_1/README.md``)
    * - 9
      - A Liberty grid fitted to the routed block would move with every block change and fail
        ``rebuilt``.

@@ -68,8 +68,10 @@ def test_rising_half_fails():
 
 # SWEEP FILES
 def _write_sweeps(folder, forward, feedback):
-    for name, curve in ((latch_margins.FORWARD_FILE, forward), (latch_margins.FEEDBACK_FILE, feedback)):
-        (folder / name).write_text("".join(f" {x:.8e}  {y:.8e}  {x:.8e}  {y:.8e} \n" for x, y in curve))
+    for stored in latch_margins.STORED:
+        for name, curve in ((latch_margins.FORWARD_FILES[stored], forward),
+                            (latch_margins.FEEDBACK_FILES[stored], feedback)):
+            (folder / name).write_text("".join(f" {x:.8e}  {y:.8e} \n" for x, y in curve))
 
 
 def _sweep_curve(threshold):
@@ -85,16 +87,16 @@ def test_hold_from_hand_made_sweeps(tmp_path):
 
 def test_missing_sweep_output_names_its_file(tmp_path):
     _write_sweeps(tmp_path, _sweep_curve(0.12), _sweep_curve(0.14))
-    (tmp_path / latch_margins.FEEDBACK_FILE).unlink()
-    with pytest.raises(MarginError, match=re.escape(str(tmp_path / latch_margins.FEEDBACK_FILE))):
+    (tmp_path / latch_margins.FEEDBACK_FILES["zero"]).unlink()
+    with pytest.raises(MarginError, match=re.escape(str(tmp_path / latch_margins.FEEDBACK_FILES["zero"]))):
         latch_margins.hold_from_sweeps(tmp_path, V)
 
 
-@pytest.mark.parametrize("line", [" 1.5e-01  nan  1.5e-01  2e-01 \n", " 1.5e-01  0.2  1.5e-01 \n",
-                                  " 1.5e-01  0.2  1.5e-01  0.2x \n", "Error: no such vector\n"])
+@pytest.mark.parametrize("line", [" 1.5e-01  nan \n", " 1.5e-01  0.2  1.5e-01 \n", " 1.5e-01  0.2x \n",
+                                  "Error: no such vector\n"])
 def test_garbled_sweep_output_names_its_line(tmp_path, line):
     _write_sweeps(tmp_path, _sweep_curve(0.12), _sweep_curve(0.14))
-    path = tmp_path / latch_margins.FORWARD_FILE
+    path = tmp_path / latch_margins.FORWARD_FILES["one"]
     rows = path.read_text().splitlines(keepends=True)
     rows[450] = line
     path.write_text("".join(rows))
@@ -290,3 +292,23 @@ def test_write_deck_writes_at_ss(tmp_path):
     header = latch_margins.header_file(tmp_path, corner, setup.spice_options())
     found = latch_margins.write(netlists, header, tmp_path / "write", V)
     assert found.written and 0 < found.time_us < 532
+
+
+# MISMATCH
+def _mismatch_hold(folder, seed):
+    corner = Corner("ss_027C_0v20", "ss_mm", 0.2, 27)
+    header = latch_margins.header_file(folder, corner, f"{setup.spice_options()} seed={seed}")
+    return latch_margins.hold(SCHEMATIC, header, folder / "hold", 0.2)
+
+
+def test_mismatch_seeds_differ_and_a_sample_is_one_latch(tmp_path):
+    first = _mismatch_hold(tmp_path / "first", 1)
+    other = _mismatch_hold(tmp_path / "other", 2)
+    assert other.one != first.one and other.zero != first.zero
+
+    # D reaches only the feedback half, so the forward sweeps of both stored values agree to the
+    # solver's tolerance when they run on the same devices. Two instances differed by 33 mV.
+    folder = tmp_path / "first" / "hold"
+    one, zero = (latch_margins.read_sweep(folder / latch_margins.FORWARD_FILES[stored], 1, 0.0, 0.2)[0]
+                 for stored in latch_margins.STORED)
+    assert max(abs(a[1] - b[1]) for a, b in zip(one, zero)) < 1e-6

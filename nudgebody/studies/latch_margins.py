@@ -166,16 +166,17 @@ BUTTERFLY = """* {cell} hold butterfly, loop opened at the inverter gates
 .include "{opened}"
 vpwr vpwr 0 {vdd:.6g}
 vgate gate 0 0
-vlow low 0 0
-vhigh high 0 {vdd:.6g}
+vd d 0 0
 vforward forward 0 0
 vfeedback feedback 0 0
-* stored 1 with D low, stored 0 with D high
-xone low gate q_one vpwr 0 vpwr 0 m_one qb_one forward feedback {cell}_open
-xzero high gate q_zero vpwr 0 vpwr 0 m_zero qb_zero forward feedback {cell}_open
+xlatch d gate q vpwr 0 vpwr 0 m qb forward feedback {cell}_open
 .end
 """
-FORWARD_FILE, FEEDBACK_FILE = "forward.txt", "feedback.txt"
+# One instance stores both values, D low for the stored 1 and then high for the stored 0, so that
+# a mismatch sample is one latch. Two instances would each draw their own devices.
+STORED = ("one", "zero")
+FORWARD_FILES = {"one": "forward_one.txt", "zero": "forward_zero.txt"}
+FEEDBACK_FILES = {"one": "feedback_one.txt", "zero": "feedback_zero.txt"}
 
 
 def read_sweep(path, count, start, stop):
@@ -279,16 +280,17 @@ def hold_met(margin, vdd):
 def hold_from_sweeps(folder, vdd):
     """Hold margins from the sweep files of a butterfly run in folder."""
     folder = Path(folder)
-    forward = read_sweep(folder / FORWARD_FILE, 2, 0.0, vdd)
-    feedback = read_sweep(folder / FEEDBACK_FILE, 2, 0.0, vdd)
     lobes = {}
-    for k, stored in enumerate(("one", "zero")):
-        check_curve(folder / FORWARD_FILE, f"qb of the stored-{stored} cell", forward[k], vdd)
-        check_curve(folder / FEEDBACK_FILE, f"m of the stored-{stored} cell", feedback[k], vdd)
+    for stored in STORED:
+        forward_path, feedback_path = folder / FORWARD_FILES[stored], folder / FEEDBACK_FILES[stored]
+        forward = read_sweep(forward_path, 1, 0.0, vdd)[0]
+        feedback = read_sweep(feedback_path, 1, 0.0, vdd)[0]
+        check_curve(forward_path, f"qb of the stored-{stored} cell", forward, vdd)
+        check_curve(feedback_path, f"m of the stored-{stored} cell", feedback, vdd)
         try:
-            high, low = largest_squares(forward[k], feedback[k])
+            high, low = largest_squares(forward, feedback)
         except MarginError as error:
-            raise MarginError(f"{folder / FEEDBACK_FILE}: stored {stored}: {error}") from None
+            raise MarginError(f"{feedback_path}: stored {stored}: {error}") from None
         lobes[stored] = {"one": high, "zero": low}
     return Hold(lobes["one"]["one"], lobes["zero"]["zero"], lobes)
 
@@ -300,13 +302,16 @@ def hold(netlist, header, folder, vdd, cell=CELL):
     folder.mkdir(parents=True, exist_ok=True)
     opened_path = folder / f"{cell}_open.spice"
     opened_path.write_text(opened)
-    for name in (FORWARD_FILE, FEEDBACK_FILE):
+    for name in [*FORWARD_FILES.values(), *FEEDBACK_FILES.values()]:
         (folder / name).unlink(missing_ok=True)
     deck = BUTTERFLY.format(cell=cell, header=Path(header).resolve(), opened=opened_path.name, vdd=vdd)
     sweep = f"0 {vdd:.6g} {vdd / SWEEP_STEPS:.6g}"
-    simulate(folder, "butterfly", deck, [
-        f"dc vforward {sweep}", f"wrdata {FORWARD_FILE} v(qb_one) v(qb_zero)",
-        f"dc vfeedback {sweep}", f"wrdata {FEEDBACK_FILE} v(m_one) v(m_zero)"], vdd)
+    commands = []
+    for stored, level in zip(STORED, (0.0, vdd)):
+        commands += [f"alter vd dc = {level:.6g}",
+                     f"dc vforward {sweep}", f"wrdata {FORWARD_FILES[stored]} v(qb)",
+                     f"dc vfeedback {sweep}", f"wrdata {FEEDBACK_FILES[stored]} v(m)"]
+    simulate(folder, "butterfly", deck, commands, vdd)
     return hold_from_sweeps(folder, vdd)
 
 

@@ -22,8 +22,9 @@ Every device has L = 0.15 um. The NMOS are `nfet_01v8_lvt` and the PMOS `pfet_01
 We take the hold margin as the static noise margin of the storing loop with GATE low and D at the
 level opposite to the stored value. The loop is cut at the gates of the forward and feedback data
 devices of the extracted cell, each half is swept at DC with its real load, and the largest square
-in the stored value's lobe of the butterfly is the margin. Both stored values are run and the
-smaller counts. The row asks for 10 % of the supply.
+in the stored value's lobe of the butterfly is the margin. Both stored values are run on one
+instance of the cell, D low and then high, and the smaller counts, so a mismatch sample is one
+latch. The row asks for 10 % of the supply.
 
 The write deck holds the old value for 5 ms with GATE low, sets D to the new value half way
 through, and gives one GATE pulse of 532 us, the high phase of the 80 FO4 clock at SS 0.3 V. D
@@ -47,6 +48,23 @@ As a second method, `tests/test_latch_margins.py` puts two noise sources in seri
 gate inputs, in opposite senses, and sweeps them until the state flips. At SS 0.3 V the flips came
 at 103.35 and 113.13 mV against 103.37 and 113.15 mV from the butterfly (stored 1 and 0). At SS
 0.2 V the two methods gave 54.94 and 63.26 mV against 54.94 and 63.27 mV.
+
+## Mismatch
+
+The `latch_hold_mismatch` row runs the same hold measurement on 20 mismatch samples at SS 0.2 V,
+and every sample must hold 10 % of the supply. Signoff gives each sample a fixed seed. A sample
+takes about 7 s on one core, so the row costs about 2.5 minutes.
+
+| corner | nominal (% of supply) | least of 20 samples, stored 1 / 0 (mV) | least hold (% of supply) | sigma (% of supply) |
+|---|---|---|---|---|
+| SS | 27.5 | 37.1 / 45.8 | 18.6 | 3.6 |
+| TT | 24.0 | 29.1 / 30.4 | 14.6 | 4.0 |
+
+The SS figures are from `signoff run signoff/nudgebody.toml --only spec,faults` on the sizing
+landing's cell. TT is not a row. Its figures are from `signoff sim signoff/nudgebody.toml
+latch_hold --corner tt_027C_0v30 --samples 20 --at vdd=0.2` on the same cell. The least stored 1
+and stored 0 come from different samples. The stored 1 is the weaker value in most samples, as
+it is at nominal. Note that TT keeps less margin than SS under mismatch too.
 
 ## Lowest supply
 
@@ -94,23 +112,40 @@ figures the rows judge. A keeper with longer channels was not tried.
 |---|---|---|
 | D and GATE pin labels exchanged in the layout only | `tests/faults/latch_d_gate_swap_layout.patch` | lvs |
 | D and GATE exchanged in the schematic, the layout following | `tests/faults/latch_d_gate_swap.patch` | logic, with lvs passing |
-| XNK1 and XNK2 cut to 0.42 um | `tests/faults/latch_feedback_cut.patch` | hold row at SS 0.2 V only |
+| XNK1 and XNK2 cut to 0.42 um | `tests/faults/latch_feedback_cut.patch` | hold row at SS 0.2 V only, by 0.07 mV |
+| the same cut, under mismatch | `tests/faults/latch_feedback_cut.patch` | not caught, one sample gives no value (listed in `signoff/pending`) |
 
-With the feedback cut from 1.26 um, before the sizing landing, the hold measurement on the extracted
-cell of a patched copy of the project gave these margins. Since that landing the patch cuts 1.55 um,
-and `signoff`'s faults check still sees the hold row fail; the margins were not measured again.
+We measured the cut latch on the sizing landing's cell with the patch applied in a scratch copy
+of the project. Its layout and netlist were rebuilt with `.venv/bin/python -m nudgebody.build gds
+nb_latch_1` and `signoff extract signoff/nudgebody.toml nb_latch_1`, and the margins come from
+`signoff sim signoff/nudgebody.toml latch_hold --corner CORNER --at vdd=0.5,0.3,0.2` at
+`ss_027C_0v30` and `tt_027C_0v30`. The study's own header gave the same figures to 0.01 mV.
 
 | supply (V) | SS, stored 1 / 0 (mV) | SS (% of supply) | TT, stored 1 / 0 (mV) | TT (% of supply) |
 |---|---|---|---|---|
-| 0.50 | 218.6 / 176.1 | 35.2 | 209.1 / 179.1 | 35.8 |
-| 0.30 | 119.3 / 77.1 | 25.7 | 107.2 / 79.0 | 26.3 |
-| 0.20 | 68.7 / 19.3 | 9.6 | 56.2 / 21.0 | 10.5 |
+| 0.50 | 216.5 / 176.9 | 35.38 | 207.3 / 180.1 | 36.02 |
+| 0.30 | 117.3 / 77.8 | 25.92 | 105.3 / 79.5 | 26.51 |
+| 0.20 | 66.9 / 19.93 | 9.96 | 54.4 / 21.5 | 10.74 |
 
-Only SS at 0.2 V falls under 10 %, by 0.7 mV, so the catch is narrow. At 0.3 V the cut keeps a
-quarter of the supply.
+Only the stored 0 at SS 0.2 V falls under 10 %, with 19.93 mV against 20 mV. The nominal row
+catches the fault by 0.07 mV, so a small shift of the cell, its extraction or the models can let
+it through. On the same copy the noise sources of `tests/test_latch_margins.py` flipped the state
+at 66.90 / 19.93 mV at SS 0.2 V and 117.27 / 77.78 mV at SS 0.3 V (stored 1 / 0), as the
+butterfly did.
+
+Mismatch makes the cut plain at SS 0.2 V. In the copy that `signoff run
+signoff/nudgebody.toml --only spec,faults` patched, 8 of the 19 samples that gave a value fell
+under 10 %, the mean was 10.5 %, and sample 7 has no stored-0 lobe at all. Sample 15 gave no value.
+Its feedback half leaves m at 0.145 V with D low and 0.171 V with D high when qb is at the supply,
+so that latch cannot hold a 0. The measurement stops with "does not switch" there rather than
+return 0 mV, and `signoff` counts a sample without a value as an error, not as a failing row. The
+faults check therefore does not count `latch_feedback_cut_mismatch` as caught. The entry stays, and
+the miss is listed in `signoff/pending`.
 
 ## Not run
 
-- Mismatch. Every figure is from the nominal models.
+- Mismatch beyond SS 0.2 V. The `latch_hold_mismatch` row covers that point only. The TT
+  figures above are a single `signoff sim` run, and 0.3 and 0.5 V and the write deck are from the
+  nominal models only.
 - Temperatures other than 27 C, and the FF and skewed corners.
 - GATE and D edges from real drivers. The deck uses 25 us ramps at every supply and corner.
