@@ -110,19 +110,28 @@ def test_cut_sweep_output_fails(tmp_path):
         latch_margins.hold_from_sweeps(tmp_path, V)
 
 
-def test_half_that_does_not_switch_fails(tmp_path):
-    flat = [(x, 0.9 * V - 0.2 * y) for x, y in _sweep_curve(0.14)]
+# a feedback half overwhelmed by the input gate's leakage, as in one mismatch sample of the cut latch
+def test_half_that_does_not_switch_holds_one_state(tmp_path):
+    flat = [(x, 0.7 * V + 0.2 * y) for x, y in _sweep_curve(0.14)]
     _write_sweeps(tmp_path, _sweep_curve(0.12), flat)
-    with pytest.raises(MarginError, match="m of the stored-one cell does not switch"):
+    found = latch_margins.hold_from_sweeps(tmp_path, V)
+    assert found.margin == 0.0
+    assert max(found.one, found.zero) > 0.1 * V
+
+
+def test_half_that_does_not_respond_fails(tmp_path):
+    flat = [(x, 0.5 * V + 0.04 * y) for x, y in _sweep_curve(0.14)]
+    _write_sweeps(tmp_path, _sweep_curve(0.12), flat)
+    with pytest.raises(MarginError, match="m of the stored-one cell does not respond"):
         latch_margins.hold_from_sweeps(tmp_path, V)
 
 
-@pytest.mark.parametrize("swing, fails", [(0.51, False), (0.49, True)])
-def test_switch_limit(tmp_path, swing, fails):
+@pytest.mark.parametrize("swing, fails", [(0.051, False), (0.049, True)])
+def test_response_limit(tmp_path, swing, fails):
     inputs = [k * V / 1000 for k in range(1001)]
     curve = [(x, V * (1 + swing) / 2 - swing * x) for x in inputs]
     if fails:
-        with pytest.raises(MarginError, match="does not switch"):
+        with pytest.raises(MarginError, match="does not respond"):
             latch_margins.check_curve(tmp_path / "sweep.txt", "qb", curve, V)
     else:
         latch_margins.check_curve(tmp_path / "sweep.txt", "qb", curve, V)

@@ -24,7 +24,10 @@ FORWARD_IN, FEEDBACK_IN = "forward_in", "feedback_in"
 
 # LIMITS
 HOLD_SHARE = 0.10               # hold margin, share of the supply
-SWITCHED = 0.5                  # least output swing of a half across its sweep, share of the supply
+# A half whose output moves less than this share of the supply across its sweep is a dead run. One
+# that moves more but never reaches across the supply holds one state only, and its butterfly gives
+# that lobe 0.
+RESPONDS = 0.05
 
 # COUNTS
 SWEEP_STEPS = 1000              # DC steps of each half across the supply
@@ -212,13 +215,13 @@ def read_sweep(path, count, start, stop):
 
 
 def check_curve(path, label, curve, vdd):
-    """Fails when a half leaves the rails or does not switch across its sweep."""
+    """Fails when a half leaves the rails or does not respond to its sweep."""
     for x, y in curve:
         if y < -RAIL_MARGIN or y > vdd + RAIL_MARGIN:
             raise MarginError(f"{path}: {label} is {y:.4g} V at {x:.4g} V in, outside the rails 0 to {vdd:g} V")
     first, last = curve[0][1], curve[-1][1]
-    if first - last < SWITCHED * vdd:
-        raise MarginError(f"{path}: {label} does not switch: {first:.4g} V at {curve[0][0]:.4g} V in, "
+    if first - last < RESPONDS * vdd:
+        raise MarginError(f"{path}: {label} does not respond: {first:.4g} V at {curve[0][0]:.4g} V in, "
                           f"{last:.4g} V at {curve[-1][0]:.4g} V in")
 
 
