@@ -85,9 +85,9 @@ covers it now. Where the covering test does not exist yet, the last column names
        ``latch_feedback_cut_mismatch`` faults. The real latch holds 54.9, 103.4 and 197.6 mV at SS
        and at least 18.6 % of the supply over the mismatch samples. With the feedback NMOS cut the
        stored 0 keeps 19.93 mV at SS 0.2 V against the row's 20 mV, so the nominal catch is
-       0.07 mV, and every other corner and supply holds. Under mismatch 8 of 19 samples fall under
-       10 %, but one sample gives no value, so the mismatch fault is not counted as caught and is
-       pending ``nudgebody:faults:latch_feedback_cut_mismatch`` (``cells/nb_latch_1/README.md``)
+       0.07 mV, and every other corner and supply holds. Under mismatch 9 of 20 samples fall under
+       10 % and the least holds 0 %, so the mismatch fault is caught
+       (``cells/nb_latch_1/README.md``)
    * - 9
      - A Liberty grid fitted to the routed block would move with every block change and fail
        ``rebuilt``.
@@ -238,15 +238,17 @@ A third review read the plan after the history, well-junction and sizing changes
      - A 'tool:' row stands for one item only, after our characteriser on sign-off's own netlist
        meets sign-off's value within 5 %, and gives both values. A deck written by hand on the
        annotated netlist checks one GLBB table entry.
-     - ``tests/test_liberty_by_hand.py``; the 'tool:' rows of ``signoff/pending``
+     - ``tests/test_liberty_by_hand.py``; since ``signoff`` signs the GLBB cells off on the annotated
+       netlist (row 26), ``signoff/pending`` holds no 'tool:' row
    * - 22
      - GLBB internal energy over H subtracts settled leakage while the body has not settled. At TT
        0.3 V with a body time constant of 0.33 ms the leakage over H is 3.1 fJ against about 1.0 fJ
        drawn, an over-subtraction of 2 fJ beside 1.8 fJ of internal energy.
      - medium
      - GLBB energy over five body time constants, less the current at the end of the window, with
-       the body-following charge reported apart.
-     - pending ``views:glbb_energy``
+       the body-following charge reported apart. The whole window proved negative (row 28), so the
+       Liberty keeps the part up to the end of the switching.
+     - rows 27 and 28
    * - 23
      - The BBG sweep could pick ``nfet_01v8`` followers, which the specification does not allow.
      - medium
@@ -267,6 +269,53 @@ A third review read the plan after the history, well-junction and sizing changes
      - medium
      - The measured edge is written as 51 points, each a breakpoint of the transient.
      - ``tests/test_measurements.py``
+
+A review of ``signoff/pending`` against runs outside the project, after the sizing landing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The 60 'tool:' rows said that ``signoff`` could not serve the GLBB cells with their well
+       junctions. It refused the annotated netlist only because its junctions were diodes whose
+       model is no kit device. With the same junctions written as linear capacitors and that
+       netlist set as ``extracted``, all 60 items passed, median error -0.5 %.
+     - high
+     - ``nudgebody.junctions`` writes each junction as a capacitor at 0.15 V of reverse bias times
+       the kit's corner factor, and ``extracted`` points both GLBB cells at that netlist. The diode
+       form stays in the well-junction study as the second simulation. A 'tool:' row may come back
+       only with the proof that row 21 asks for.
+     - ``signoff`` ``arcs`` (this landing's run: every GLBB delay, slew and energy item passes, and
+       no 'tool:' row is left); ``tests/test_junctions.py`` (capacitor values, the corner factor
+       against the kit's cards at ss and ff, the AC probe at ss_027C_0v30); the well-junction
+       study, where the two forms agree within 0.05 % on three arcs at both CI corners
+   * - 27
+     - The read select's A1 rise plus fall energy was -0.254 fJ at tt_027C_0v30, against 0.36 to
+       0.44 fJ in ``signoff``'s re-simulation. Energy over H less the settled leakage takes off a
+       leakage that the cell reaches only once its body has followed the output.
+     - medium
+     - Energy up to the end of the switching, less the end current of a window of five body time
+       constants, with the body-following charge reported apart (row 22).
+     - ``tests/test_energy.py``: the rising read-select energy against C V squared of Y's own
+       capacitance, the Liberty writer refusing a negative or garbled energy; ``signoff`` ``arcs``
+       energy items of both GLBB cells at all three corners
+   * - 28
+     - Row 22's own method fails. Energy over five body time constants less the end current over
+       the whole window is negative on most edges that raise the read select's leakage, -1.55 fJ for
+       A1 rising at tt_027C_0v30 against 0.20 fJ of switching energy, because the leakage climbs
+       from 2.6 to 10.4 pW while the body follows.
+     - medium
+     - The Liberty carries the energy up to the end of the switching, less the end current over
+       that time. The body-following charge and the whole-window energy are reported apart in the
+       characterisation results.
+     - the table of ``doc/characterisation.md``, section Internal energy, from this landing's run;
+       ``tests/test_body.py``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

@@ -139,12 +139,13 @@ FO4, the choice of H and the run times are in `doc/characterisation.md`.
 
 | corner | FO4 (us) | slew grid (us) | transients | seconds in sessions |
 |---|---|---|---|---|
-| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2734 | 544 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133, six points | 2694 | 522 |
-| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2674 | 633 |
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2770 | 1698 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133, six points | 3107 | 1799 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2688 | 1890 |
 
-The 33 sessions of the row cells' landing took 246 s of wall time on 8 cores (`make characterise`,
-with a CI run sharing the machine).
+The 39 sessions of this landing's run took 908 s of wall time on six cores
+(`python -m nudgebody.characterise` pinned with `taskset -c 0-5`, with other runs sharing the
+machine).
 
 A GLBB cell's internal energy takes its end current after five body time constants, because its
 body nets are still moving at the end of H. The method and the body-following charge that it
@@ -161,7 +162,7 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 |---|---|
 | `.venv/bin/python -m nudgebody.studies.fo4` | FO4 of `nb_inv_1` in a chain where every stage drives four, at every corner |
 | `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
-| `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays with and without well junctions at both CI corners |
+| `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays without well junctions, with them as capacitors and with the kit's diode cards, at both CI corners |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |
 | `studies/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
 | `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the ZBB adder widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI, fails when a schematic does not carry its widths; `--write` rewrites them; `sizing/README.md`) |

@@ -28,7 +28,7 @@ and its voltage named, so that a diverged solution is never taken for a result.
 | history | the input makes the opposite edge H before the measured one, so the output last switched H before it |
 | side state | every side state that moves the output is simulated at five grid points (centre and corners); the slowest delay's and the slowest slew's side states of every point run on the rest of the grid, reusing the search runs, and each point keeps the slowest delay in the delay table and the slowest slew in the transition table, which may come from another side state |
 | leakage | DC operating point for every input state, VPWR current times VDD |
-| internal energy | supply energy over H after the edge, less the after-state leakage over H and C V squared of every output that rises |
+| internal energy | supply energy from the edge to the end of the switching (the input ramp over and every output that moves within 5 % of the supply of its new rail), less C V squared of every output that rises and the leakage over the same time: the settled leakage of the new state, or for a GLBB cell its current at the end of a window of five body time constants (below) |
 | pin capacitance | charge from the input source over H, divided by VDD, for a rising and a falling edge with the other inputs low |
 
 The counts (five slews at the TT corners and six at SS, five loads, 50 time steps over H) are set
@@ -181,76 +181,161 @@ block's clock period must be at least H.
 ## Well junctions
 
 `signoff extract` gives a GLBB body net only its MOS junctions and wiring. `nudgebody.junctions`
-adds, for every body net, the junction of its p-well island to the deep n-well (anode on the body
-net, cathode on VPWR) and that of its n-well to the substrate (anode on VGND, cathode on the body
-net). The islands are the deep n-well less the n-well in the built GDS, the body n-wells the
-n-wells that do not touch the deep n-well, and each is given its net by the record that the
-layout generator writes beside the GDS (`build/gds/CELL.wells.json`). The junctions are the kit's
-`diode_pw2dn` and `diode_pd2nw` cards, read from the kit at build time, under our own names and
-without their series resistance. That resistance of 9e-10 ohm is a conductance of 1e9 S beside
+adds, for every body net, the junction of its p-well island to the deep n-well (between the body
+net and VPWR) and that of its n-well to the substrate (between VGND and the body net). The islands
+are the deep n-well less the n-well in the built GDS, the body n-wells the n-wells that do not touch
+the deep n-well, and each is given its net by the record that the layout generator writes beside
+the GDS (`build/gds/CELL.wells.json`).
+
+Each junction is written into the cell as a linear capacitor. Its value is the area and sidewall
+capacitance of the kit's `diode_pw2dn` or `diode_pd2nw` card at 0.15 V of reverse bias, with the
+card's tt parameters, and its multiplier is the kit's own corner factor of that card
+(`sw_func_pw_dnw_cj` or `sw_func_nw_pw_cj`), which scales both the area and the sidewall term. One
+netlist therefore serves every corner, and the file says so in its header:
+
+```
+Cjunction_island_vb_y vb_y VPWR 9.68463e-15 m={sw_func_pw_dnw_cj}
+Cjunction_well_vb_y VGND vb_y 4.52955e-15 m={sw_func_nw_pw_cj}
+```
+
+`signoff` refuses a diode whose model is no kit device as an ideal element, and it accepts these
+capacitors. `[[cell]]` in `signoff/nudgebody.toml` sets `extracted` for both GLBB cells to this
+netlist, so the Liberty, the sizing study, the studies and `signoff`'s re-simulation all see the same
+circuit. `make extract` asks `signoff extract` for Magic's netlist of them with that entry unset
+(`-D annotated=`), and the `annotate` target writes the annotated one from it. Body nets sit near
+0.15 V of reverse bias to both rails at 0.3 V, and across 0 to 0.3 V the depletion capacitance moves
+by about +8 % and -6 % from the fixed value.
+
+The well-junction study keeps the kit's diode cards as the second simulation, under our own names
+and without their series resistance. That resistance of 9e-10 ohm is a conductance of 1e9 S beside
 body nets of 1e-11 to 1e-15 S, past double precision, and with it the operating point of the first
 well-junction study put body nets at -0.35 V and +0.64 V.
 
-`tests/test_junctions.py` probes vb_sum of the adder at 100 kHz with all inputs low. Before the
-sizing landing the junctions added 18.01 fF (41.40 fF against 23.39 fF), and the hand value from the
-kit's cj, mj, pb, cjsw, mjsw and php with the drawn areas and perimeters at the operating point
-(vb_sum at 0.183 V) is 17.99 fF. The same file runs the first study's netlist, with the kit's cards
-as they stand, and sees the operating-point check stop it.
+`tests/test_junctions.py` probes vb_sum of the adder at 100 kHz with all inputs low. With the diode
+form at tt_027C_0v30 the added capacitance must match the hand value from the kit's cj, mj, pb, cjsw,
+mjsw and php at the operating point's bias within 10 % (before the sizing landing it read 18.01 fF
+against 17.99 fF by hand). With the capacitor form at ss_027C_0v30 it must match the hand value at
+0.15 V with the slow corner's parameters within 3 %, which only holds when the session applies the
+corner factor. The same file runs the first study's netlist, with the kit's cards as they stand, and
+sees the operating-point check stop it.
 
 `python -m nudgebody.studies.well_junctions` times three arcs at the grid centre's slew, 5 fF and
-the history H, on the netlists of `signoff extract` without and with the junctions (run on the
-sizing landing's cells):
+the history H, on Magic's netlist, with the capacitors and with the diodes (run on this landing's
+tree, the cells of the sizing landing):
 
-| corner | arc | without (us) | with (us) | change | vb_sum at the edge, without / with (V) |
-|---|---|---|---|---|---|
-| tt_027C_0v30 | A to SUM rising | 6.22 | 6.39 | +2.7 % | 0.189 / 0.180 |
-| tt_027C_0v30 | CIN to COUT rising | 6.04 | 6.23 | +3.2 % | 0.073 / 0.084 |
-| tt_027C_0v30 | CIN to COUT falling | 5.87 | 6.11 | +4.0 % | 0.186 / 0.178 |
-| ss_027C_0v30 | A to SUM rising | 26.61 | 27.88 | +4.8 % | 0.159 / 0.145 |
-| ss_027C_0v30 | CIN to COUT rising | 26.39 | 27.85 | +5.5 % | 0.107 / 0.123 |
-| ss_027C_0v30 | CIN to COUT falling | 28.29 | 29.91 | +5.7 % | 0.160 / 0.147 |
+| corner | arc | without (us) | capacitors (us) | diodes (us) | capacitors against without | capacitors against diodes |
+|---|---|---|---|---|---|---|
+| tt_027C_0v30 | A to SUM rising | 6.22 | 6.39 | 6.39 | +2.7 % | +0.0 % |
+| tt_027C_0v30 | CIN to COUT rising | 6.04 | 6.23 | 6.23 | +3.1 % | -0.0 % |
+| tt_027C_0v30 | CIN to COUT falling | 5.87 | 6.11 | 6.11 | +4.0 % | +0.0 % |
+| ss_027C_0v30 | A to SUM rising | 26.61 | 27.89 | 27.88 | +4.8 % | +0.0 % |
+| ss_027C_0v30 | CIN to COUT rising | 26.39 | 27.85 | 27.85 | +5.5 % | +0.0 % |
+| ss_027C_0v30 | CIN to COUT falling | 28.29 | 29.91 | 29.91 | +5.7 % | +0.0 % |
 
-The Liberty, the history study and the studies to come use the netlists with junctions.
-`signoff` re-simulates on its own netlist, without them, and its first run on this Liberty failed
-29 GLBB items of `arcs` by 5.1 to 14.0 %, all of `nb_fa_glbb_1`. Our characteriser run on
-`signoff`'s own netlist (`--netlists build/extracted`) gave each of those items within 4.2 % of
-`signoff`'s value, so the junctions are the cause, and each item stands in `signoff/pending` in a
-'tool:' row of its own with the three values. `tests/test_liberty_by_hand.py` runs a deck written
-by hand in `tests/cases/` for A to SUM rising at 5 us and 5 fF on the netlist with junctions, in
-all four side states in which SUM rises. On the sizing landing it gave 8.740 us against 8.742 us in
-the table, from A falling with B low and CIN high. The deck first held only the two states in which
-A rises, which were the slowest before the sizing landing and gave 6.82 us after it.
+The two forms agree within 0.05 % on every arc at both CI corners, so the bias dependence that the
+capacitors leave out moves no delay that the 5 % of `arcs` could see. The study was not run at
+0.5 V, where the body nets sit further from the middle of the supply.
 
-The read select `nb_aoi22_glbb_1` carries 13 um2 of island on its one body net, and its first
-`signoff` run failed 54 items of `arcs`. Our characteriser on `signoff`'s netlist came within 5 % of
-`signoff` on 48 of them, which stand in 'tool:' rows. The other six were our own misses: five rising
-delays at the slowest slew, where the output crosses half the supply within about a microsecond of
-the input, and the energy from A1, negative in our table.
+`tests/test_liberty_by_hand.py` runs a deck written by hand in `tests/cases/` for A to SUM rising at
+5 us and 5 fF on the annotated netlist, in all four side states in which SUM rises, against our
+table within 5 %, so that a swapped table or edge is still caught now that `signoff` and our runs
+share the netlist. On the sizing landing it gave 8.740 us against 8.742 us in the table, from A
+falling with B low and CIN high.
 
-On the sizing landing's cells `signoff` fails 64 items of `arcs`, 24 of `nb_fa_glbb_1` and 40 of
-`nb_aoi22_glbb_1`. Our run on `signoff`'s netlist comes within 5 % on 60 of them, the 'tool:' rows.
-The other four stand in rows without 'tool:'. Two are rising read-select delays at the slowest slew
-at tt_027C_0v30 (A1 and A2 to Y), where our run is 7.8 and 8.3 % from `signoff`. The other two are
-energies from A1 at tt_027C_0v30 and from A2 at tt_027C_0v50, which the internal-energy method of
-`views:glbb_energy` is to replace.
+Until this landing `signoff` re-simulated Magic's netlist, without the junctions, and 60 GLBB items
+of `arcs` that moved past 5 % for that reason alone stood in 'tool:' rows of `signoff/pending`. Two
+rising read-select delays at the slowest slew and two read-select energies stood in rows of their
+own. With `extracted` set, the first `signoff run` on this landing's views passed every delay, slew
+and energy item of both GLBB cells at all three corners. The only items of `arcs` that failed were
+the four rows of our own under which nothing failed any more, and those rows and the 60 'tool:' rows
+are gone.
 
-At that slowest slew the step cap of H/50 alone made the rising delay of `nb_inv_1` at 0.5 fF 6.1 %
+At the slowest slew the step cap of H/50 alone made the rising delay of `nb_inv_1` at 0.5 fF 6.1 %
 shorter than a cap of H/1000 (2057 ns against 2191 ns). Since the row cells' landing the measured
 edge is drawn as 51 points, each a breakpoint, which holds the step under a fiftieth of the ramp
 while the output switches: with them the two caps agree within 0.02 % (2186.4 and 2186.1 ns), and
-`tests/test_measurements.py` holds that case to 1 %. The five read-select items stayed, so the step
-was not their cause.
+`tests/test_measurements.py` holds that case to 1 %.
+
+## Internal energy
+
+The Liberty energy of an arc is the supply energy from the start of the input edge to the end of
+the switching, the moment when the input ramp is over and every output that the edge moves is within
+5 % of the supply of its new rail. C V squared of every rising output's load is taken off, and so is
+the leakage over the same time. For a ZBB cell that leakage is the settled leakage of the new state.
+The window is short, a few delays, so the leakage term is small beside the switching charge.
+
+A GLBB cell is different, because its leakage follows its body nets. After the read select's Y falls
+at tt_027C_0v30 its leakage climbs from 2.6 pW to 10.4 pW while vb_y moves from 0.19 V to 0.04 V,
+over more than a millisecond. The characteriser therefore measures how fast the body nets follow
+(`nudgebody/characterise/body.py`):
+
+- For each input pin and direction, the edge that moves the most outputs is run from a settled state
+  for 40 H, and every body net is sampled at 60 times spaced evenly in log time.
+- A net's follow time is when it has moved 90 % of the way from its operating point before the edge
+  to its operating point after it. A net that moves less than 10 mV is not timed, and one that has
+  not followed by the end of the run stops the characterisation.
+- The body time constant is the slowest follow time over ln 10, and the energy window is five time
+  constants.
+
+Every winning side state of every arc then runs once at the grid centre over that window, with its
+time step capped at a four-hundredth of it. The mean supply power over the window's last tenth is
+the end current, which replaces the settled leakage in that arc's energy at every grid point. With
+the usual cap of H/50 the same mean read 71 to 241 pW for one state of the adder at tt_027C_0v50, and
+119 to 123 pW with the finer cap.
+
+| corner | `nb_aoi22_glbb_1` time constant, window (us) | `nb_fa_glbb_1` time constant, window (us) |
+|---|---|---|
+| tt_027C_0v30 | 312, 1558 | 231, 1155 |
+| ss_027C_0v30 | 1334, 6670 | 780, 3899 |
+| tt_027C_0v50 | 36.5, 182 | 23.5, 118 |
+
+The same runs give the body-following charge of each arc, the supply charge after the switching
+less the end current over that time. It is reported in the results (`build/char/CORNER/results.json`,
+`body` of each GLBB cell) and not put into the Liberty. On this landing's run (`make characterise`):
+
+| corner | cell | switching energy (fJ) | body-following charge (fC) | whole window (fJ) | arcs whose whole window is negative |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | `nb_aoi22_glbb_1` | 0.17 to 0.65 | -5.84 to 0.23 | -1.55 to 0.69 | 11 of 15 |
+| tt_027C_0v30 | `nb_fa_glbb_1` | 0.42 to 3.09 | -5.65 to -1.16 | -1.27 to 2.25 | 5 of 27 |
+| ss_027C_0v30 | `nb_aoi22_glbb_1` | 0.24 to 0.64 | -1.51 to 0.15 | -0.19 to 0.69 | 5 of 15 |
+| ss_027C_0v30 | `nb_fa_glbb_1` | 0.50 to 3.12 | -1.03 to 0.00 | 0.24 to 3.12 | 0 of 24 |
+| tt_027C_0v50 | `nb_aoi22_glbb_1` | 0.72 to 1.86 | -1.77 to 0.84 | -0.13 to 2.26 | 5 of 14 |
+| tt_027C_0v50 | `nb_fa_glbb_1` | 1.40 to 8.79 | -1.04 to 2.17 | 0.89 to 9.85 | 0 of 26 |
+
+The body-following charge is mostly negative: while the body follows an output that has just
+switched, the cell leaks less than it will once the body has settled, and that deficit outweighs the
+charge that the followers draw. Energy over the whole window, less the end current over the whole
+window, is then negative on most edges that raise the read select's leakage, for example -1.55 fJ
+for A1 rising at tt_027C_0v30 with 0.20 fJ of switching energy. The Liberty therefore carries the
+switching energy, and the whole-window figure stands beside it in the results. A Liberty reader that
+adds settled leakage to these energies overstates a GLBB cell's power by the deficit.
+
+The writer refuses an energy that is not a number, and a rise plus fall energy of an arc that is
+negative at any grid point. One edge's energy may be negative. While the input rises, the charge of
+the pull-up's gate to source capacitance flows back into VPWR, and on a falling output that draws
+little else this leaves the edge below zero: most entries of the falling tables of `nb_inv_1` and
+`nb_inv_4`, and some of the B input of `nb_nor2_1` and `nb_nand2_1`, down to -0.27 fJ for `nb_inv_4`
+at tt_027C_0v50. One entry of the read select (B2 falling at the slowest slew and largest load at
+tt_027C_0v30, -0.02 fJ) is negative because the end current taken off over its 53 us switching is
+higher than the cell's leakage at the time. The kit's own `sky130_fd_sc_hd__tt_025C_1v80.lib` holds
+39,861 negative internal power entries.
 
 ## Runs
 
-The characterisation of the row cells' landing (`make characterise`, 8 cores, 33 sessions of
-eleven cells at three corners, with a CI run sharing the machine) took 246 s of wall time:
+The characterisation of this landing (`python -m nudgebody.characterise` pinned to six cores, 39
+sessions of eleven cells at three corners, the six-leg adder in a session for each input pin, with
+other runs sharing the machine) took 908 s of wall time:
 
-| corner | transients | seconds in sessions |
-|---|---|---|
-| tt_027C_0v30 | 2734 | 544 |
-| ss_027C_0v30 | 2694 | 522 |
-| tt_027C_0v50 | 2674 | 633 |
+| corner | transients | seconds in sessions | of which `nb_fa_glbb_1`, `nb_aoi22_glbb_1` |
+|---|---|---|---|
+| tt_027C_0v30 | 2770 | 1698 | 243, 50 |
+| ss_027C_0v30 | 3107 | 1799 | 239, 50 |
+| tt_027C_0v50 | 2688 | 1890 | 291, 49 |
+
+The six-leg adder took 1270 to 1412 s of each corner's sessions. The body runs of the GLBB cells
+(time constants and one window run for each winning side state) add 14 to 24 runs a cell and
+corner. On the row cells' landing, with a CI run sharing eight cores, the 33 sessions took 246 s
+of wall time.
 
 Until the read select's landing every corner ran in one session whose fixture held every cell,
 and that landing's run took 1342 to 2024 s a corner for 2342 to 2382 transients. A transient

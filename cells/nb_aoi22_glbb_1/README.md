@@ -63,8 +63,14 @@ single-height neighbour's n-well joins it.
 ## Well junctions
 
 `python -m nudgebody.junctions` finds one island and one body n-well on vb_y and adds their
-junctions to the netlist that the characteriser simulates:
+junctions, as capacitors at 0.15 V of reverse bias, to the netlist that the characteriser
+simulates and `signoff` signs off on:
 
-| body net | island (um2 / um) | n-well (um2 / um) |
-|---|---|---|
-| vb_y | 12.98 / 14.41 | 2.60 / 7.88 |
+| body net | island (um2 / um) | n-well (um2 / um) | capacitors at tt (fF) |
+|---|---|---|---|
+| vb_y | 12.98 / 14.41 | 2.60 / 7.88 | 9.68 to VPWR, 4.53 to VGND |
+
+Its leakage follows vb_y. After Y falls at tt_027C_0v30 the cell leaks 2.6 pW at first and 10.4 pW
+once vb_y has settled, which takes more than a millisecond, so its body time constant (312 us at
+tt_027C_0v30, 1334 us at ss_027C_0v30) sets the window of its internal energy
+(`doc/characterisation.md`).

@@ -113,7 +113,7 @@ figures the rows judge. A keeper with longer channels was not tried.
 | D and GATE pin labels exchanged in the layout only | `tests/faults/latch_d_gate_swap_layout.patch` | lvs |
 | D and GATE exchanged in the schematic, the layout following | `tests/faults/latch_d_gate_swap.patch` | logic, with lvs passing |
 | XNK1 and XNK2 cut to 0.42 um | `tests/faults/latch_feedback_cut.patch` | hold row at SS 0.2 V only, by 0.07 mV |
-| the same cut, under mismatch | `tests/faults/latch_feedback_cut.patch` | not caught, one sample gives no value (listed in `signoff/pending`) |
+| the same cut, under mismatch | `tests/faults/latch_feedback_cut.patch` | mismatch hold row at SS 0.2 V, 9 of 20 samples under 10 % |
 
 We measured the cut latch on the sizing landing's cell with the patch applied in a scratch copy
 of the project. Its layout and netlist were rebuilt with `.venv/bin/python -m nudgebody.build gds
@@ -133,14 +133,14 @@ it through. On the same copy the noise sources of `tests/test_latch_margins.py` 
 at 66.90 / 19.93 mV at SS 0.2 V and 117.27 / 77.78 mV at SS 0.3 V (stored 1 / 0), as the
 butterfly did.
 
-Mismatch makes the cut plain at SS 0.2 V. In the copy that `signoff run
-signoff/nudgebody.toml --only spec,faults` patched, 8 of the 19 samples that gave a value fell
-under 10 %, the mean was 10.5 %, and sample 7 has no stored-0 lobe at all. Sample 15 gave no value.
-Its feedback half leaves m at 0.145 V with D low and 0.171 V with D high when qb is at the supply,
-so that latch cannot hold a 0. The measurement stops with "does not switch" there rather than
-return 0 mV, and `signoff` counts a sample without a value as an error, not as a failing row. The
-faults check therefore does not count `latch_feedback_cut_mismatch` as caught. The entry stays, and
-the miss is listed in `signoff/pending`.
+Mismatch makes the cut plain at SS 0.2 V. In the copy that `signoff run signoff/nudgebody.toml`
+patched on this landing, 9 of the 20 samples fell under 10 % and sample 7 held 0 %. In one sample
+the feedback half leaves m between 0.145 and 0.171 V whatever qb does, so that latch cannot hold a
+0. The hold measurement first stopped there with "does not switch", and `signoff` counts a sample
+without a value as an error, so the fault was not caught. A half that moves but never reaches across
+the supply now closes its lobe, which counts 0 mV, and only a half that moves less than 5 % of the
+supply across its sweep stops the run as a dead deck. A clean latch cannot pass the row with a closed
+lobe, so the change eases nothing.
 
 ## Not run
 
