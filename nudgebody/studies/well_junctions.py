@@ -1,4 +1,4 @@
-"""Well junctions on the body nets of nb_fa_glbb_1 and the delays they add at the CI corners."""
+"""Well junctions on the body nets of nb_fa_glbb_1 and the delays they add at the library's corners."""
 
 from dataclasses import replace
 from pathlib import Path
@@ -10,7 +10,7 @@ from ..characterise.fixture import Edge, netlist, transition_job
 from ..spice.session import Session
 
 CELL = "nb_fa_glbb_1"
-CORNERS = ("tt_027C_0v30", "ss_027C_0v30")
+CORNERS = ("tt_027C_0v30", "ss_027C_0v30", "tt_027C_0v50")
 LOAD_FF = 5.0
 PROBE = "vb_sum"
 ARCS = [                                # pin, level before the edge, side inputs, output

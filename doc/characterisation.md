@@ -203,8 +203,9 @@ capacitors. `[[cell]]` in `signoff/nudgebody.toml` sets `extracted` for both GLB
 netlist, so the Liberty, the sizing study, the studies and `signoff`'s re-simulation all see the same
 circuit. `make extract` asks `signoff extract` for Magic's netlist of them with that entry unset
 (`-D annotated=`), and the `annotate` target writes the annotated one from it. Body nets sit near
-0.15 V of reverse bias to both rails at 0.3 V, and across 0 to 0.3 V the depletion capacitance moves
-by about +8 % and -6 % from the fixed value.
+0.15 V of reverse bias to both rails at 0.3 V. From the card's mj and pb, the island's area
+capacitance at 0 V and at 0.3 V of reverse bias is 8 % above and 6 % below the fixed value, and
+4 % below it at 0.25 V, the middle of 0.5 V.
 
 The well-junction study keeps the kit's diode cards as the second simulation, under our own names
 and without their series resistance. That resistance of 9e-10 ohm is a conductance of 1e9 S beside
@@ -221,7 +222,7 @@ sees the operating-point check stop it.
 
 `python -m nudgebody.studies.well_junctions` times three arcs at the grid centre's slew, 5 fF and
 the history H, on Magic's netlist, with the capacitors and with the diodes (run on this landing's
-tree, the cells of the sizing landing):
+tree, the cells of the sizing landing, at every corner of the library):
 
 | corner | arc | without (us) | capacitors (us) | diodes (us) | capacitors against without | capacitors against diodes |
 |---|---|---|---|---|---|---|
@@ -231,10 +232,13 @@ tree, the cells of the sizing landing):
 | ss_027C_0v30 | A to SUM rising | 26.61 | 27.89 | 27.88 | +4.8 % | +0.0 % |
 | ss_027C_0v30 | CIN to COUT rising | 26.39 | 27.85 | 27.85 | +5.5 % | +0.0 % |
 | ss_027C_0v30 | CIN to COUT falling | 28.29 | 29.91 | 29.91 | +5.7 % | +0.0 % |
+| tt_027C_0v50 | A to SUM rising | 0.25 | 0.25 | 0.25 | -1.2 % | -0.0 % |
+| tt_027C_0v50 | CIN to COUT rising | 0.24 | 0.24 | 0.24 | -0.0 % | +0.0 % |
+| tt_027C_0v50 | CIN to COUT falling | 0.37 | 0.37 | 0.37 | -0.3 % | -0.0 % |
 
-The two forms agree within 0.05 % on every arc at both CI corners, so the bias dependence that the
-capacitors leave out moves no delay that the 5 % of `arcs` could see. The study was not run at
-0.5 V, where the body nets sit further from the middle of the supply.
+The two forms agree within 0.05 % on every arc at all three corners, so the bias dependence that
+the capacitors leave out moves no delay that the 5 % of `arcs` could see. At 0.5 V the body nets
+have settled long before the end of H, and the junctions move the delays by 1.2 % at most.
 
 `tests/test_liberty_by_hand.py` runs a deck written by hand in `tests/cases/` for A to SUM rising at
 5 us and 5 fF on the annotated netlist, in all four side states in which SUM rises, against our
