@@ -191,25 +191,24 @@ the 80 FO4 clock at SS 0.3 V) runs out, and 0.14 V at TT, below which the hold m
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
 each stage with the core count. `make test` builds the views and then runs the unit tests, the
-sizing study and `signoff run` side by side. Runs on clean clones of the sizing landing's tree,
-while the three stages still ran one after another: one on 8 cores while single-threaded studies
-shared the machine, one pinned to cores 2 to 7 (`taskset -c 2-7 bash .ci/run`), and one pinned to
-cores 0 and 1 at the same time, stopped after its characterisation:
+sizing study and `signoff run` side by side, so their times overlap and the total is less than the
+sum. Two runs on clean clones of this landing's tree shared the 8-core machine: one pinned to cores
+2 to 7 (`taskset -c 2-7 bash .ci/run`), one pinned to cores 0 and 1. Both ended green.
 
-| stage | 8 cores (s) | 6 cores (s) | 2 cores (s) |
-|---|---|---|---|
-| install (venv and packages) | 51 | 55 | 53 |
-| layout | 29 | 31 | 35 |
-| lef | 15 | 17 | 17 |
-| extract | 3 | 4 | 7 |
-| annotate | 0 | 0 | 1 |
-| characterise (39 sessions) | 782 | 867 | 2332 |
-| unit tests | 280 | 301 | |
-| sizing | 208 | 295 | |
-| signoff run | 160 | 182 | |
-| total | 1528 | 1752 | |
+| stage | 6 cores (s) | 2 cores (s) |
+|---|---|---|
+| install (venv and packages) | 59 | 52 |
+| layout | 39 | 36 |
+| lef | 20 | 17 |
+| extract | 4 | 8 |
+| annotate | 1 | 0 |
+| characterise (39 sessions) | 1009 | 2623 |
+| unit tests | 589 | 1123 |
+| sizing | 506 | 1463 |
+| signoff run | 494 | 1372 |
+| total | 1721 | 4199 |
 
-The six-leg ZBB adder has 168 devices and took 3670 of the 4920 s of sessions in the 6-core run, so
-it has a session for each input pin. On two cores the characterisation alone takes 39 of the 60
-minutes, and the stages after it took at least 17 more on the earlier landings, so a two-core
-machine has no room for the block's flow.
+The six-leg ZBB adder has 168 devices and takes about three quarters of the session time, so it has
+a session for each input pin. On two cores the run takes 70 minutes, past the 60 that CI allows,
+and it stands in `signoff/pending` as `ci:two_cores`. A two-core machine has no room for the block's
+flow until the adder goes back to one leg.
