@@ -125,21 +125,21 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
     result = {"corner": asdict(corner), "history_ns": history_ns, "options": options, "netlists": str(netlists),
               "grid": asdict(grid), "cells": {}}
 
+    def loads(cell, candidate, load_ff):
+        return dict({o: default_load for o in cell.outputs}, **{candidate.output: load_ff})
+
     def job(name, cell, candidate, slew, load_ff, measures, window_ns=None):
-        loads = {o: default_load for o in cell.outputs}
-        loads[candidate.output] = load_ff
         step_ns = None if window_ns is None else window_ns / body.ENERGY_STEPS
-        return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads, default_load,
-                              history_ns, setup.WINDOW_STEPS, measures, window_ns, step_ns)
+        return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads(cell, candidate, load_ff),
+                              default_load, history_ns, setup.WINDOW_STEPS, measures, window_ns, step_ns)
 
     def measures(cell, candidate):
         return [("delay", candidate.output, candidate.rises), ("slew", candidate.output, candidate.rises),
                 ("switching", _moved_outputs(cell, candidate))]
 
     def charged(cell, candidate, load_ff):
-        loads = {o: default_load for o in cell.outputs}
-        loads[candidate.output] = load_ff
-        return sum(loads[o] * 1e-15 * vdd * vdd for o, rises in _moved_outputs(cell, candidate) if rises)
+        on = loads(cell, candidate, load_ff)
+        return sum(on[o] * 1e-15 * vdd * vdd for o, rises in _moved_outputs(cell, candidate) if rises)
 
     def edge_time(slew_ns):
         return slew_ns / RAMP_SHARE * 1e-9 + window

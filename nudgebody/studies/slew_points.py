@@ -9,6 +9,7 @@ from pathlib import Path
 from ..characterise import cells as cell_info
 from ..characterise import setup
 from ..characterise.fixture import Edge, netlist, transition_job
+from ..characterise.verilog import liberty_tables
 from ..spice.session import Session
 
 CELL = "nb_inv_1"
@@ -55,33 +56,23 @@ def interpolate(slews, loads, values, slew, load):
 def liberty_table(path, cell, pin, output, kind):
     """(slew index, load index, rows) of one timing table of a Liberty file of ours."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
-    body = re.search(rf"\n  cell \({cell}\) \{{(.*?)\n  \}}", text, re.S)
-    if not body:
-        raise StudyError(f"{path}: no cell {cell}")
-    pin_body = re.search(rf"\n    pin \({output}\) \{{(.*?)\n    \}}", body.group(1), re.S)
-    timings = re.findall(r"timing \(\) \{(.*?)\n      \}", pin_body.group(1), re.S) if pin_body else []
-    for timing in timings:
-        if f'related_pin : "{pin}"' not in timing:
-            continue
-        found = re.search(rf"{kind} \((\w+)\) \{{\s*values \((.*?)\);", timing, re.S)
-        if not found:
-            break
-        template = re.search(rf"lu_table_template \({found.group(1)}\) \{{(.*?)\}}", text, re.S)
-        if not template:
-            raise StudyError(f"{path}: no template {found.group(1)}")
-        try:
-            indices = [[float(v) for v in row.split(",")]
-                       for row in re.findall(r'index_\d \("([^"]*)"\);', template.group(1))]
-            rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(2))]
-        except ValueError:
-            raise StudyError(f"{path}: cannot read the {kind} table of {cell} or its template") from None
-        if len(indices) != 2:
-            raise StudyError(f"{path}: template {found.group(1)} has {len(indices)} indices, not 2")
-        return indices[0], indices[1], rows
-    raise StudyError(f"{path}: no {kind} table from {pin} to {output} in {cell}")
+        tables = liberty_tables(path, cell, kind)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    if f"{pin}/{output}" not in tables:
+        raise StudyError(f"{path}: no {kind} table from {pin} to {output} in {cell}")
+    name, rows = tables[f"{pin}/{output}"]
+    template = re.search(rf"lu_table_template \({name}\) \{{(.*?)\}}", Path(path).read_text(), re.S)
+    if not template:
+        raise StudyError(f"{path}: no template {name}")
+    try:
+        indices = [[float(v) for v in row.split(",")]
+                   for row in re.findall(r'index_\d \("([^"]*)"\);', template.group(1))]
+    except ValueError:
+        raise StudyError(f"{path}: cannot read the template {name}") from None
+    if len(indices) != 2:
+        raise StudyError(f"{path}: template {name} has {len(indices)} indices, not 2")
+    return indices[0], indices[1], rows
 
 
 def candidate_errors(base, loads, tables, exact, candidate):
