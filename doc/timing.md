@@ -78,8 +78,112 @@ falling clk edge at the port, which comes after the port driver's own delay.
 The master row therefore opens before the gated clocks have fallen at every corner, by 6.6 us at
 TT 0.3 V, 28.8 us at SS and 0.12 us at TT 0.5 V. The check is met only because the master latch
 takes longer from GATE to Q than that overlap less the word latch's hold time. The nominal slack is
-about 0.7 of the master's GATE to Q delay at 0.3 V and one of its delays at 0.5 V. Whether it
-survives mismatch is the Monte Carlo run of the race, which is not done yet.
+about 0.7 of the master's GATE to Q delay at 0.3 V and one of its delays at 0.5 V. The race under
+mismatch is simulated in ngspice (section Hold race).
+
+## Hold race
+
+The testbench `benches/hold_race.sp` is the signoff bench `hold_race`. It builds the race path of
+word 0 from the extracted cells with two pairs of master and word latch, one taking a new 1 over an
+old 0 and the other a new 0 over an old 1. Both pairs share the clock cells, as bits of one word do
+in the block.
+
+- An `nb_buf_8` drives the clk net from a fast edge, as the SDC's driving cell does, so the clk
+  slew follows the corner. Its 20 to 80 % fall at nominal is 2416 ns at tt_027C_0v30, 10114 ns at
+  ss_027C_0v30 and 71.7 ns at tt_027C_0v50, where OpenSTA gives the clk port 2498.5, 10372.2 and
+  73.9 ns.
+- `nb_inv_4` drives the master GATE net, and `nb_icg_1` with its enable tied high drives the
+  `nb_buf_8` of the word GATE net.
+- The master D takes the new value while the master row is closed, and clk falls 12 FO4 after it
+  rose. FO4 is 13.7 us at 0.3 V (the SS figure, at TT as well) and 169 ns at 0.5 V.
+
+Each net carries the wire of its D_NET total in the routed SPEF and the pins of the block that the
+bench leaves out, as Liberty capacitances of tt_027C_0v30.
+
+| net (SPEF) | wire, fF | pins left out |
+|---|---|---|
+| `clk` | 12.42 | 7 `nb_icg_1` CLK |
+| `clk_n` | 41.71 | 14 `nb_latch_1` GATE |
+| `gated_clock[0]` | 2.77 | none |
+| `word_gate[0]` | 67.64 | 14 `nb_latch_1` GATE |
+| `master[4]`, on both master Q nets | 3.11 | 7 `nb_latch_1` D |
+
+The bench prints two figures:
+
+- `margin_us` is the time from the word GATE falling through 50 % to the master Q crossing 50 %
+  toward its new value, the smaller of the two directions. It is positive when the word has closed
+  first. It leaves out the word latch's hold time, which is negative in the Liberty, so it is the
+  hold slack less that hold time.
+- `kept` is 1 when both word latches hold their old value within 10 % of the rail at the falling
+  clk edge and 13 FO4 after it.
+
+The spec rows `hold_race_margin` (at least 0 us) and `hold_race_kept` (at least 1) run at
+tt_027C_0v30 and tt_027C_0v50 with 10 mismatch samples, which `signoff` runs with seeds 1 to 10.
+
+### Figures
+
+From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` on this branch,
+with N = 0 for nominal and 10 for mismatch. Margins are in us.
+
+| corner | nominal, Q rising | nominal, Q falling | least of 10 samples | samples under 0 | `kept` |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | 7.25 | 6.02 | -0.59 (sample 4, Q falling) | 1 | 1 in every run |
+| tt_027C_0v50 | 0.794 | 0.525 | 0.247 (sample 4, Q falling) | 0 | 1 in every run |
+| ss_027C_0v30 | 30.81 | 25.66 | not run | not run | 1 |
+
+Runs of 20 samples (seeds 1 to 20) found the same least margins, both in sample 4. The spread is
+wide at 0.3 V, from -0.59 to 11.10 us with a standard deviation of 2.7 us over 20 samples.
+
+`signoff run signoff/nudgebody.toml --only spec` therefore fails `hold_race_margin` at
+tt_027C_0v30 and passes `hold_race_kept`, and the miss is listed in `signoff/pending`. In sample 4
+the master Q falls 0.59 us before the word GATE has fallen through 50 %, yet the word keeps its
+value. This agrees with the Liberty, whose hold time for a falling D of this latch is -4.42 us at
+the slews of this path at tt_027C_0v30 (OpenSTA).
+
+### Comparison with OpenSTA
+
+The margin of OpenSTA's race path is the `nb_inv_4` delay plus the master's GATE to Q delay, less
+the `nb_icg_1` and `nb_buf_8` delays, for each edge of the master Q (`report_checks -path_delay min`
+through `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`).
+
+| corner | Q rising, OpenSTA | Q rising, ngspice | Q falling, OpenSTA | Q falling, ngspice |
+|---|---|---|---|---|
+| tt_027C_0v30 | 6.82 | 7.25 (+6.4 %) | 5.64 | 6.02 (+6.9 %) |
+| ss_027C_0v30 | 28.98 | 30.81 (+6.3 %) | 23.37 | 25.66 (+9.8 %) |
+| tt_027C_0v50 | 0.762 | 0.794 (+4.1 %) | 0.506 | 0.525 (+3.8 %) |
+
+Both agree that the falling Q is the tighter edge at every corner. OpenSTA's least hold slack is at
+the rising Q at 0.3 V only because the word latch's hold time for a rising D is less negative.
+
+The bench is 4 to 10 % above OpenSTA for three reasons:
+
+- The Liberty pin capacitances load the nets more than the latches themselves do. A variant of the
+  run deck with the 42 latches in place of their pin capacitances, run once with ngspice and not
+  committed, gives a nominal Q falling margin of 5.75 us at tt_027C_0v30 (2.0 % above OpenSTA) and
+  0.524 us at tt_027C_0v50. Sample 4 at tt_027C_0v30 gives -0.76 us in place of -0.59 us. The nominal
+  runs took 17 to 18 times the analysis time, so the bench keeps the capacitances.
+- The simulated clk slew is 2.5 to 3.3 % faster than OpenSTA's at the port.
+- OpenSTA interpolates delays in the Liberty tables at its 20 to 80 % slews, where the bench
+  simulates whole waveforms.
+
+The wire resistance is left out. The largest is 623 ohm on `word_gate[0]`, about 0.1 ns against
+its 146 fF, which is far below every figure here.
+
+### Run time
+
+On two cores (`taskset -c 6,7`):
+
+| run | wall, s | CPU, s |
+|---|---|---|
+| `hold_race`, 10 samples at tt_027C_0v30 | 17.2 | 27.6 |
+| `hold_race`, 10 samples at tt_027C_0v50 | 18.7 | 31.1 |
+| `hold_race`, 20 samples, both corners | 60.5 | 105.4 |
+| `signoff run --only spec` with `hold_race`, first run | 124.5 | 241.9 |
+| `signoff run --only spec` with `hold_race`, second run | 142.7 | 254.7 |
+| `signoff run --only spec` without `hold_race` | 104.1 | 201.9 |
+
+The bench therefore adds 40 to 53 s of CPU to signoff. Twenty samples would about double that, so
+the rows keep ten.
 
 ## Grid test
 
@@ -126,5 +230,5 @@ Liberty, grid and report. Two cases check the figures against hand values at tt_
 - The load on `slices[4].pairs[0].read_select_gate/Y` equals the SPEF's total capacitance of the net
   plus the Liberty capacitance of the `nb_nand2_1` A pin within 2 %.
 
-The delays from ngspice on the routed paths, the GLBB derate and the race under Monte Carlo
-mismatch are not part of this run.
+The delays from ngspice on the routed paths and the GLBB derate are not part of this run. The race
+under mismatch is the bench of section Hold race.
