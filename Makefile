@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/layout/*.py) nudgebody/build.py nudgebody/schematic.py nudgebody/kit.py
 
-.PHONY: all venv gds lef extract annotate characterise views sizing block timing unit signoff test bench clean
+.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement unit signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract annotate characterise block
@@ -77,6 +77,10 @@ build/block/results/6_final.gds build/block/results/6_final.odb &: $(BLOCK_SOURC
 # BLOCK TIMING
 timing: block
 	$(TIMED) timing $(PY) -m nudgebody.timing
+
+# the ngspice runs of the routed paths take about 15 minutes of eight cores, so CI leaves them out
+agreement: block
+	$(PY) -m nudgebody.studies.agreement -j $(shell nproc) --points
 
 # SIZING STUDY
 sizing: build/sizing/table.md

@@ -18,9 +18,9 @@ CORNERS = ("tt_027C_0v30", "ss_027C_0v30", "tt_027C_0v50")
 FO4_NS = {"tt_027C_0v30": 3204, "ss_027C_0v30": 13700, "tt_027C_0v50": 169}
 PERIOD_FO4 = 80
 LONGEST_FO4 = 160
-# The GLBB derate comes from the timing study's short-history excess, which is not measured yet,
-# so the late derate of the GLBB cells stays at 1.0 until then
-GLBB_DERATE = 1.0
+# The late derate of the GLBB cells at each corner: the larger short-history excess of the GLBB
+# carry chain (python -m nudgebody.studies.agreement, doc/timing.md)
+GLBB_DERATE = {"tt_027C_0v30": 1.0, "ss_027C_0v30": 1.0, "tt_027C_0v50": 1.0}
 GLBB_CELLS = ("nb_fa_glbb_1", "nb_aoi22_glbb_1")
 # The block's inputs are taken as driven by the library's strongest buffer, so that no port pin
 # has the ideal zero slew that lies under every slew index
@@ -94,7 +94,16 @@ def period_ns(corner, fo4=PERIOD_FO4):
     return fo4 * FO4_NS[corner]
 
 
-def sdc(period, derate=GLBB_DERATE):
+def port_slew(corner, grid=GRID):
+    """The first slew of the corner's index, in ns."""
+    slews, _ = read_grid(grid)
+    return slews[corner][0]
+
+
+def sdc(period, derate, slew=None):
+    """With a slew every input is an ideal ramp of that slew, in place of the port driver."""
+    inputs = (f"set_driving_cell -lib_cell {PORT_DRIVER[0]} -pin {PORT_DRIVER[1]} [all_inputs]" if slew is None
+              else f"set_input_transition {slew:g} [all_inputs]")
     cells = " ".join(f"*/{cell}" for cell in GLBB_CELLS)
     return "\n".join([
         f"create_clock -name clk -period {period:g} [get_ports clk]",
@@ -103,7 +112,7 @@ def sdc(period, derate=GLBB_DERATE):
         "set inputs [delete_from_list [all_inputs] [get_ports clk]]",
         "set_input_delay 0 -clock clk $inputs",
         "set_output_delay 0 -clock clk [all_outputs]",
-        f"set_driving_cell -lib_cell {PORT_DRIVER[0]} -pin {PORT_DRIVER[1]} [all_inputs]",
+        inputs,
         "",
         f"set glbb_derate {derate:g}",
         f"set_timing_derate -late -cell_delay $glbb_derate [get_lib_cells {{{cells}}}]",
@@ -395,11 +404,14 @@ def grid_misses(report, slew_index, load_index):
 
 
 # RUN
-def run_sta(corner, period, derate=GLBB_DERATE, results=RESULTS, work=WORK, root=ROOT):
+def run_sta(corner, period, derate=None, results=RESULTS, work=WORK, root=ROOT):
     netlist, spef, liberty = netlist_path(results), spef_path(results), liberty_path(corner, root)
     check_netlist(netlist)
     check_spef(spef)
     check_liberty(liberty, corner)
+    if derate is None and corner not in GLBB_DERATE:
+        raise TimingError(f"no GLBB derate is set for {corner}")
+    derate = GLBB_DERATE[corner] if derate is None else derate
 
     folder = work / corner
     shutil.rmtree(folder, ignore_errors=True)
@@ -436,7 +448,7 @@ def run_sta(corner, period, derate=GLBB_DERATE, results=RESULTS, work=WORK, root
     return parsed
 
 
-def time_corner(corner, derate=GLBB_DERATE, results=RESULTS, work=WORK, root=ROOT):
+def time_corner(corner, derate=None, results=RESULTS, work=WORK, root=ROOT):
     """Setup and hold at 80 FO4, or at the first longer period in steps of 10 FO4 that meets setup."""
     fo4 = PERIOD_FO4
     while True:
@@ -459,7 +471,7 @@ def print_tables(summaries, misses):
     print("|---|---|---|---|---|---|---|---|")
     for summary in summaries:
         print(f"| {summary.corner} | {summary.period:g} ({summary.period / FO4_NS[summary.corner]:g} FO4) | "
-              f"{summary.derate:g}, not measured yet | {summary.setup.slack:.1f} at {summary.setup.end} | "
+              f"{summary.derate:g} | {summary.setup.slack:.1f} at {summary.setup.end} | "
               f"{summary.closing[1]:.1f} at {summary.closing[0]} | {summary.hold.slack:.1f} at {summary.hold.end} | "
               f"{summary.race.slack:.1f}, {summary.race.start} to {summary.race.end} | {summary.overlap:.1f} |")
     print()

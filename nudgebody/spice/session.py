@@ -37,6 +37,7 @@ class Job:
     measures: list = field(default_factory=list)   # (key, ngspice measure or let expression)
     alters: list = field(default_factory=list)     # alter commands, which need no reset
     times: dict = field(default_factory=dict)      # marks of the stimulus, in s
+    after: list = field(default_factory=list)      # commands run after the analysis, such as wrdata
 
     def commands(self):
         lines = [f"alterparam {key} = {value:.6g}" if isinstance(value, float) else f"alterparam {key} = {value}"
@@ -49,6 +50,7 @@ class Job:
             lines += ["op", f"echo {OP_BEGIN} {self.name}", "print all", f"echo {OP_END}"]
         if self.analysis != "op":
             lines.append(self.analysis)
+        lines += self.after
         for key, text in self.measures:
             if text.startswith("let "):
                 lines.append(f"let {key} = {text[4:]}")
