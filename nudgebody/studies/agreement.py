@@ -706,8 +706,11 @@ def study(corner_names=CORNERS, case_names=None, workers=1, work=WORK, results=t
             tasks.append((plan, work / name / key(plan.case), options))
     if workers == 1:
         return [run_plan(task) for task in tasks]
+    # the six-leg twin's chain takes several times as long, so its cases go first
+    order = sorted(range(len(tasks)), key=lambda index: tasks[index][0].case.path != "zbb")
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_plan, tasks))
+        done = dict(zip(order, pool.map(run_plan, [tasks[index] for index in order])))
+    return [done[index] for index in range(len(tasks))]
 
 
 def print_tables(results, corner_names):
