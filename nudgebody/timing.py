@@ -18,9 +18,10 @@ CORNERS = ("tt_027C_0v30", "ss_027C_0v30", "tt_027C_0v50")
 FO4_NS = {"tt_027C_0v30": 3204, "ss_027C_0v30": 13700, "tt_027C_0v50": 169}
 PERIOD_FO4 = 80
 LONGEST_FO4 = 160
-# The late derate of the GLBB cells at each corner: the larger short-history excess of the GLBB
-# carry chain (python -m nudgebody.studies.agreement, doc/timing.md)
-GLBB_DERATE = {"tt_027C_0v30": 1.0, "ss_027C_0v30": 1.0, "tt_027C_0v50": 1.0}
+# The late derate of the GLBB cells at each corner: one plus the largest short-history excess of a
+# stage of the GLBB carry chain (python -m nudgebody.studies.agreement on the timing study's landing,
+# doc/timing.md). The adder's figure is taken for nb_aoi22_glbb_1 too, which was not measured.
+GLBB_DERATE = {"tt_027C_0v30": 2.925, "ss_027C_0v30": 1.199, "tt_027C_0v50": 1.540}
 GLBB_CELLS = ("nb_fa_glbb_1", "nb_aoi22_glbb_1")
 # The block's inputs are taken as driven by the library's strongest buffer, so that no port pin
 # has the ideal zero slew that lies under every slew index

@@ -38,11 +38,31 @@ def curve(root, corner, folder, cell, pin, output, before, side, slew_ns, load_f
                          for i, history in enumerate(histories_us)]
 
 
-def main():
+# the carry arc of the timing study's short-history cases: CIN falling with A 1 and B 0, after a
+# rising COUT, at the first slew of the index and a routed carry net's load
+CARRY_HISTORIES_US = [2, 5, 10, 20, 50, 100, 400, 2000]
+
+
+def main(argv=None):
+    import sys
+
     from ..characterise import setup
 
+    argv = sys.argv[1:] if argv is None else argv
     root = setup.ROOT
     options = setup.spice_options()
+    if argv == ["carry"]:
+        corner = {c.name: c for c in setup.corners()}["tt_027C_0v30"]
+        folder = root / "build" / "study" / "history" / "carry_tt_027C_0v30"
+        previous, points = curve(root, corner, folder, "nb_fa_glbb_1", "CIN", "COUT", 1, {"A": 1, "B": 0}, 750,
+                                 16.5, CARRY_HISTORIES_US, options)
+        print("| corner | previous edge (us) | " + " | ".join(f"{h} us" for h in CARRY_HISTORIES_US) + " |")
+        print("|---|---|" + "---|" * len(CARRY_HISTORIES_US))
+        print(f"| {corner.name} | {previous / 1000:.2f} | " + " | ".join(f"{d / 1000:.2f}" for _, d in points) + " |")
+        return 0
+    if argv:
+        print("usage: python -m nudgebody.studies.history [carry]", file=sys.stderr)
+        return 2
     wanted = {"tt_027C_0v30": 2000, "ss_027C_0v30": 8000}
     print("| corner | cell | previous edge (us) | " + " | ".join(f"{h} us" for h in HISTORIES_US) + " |")
     print("|---|---|---|" + "---|" * len(HISTORIES_US))

@@ -18,15 +18,15 @@ corner it writes an SDC and a Tcl script into `build/timing/CORNER/` and runs `s
 
 | SDC item | value |
 |---|---|
-| clock | `clk`, 80 FO4 of the corner, propagated |
+| clock | `clk`, 80 FO4 of the corner or longer where setup needs it, propagated |
 | FO4 (`python -m nudgebody.studies.fo4`) | 3204 ns, 13700 ns and 169 ns |
-| period | 256.32 us, 1096 us and 13.52 us |
+| period | 384.48 us (120 FO4), 1096 us and 13.52 us |
 | input and output delay | 0 against the rising clk edge |
 | port drivers | `nb_buf_8` on every input, clk included |
-| GLBB derate | `glbb_derate`, late cell delay of `nb_fa_glbb_1` and `nb_aoi22_glbb_1`, 1.0 |
+| GLBB derate | `glbb_derate`, late cell delay of `nb_fa_glbb_1` and `nb_aoi22_glbb_1`: 2.925, 1.199 and 1.540 |
 
-The GLBB derate is not measured yet. It stays at 1.0 until the timing study measures the
-short-history excess, so every slack below is without it.
+The GLBB derate of each corner comes from the timing study (section GLBB derate). It was measured
+on the adder's carry chain only and is applied to `nb_aoi22_glbb_1` as well.
 
 The FO4 figures were run again on this landing (25 s on two cores) and match the characterisation
 note, section FO4, to the nanosecond. The inputs are driven by `nb_buf_8` because an ideal port has
@@ -40,21 +40,25 @@ the file. It exits with 1 when a check fails that `signoff/pending` does not lis
 
 ## Setup and hold
 
-From `make timing` on this landing's routed block (`make block` pinned to two cores, 382 s over its
-six stages), 3.3 s for the three corners. Slacks are in ns.
+From `make timing` on the timing study's landing, with the derates above and the routed block of
+the block's landing, 8.9 s for the three corners. Slacks are in ns.
 
 | corner | period | setup slack | setup margin to the closing edge | hold slack | race hold slack |
 |---|---|---|---|---|---|
-| tt_027C_0v30 | 256320 | 0.0, master[15] | 57819.2, sum_unit[15] | 2723.3, master[15] | 9760.4 |
-| ss_027C_0v30 | 1096000 | 0.0, master[15] | 222645.8, sum_unit[15] | 15632.8, master[15] | 41124.9 |
-| tt_027C_0v50 | 13520 | 0.0, master[15] | 1628.0, sum_zbb[15] | 171.1, master[15] | 612.3 |
+| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 15121.0, sum[15] | 2723.3, master[15] | 9760.4 |
+| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 216856.9, sum_unit[15] | 15632.8, master[15] | 41124.9 |
+| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1499.9, sum_zbb[15] | 171.1, master[15] | 612.3 |
 
-Setup and hold are met at every corner. The setup slack is OpenSTA's own, which is zero at a latch
-that borrows, and the GLBB sum of bit 15 arrives at master[15] after the master row has opened at
-every corner. The setup margin to the closing edge adds the borrow that each latch has left, so it
-is the time by which the data could come later before a latch misses its closing edge. The least is
-at an output port of the ZBB chains, not at a latch. The least hold slack is at master[15], where the
-sum of `x[15]` must not reach the master row before clk has risen through `nb_inv_4` and closed it.
+Setup and hold are met at every corner, but at tt_027C_0v30 only at 120 FO4. With the derate of
+2.925 the GLBB sum of bit 15 misses the closing edge of master[15] at 80, 90, 100 and 110 FO4, so
+the run lengthens the period in steps of 10 FO4 until it is met. Without the derate every corner
+met setup at 80 FO4 (256.32 us at TT, margin 57819.2 ns at sum_unit[15]). The setup slack is
+OpenSTA's own, which is zero at a latch that borrows, and the GLBB sum of bit 15 arrives at
+master[15] after the master row has opened at every corner. The setup margin to the closing edge
+adds the borrow that each latch has left, so it is the time by which the data could come later
+before a latch misses its closing edge. The least hold slack is at master[15], where the sum of
+`x[15]` must not reach the master row before clk has risen through `nb_inv_4` and closed it. Hold
+takes no derate, so its slacks are those of the run without it.
 
 ## The race at the falling clk edge
 
@@ -122,8 +126,8 @@ tt_027C_0v30 and tt_027C_0v50 with 10 mismatch samples, which `signoff` runs wit
 
 ### Figures
 
-From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` on this branch,
-with N = 0 for nominal and 10 for mismatch. Margins are in us.
+From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` pinned to cores 6 and 7,
+with N = 0 for nominal and 10 for mismatch, on the bench as it landed. Margins are in us.
 
 | corner | nominal, Q rising | nominal, Q falling | least of 10 samples | samples under 0 | `kept` |
 |---|---|---|---|---|---|
@@ -230,5 +234,165 @@ Liberty, grid and report. Two cases check the figures against hand values at tt_
 - The load on `slices[4].pairs[0].read_select_gate/Y` equals the SPEF's total capacitance of the net
   plus the Liberty capacitance of the `nb_nand2_1` A pin within 2 %.
 
-The delays from ngspice on the routed paths and the GLBB derate are not part of this run. The race
-under mismatch is the bench of section Hold race.
+The delays from ngspice on the routed paths and the GLBB derate come from the timing study below,
+and the race under mismatch from the bench of section Hold race.
+
+## Timing agreement
+
+`make agreement` runs `python -m nudgebody.studies.agreement`, which takes three paths from the
+routed acc16 and simulates each in ngspice against OpenSTA's delay for the same path and edges:
+
+| path | from | to | through |
+|---|---|---|---|
+| glbb | `x[0]` | `cout` | the 16 `nb_fa_glbb_1`, B then CIN to COUT |
+| zbb | `x[0]` | `cout_zbb` | `twin_b_driver` and the 16 `nb_fa_zbb_6` |
+| read | `raddr[0]` | `sum[0]` | the decoder, `read_port[1].select_driver`, the AOI22 of words 0 and 1, the read merge and the adder's A to SUM |
+
+OpenSTA reads the same netlist, SPEF and Liberty as `make timing`, with no derate. Its path is the
+worst one with the case's edges at the start and end, through the pins in the table. Every
+instance with a pin on a net of that path is simulated from its extracted netlist (the GLBB cells'
+annotated ones), so the side loads are real gates. The path nets carry every resistor and capacitor
+of their SPEF entry, with coupling capacitors taken to ground as OpenSTA takes them. The other inputs
+of those instances are ideal sources at the levels that the case gives their nets, and their other
+outputs carry the net's load from OpenSTA.
+
+The input port takes the Liberty's waveform, a straight ramp of the corner's first index slew
+(750 ns and 3300 ns from 20 to 80 %) with the characteriser's breakpoints, and OpenSTA is given
+the same slew with `set_input_transition`. This replaces the `nb_buf_8` port driver of `make timing`,
+because OpenSTA counts only the load-dependent part of a driving cell's delay (1323 ns of the
+4.7 us that the buffer takes at TT 0.3 V). Delays are measured at 50 % of VDD. The DC point is at
+the second vector, the first is applied one ramp later and held for the history H (400 us) and then
+the second is launched, as the characteriser holds every arc. The time step is capped at H / 50, the
+characteriser's cap. A cap ten times smaller moved the rising GLBB ripple at TT by 0.01 %.
+
+Each adder case is the word read plus `x`:
+
+| case | first vector | second vector |
+|---|---|---|
+| rising | 0x0000 + 0x0000 | 0xFFFF + 0x0001 |
+| rising_swapped | 0x0000 + 0x0000 | 0x0001 + 0xFFFF |
+| falling | 0xFFFF + 0x0001 | 0xFFFF + 0x0000 |
+| falling_swapped | 0x0001 + 0xFFFF | 0x0001 + 0xFFFE |
+| reverse | 0xFFFF + 0x0001 | 0x0000 + 0x0000 |
+| review_rising, from the A pin of bit 1 | 0x5555 + 0x5555 | 0xFFFF + 0x0001 |
+
+The rising ripple switches every A (or B) at the launch as well as `x[0]`. Its literal reverse drops
+every A at once, so each carry falls from its own stage and nothing ripples. The falling ripple
+therefore keeps the word and drops `x[0]` alone. The swapped cases put the ones in `x`, which gives
+every stage A 0 and B 1, the side state of the Liberty's slowest carry arcs (the characteriser keeps
+the slowest side state at each grid point). The review case holds `x[0]` at 1, so it is launched at
+`slices[1].adder_glbb/A` with the slew that OpenSTA gives that pin. The read path reads word 0
+(bit 0 at 0) and then word 1 (bit 0 at 1) with `x` at 0 (rising), and the reverse (falling).
+
+### Figures
+
+From `make agreement` (six workers pinned to cores 2 to 7, 12.8 minutes) on the timing study's
+landing. Delays are in ns.
+
+| path | case | corner | OpenSTA | ngspice | difference |
+|---|---|---|---|---|---|
+| glbb | rising | tt_027C_0v30 | 90751.7 | 85680.2 | -5.6 % |
+| glbb | rising_swapped | tt_027C_0v30 | 90751.7 | 85318.1 | -6.0 % |
+| glbb | falling | tt_027C_0v30 | 98260.3 | 96015.6 | -2.3 % |
+| glbb | falling_swapped | tt_027C_0v30 | 98260.3 | 99081.9 | +0.8 % |
+| glbb | reverse | tt_027C_0v30 | 98260.3 | 4848.6 | -95.1 % |
+| glbb | review_rising | tt_027C_0v30 | 89683.3 | 102452.5 | +14.2 % |
+| zbb | rising | tt_027C_0v30 | 124602.1 | 115461.6 | -7.3 % |
+| zbb | rising_swapped | tt_027C_0v30 | 124602.1 | 121121.9 | -2.8 % |
+| zbb | falling | tt_027C_0v30 | 136932.3 | 129839.0 | -5.2 % |
+| zbb | falling_swapped | tt_027C_0v30 | 136932.3 | 136204.1 | -0.5 % |
+| zbb | reverse | tt_027C_0v30 | 136932.3 | 6321.5 | -95.4 % |
+| read | rising | tt_027C_0v30 | 43091.8 | 42397.1 | -1.6 % |
+| read | falling | tt_027C_0v30 | 44823.0 | 40406.6 | -9.9 % |
+| glbb | rising | ss_027C_0v30 | 424478.3 | 397278.5 | -6.4 % |
+| glbb | rising_swapped | ss_027C_0v30 | 424478.3 | 398964.3 | -6.0 % |
+| glbb | falling | ss_027C_0v30 | 493503.7 | 476564.9 | -3.4 % |
+| glbb | falling_swapped | ss_027C_0v30 | 493503.7 | 492703.5 | -0.2 % |
+| glbb | reverse | ss_027C_0v30 | 493503.7 | 28300.3 | -94.3 % |
+| glbb | review_rising | ss_027C_0v30 | 416925.6 | 422052.8 | +1.2 % |
+| zbb | rising | ss_027C_0v30 | 508030.5 | 468335.4 | -7.8 % |
+| zbb | rising_swapped | ss_027C_0v30 | 508030.5 | 494053.4 | -2.8 % |
+| zbb | falling | ss_027C_0v30 | 588042.2 | 556057.3 | -5.4 % |
+| zbb | falling_swapped | ss_027C_0v30 | 588042.2 | 583457.3 | -0.8 % |
+| zbb | reverse | ss_027C_0v30 | 588042.2 | does not switch | |
+| read | rising | ss_027C_0v30 | 191290.6 | 182438.1 | -4.6 % |
+| read | falling | ss_027C_0v30 | 196361.1 | 184935.8 | -5.8 % |
+
+Eleven of the 26 cases lie within 5 %, and every one of the 15 outside is listed in
+`signoff/pending` under `study:timing`. What the figures show:
+
+- With every stage in the Liberty's side state and only `x[0]` switching (falling_swapped), both
+  chains agree within 0.8 % at both corners.
+- OpenSTA is slower than ngspice wherever a stage sits in a faster side state than the one the
+  Liberty keeps. That gives 2.3 to 5.4 % on the falling ripples of the word-0xFFFF cases and 1.6 to
+  9.9 % on the read path, whose bit-0 carry-in is tied low, so the Liberty's slowest A to SUM side
+  state (CIN at 1) never occurs there.
+- Every rising ripple is 5.6 to 7.8 % faster than OpenSTA, except the twin's swapped one at 2.8 %. In
+  these cases every A or B rises at the launch, a stage delay before its carry arrives, where the
+  Liberty holds the side inputs for H.
+- The reverse case is no ripple (-94 to -95 %). At SS the twin's chain takes 508 us to ripple the
+  first vector's carries, longer than H, so `cout_zbb` had not yet risen when the launch dropped
+  every carry, and it never switches.
+- The review case is a short-history case. Its odd carries fall and rise again within one stage
+  delay, and it is 14.2 % slower than OpenSTA at TT and 1.2 % at SS.
+
+At SS a chain takes longer than H (424 to 588 us by OpenSTA), so the carries of the first vector are
+still rippling at the launch. Each stage still gets about H between its two edges, because both
+ripples pass it with about the same delay. The study then times the last edge of the end net, and
+fails a case whose end net does not end at its new level or ends by the other edge.
+
+## GLBB derate
+
+The same run simulates three more cases of the GLBB chain. They measure how much slower a stage
+is when its output switched shortly before:
+
+- alternating_falling, 0xAAAA + 0xAAAA, then 0xFFFF + 0x0000, with rising glitches on the even
+  carries before every carry falls;
+- review_rising from the table above, whose odd carries fall and rise again;
+- period_rising and period_falling, the rising and falling ripples with the first vector held for
+  one clock period of 80 FO4 in place of H.
+
+A stage delay is the time from the last crossing of its CIN to the last crossing of its COUT where
+both end by the same edge. Each is compared with the same stage and edge of the rising or falling
+ripple after H, and the largest excess of a stage over all four cases sets the derate of the corner
+as one plus that excess. A case that makes no stage slower gives no derate under 1.0. The same
+cases were run at tt_027C_0v50 on their own (two workers pinned to cores 0 and 1, 4.7 minutes).
+
+| corner | alternating_falling | review_rising | period_rising | period_falling | GLBB derate |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | +192.5 % (stage 4) | +51.5 % (stage 2) | +6.5 % (stage 1) | +6.3 % (stage 1) | 2.925 |
+| ss_027C_0v30 | +14.4 % (stage 2) | +19.9 % (stage 2) | -7.3 % (stage 15) | -9.7 % (stage 15) | 1.199 |
+| tt_027C_0v50 | +49.5 % (stage 4) | +54.0 % (stage 14) | +26.8 % (stage 1) | +26.1 % (stage 1) | 1.540 |
+
+The derate at TT 0.3 V is set by one event. In alternating_falling the carry out of bit 4 rises
+through 50 % 5.60 us after the launch, because its A rises while its carry-in is still high, and
+its carry-in falls 1.27 us later. The carry out then takes 17.9 us to fall, where the falling ripple
+after H takes 6.1 us. Its body nets still hold the state of the long low output, which slows the
+PMOS that must now pull the inverted carry up. The other stages whose carry out glitched are 22 to
+41 % slower, and the rest 4 to 11 %. `python -m nudgebody.studies.history carry` measures
+the same arc on one adder (CIN falling with A at 1 and B at 0, 750 ns, 16.5 fF) against the time
+since its COUT last switched:
+
+| corner | 2 us | 5 us | 10 us | 20 us | 50 us | 100 us | 400 us | 2 ms |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_0v30 | 8.79 | 8.61 | 8.29 | 7.84 | 7.07 | 6.44 | 5.33 | 4.87 |
+
+Against its 5.33 us at H that is +65 % at 2 us, +47 % at 20 us and +33 % at 50 us, the range of
+the other glitched stages. No single-cell point reaches the 1.27 us of bit 4, where the output had not
+finished its rise. The derate goes into the SDC of `make timing` and is never folded into the
+agreement figures. At SS the one-period cases are faster than after H, because 80 FO4 (1.1 ms) is
+longer than H.
+
+## Checks of the study
+
+`tests/test_agreement.py` holds:
+
+- a three-stage GLBB chain (`tests/cases/agreement/chain3.v` and a SPEF written by hand) run by the
+  study at tt_027C_0v50 and by `tests/cases/agreement/chain3.sp`, a deck written by hand with the
+  same nets. The study gives 537.6 ns from `x[0]` to `cout` and the hand deck 536.7 ns (0.2 %);
+  the test allows 2 %, so a factor of two or a swapped edge fails it;
+- a missing and a garbled SPEF, and SPEF lines that break its units, totals and name map;
+- a case whose path does not switch, which fails with its levels, and an end net that ends by the
+  other edge;
+- the slowest stage and the larger excess picked from either order.
+
