@@ -121,7 +121,7 @@ def sdc(period, derate, slew=None):
     ])
 
 
-SCRIPT = r"""
+LOAD = r"""
 proc stop {file message} {
     puts "error {$file} [string map {"\n" " "} $message]"
     exit 1
@@ -132,7 +132,9 @@ if {[catch {read_verilog {%(netlist)s}} message]} { stop {%(netlist)s} $message 
 if {[catch {link_design %(top)s} message]} { stop {%(netlist)s} $message }
 if {[catch {read_spef {%(spef)s}} message]} { stop {%(spef)s} $message }
 if {[catch {read_sdc {%(sdc)s}} message]} { stop {%(sdc)s} $message }
+"""
 
+SCRIPT = LOAD + r"""
 set report [open {%(report)s} w]
 puts $report "corner %(corner)s %(period)s %(derate)s"
 
@@ -405,6 +407,25 @@ def grid_misses(report, slew_index, load_index):
 
 
 # RUN
+def sta(script, report):
+    """Runs OpenSTA on a script beside its log; on a file it cannot read, or a stop, the report is
+    removed and the error names the file."""
+    log = script.parent / "sta.log"
+    try:
+        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TimingError("sta: OpenSTA is not on PATH") from None
+    log.write_text(run.stdout + run.stderr)
+    for line in run.stdout.splitlines():
+        found = re.match(r"error \{(.*?)\} (.*)", line)
+        if found:
+            report.unlink(missing_ok=True)
+            raise TimingError(f"{found.group(1)}: OpenSTA cannot read it: {found.group(2)}")
+    if run.returncode != 0 or not report.is_file():
+        report.unlink(missing_ok=True)
+        raise TimingError(f"{log}: OpenSTA stopped (exit {run.returncode})")
+
+
 def run_sta(corner, period, derate=None, results=RESULTS, work=WORK, root=ROOT):
     netlist, spef, liberty = netlist_path(results), spef_path(results), liberty_path(corner, root)
     check_netlist(netlist)
@@ -423,20 +444,7 @@ def run_sta(corner, period, derate=None, results=RESULTS, work=WORK, root=ROOT):
         "liberty": liberty, "netlist": netlist, "spef": spef, "sdc": folder / f"{TOP}.sdc", "top": TOP,
         "report": report, "corner": corner, "period": f"{period:g}", "derate": f"{derate:g}",
         "driver": " ".join(PORT_DRIVER)})
-    try:
-        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "run.tcl")],
-                             capture_output=True, text=True)
-    except FileNotFoundError:
-        raise TimingError("sta: OpenSTA is not on PATH") from None
-    (folder / "sta.log").write_text(run.stdout + run.stderr)
-    for line in run.stdout.splitlines():
-        found = re.match(r"error \{(.*?)\} (.*)", line)
-        if found:
-            report.unlink(missing_ok=True)
-            raise TimingError(f"{found.group(1)}: OpenSTA cannot read it: {found.group(2)}")
-    if run.returncode != 0:
-        report.unlink(missing_ok=True)
-        raise TimingError(f"{folder / 'sta.log'}: OpenSTA stopped (exit {run.returncode})")
+    sta(folder / "run.tcl", report)
     try:
         parsed = parse_report(report)
     except TimingError:

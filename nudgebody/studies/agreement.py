@@ -2,7 +2,6 @@
 
 import argparse
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -102,17 +101,7 @@ DERATE_CASES = {"alternating_falling": "falling", "review_rising": "rising", "pe
 
 
 # OPENSTA
-STA_SCRIPT = r"""
-proc stop {file message} {
-    puts "error {$file} [string map {"\n" " "} $message]"
-    exit 1
-}
-if {[catch {read_liberty {%(liberty)s}} message]} { stop {%(liberty)s} $message }
-if {[catch {read_verilog {%(netlist)s}} message]} { stop {%(netlist)s} $message }
-if {[catch {link_design %(top)s} message]} { stop {%(netlist)s} $message }
-if {[catch {read_spef {%(spef)s}} message]} { stop {%(spef)s} $message }
-if {[catch {read_sdc {%(sdc)s}} message]} { stop {%(sdc)s} $message }
-
+STA_SCRIPT = timing.LOAD + r"""
 set report [open {%(report)s} w]
 foreach query {%(queries)s} {
     lassign $query name from_edge from through start_edge start to_edge to
@@ -176,16 +165,9 @@ def run_sta(corner, queries, folder, results=timing.RESULTS, root=ROOT):
         "liberty": liberty, "netlist": netlist, "spef": spef, "sdc": folder / "acc16.sdc", "top": timing.TOP,
         "report": report, "queries": words})
     try:
-        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "sta.tcl")],
-                             capture_output=True, text=True)
-    except FileNotFoundError:
-        raise AgreementError("sta: OpenSTA is not on PATH") from None
-    (folder / "sta.log").write_text(run.stdout + run.stderr)
-    for line in run.stdout.splitlines():
-        if line.startswith("error {"):
-            raise AgreementError(f"{line[7:line.index('}')]}: OpenSTA cannot read it: {line[line.index('}') + 2:]}")
-    if run.returncode != 0 or not report.is_file():
-        raise AgreementError(f"{folder / 'sta.log'}: OpenSTA stopped (exit {run.returncode})")
+        timing.sta(folder / "sta.tcl", report)
+    except timing.TimingError as error:
+        raise AgreementError(str(error)) from None
     return parse_sta(report)
 
 
