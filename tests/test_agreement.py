@@ -219,3 +219,15 @@ def test_study_matches_the_hand_deck(results, tmp_path):
     hand = hand_delay_ns(tmp_path)
     assert found[0].sim_ns == pytest.approx(hand, rel=0.02)
     assert found[0].sta_ns > 0
+
+
+def test_waveforms_missing_or_garbled(tmp_path):
+    with pytest.raises(AgreementError, match=re.escape(str(tmp_path / "traces.txt"))):
+        agreement.read_traces(tmp_path / "traces.txt")
+    path = tmp_path / "traces.txt"
+    path.write_text("time v(n1) v(n2)\n0 0 0\n1e-6 0.1\n2e-6 0.3 0.3\n")
+    with pytest.raises(AgreementError, match=r"traces.txt:3: 2 values where the header has 3"):
+        agreement.read_traces(path)
+    path.write_text("time v(n1)\n0 0\n1e-6 nan\n")
+    with pytest.raises(AgreementError, match=r"traces.txt:3: cannot read"):
+        agreement.read_traces(path)

@@ -1,6 +1,7 @@
 """Timing agreement of OpenSTA and ngspice on paths of the routed acc16, and the GLBB derate."""
 
 import argparse
+import math
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -39,6 +40,7 @@ class Path_:
 PATHS = {
     "glbb": Path_("glbb", "x[0]", "cout"),
     "zbb": Path_("zbb", "x[0]", "cout_zbb"),
+    "unit": Path_("unit", "x[0]", "cout_unit"),
     "read": Path_("read", "raddr[0]", "sum[0]",
                   ("read_port[1].select_driver/X", "slices[0].pairs[0].read_select_gate/B2")),
 }
@@ -89,6 +91,8 @@ CASES = [
     Case("falling", "zbb", vector(0xFFFF, 0x0001), vector(0xFFFF, 0x0000)),
     Case("falling_swapped", "zbb", vector(0x0001, 0xFFFF), vector(0x0001, 0xFFFE)),
     Case("reverse", "zbb", vector(0xFFFF, 0x0001), vector(0x0000, 0x0000)),
+    Case("rising", "unit", vector(0x0000, 0x0000), vector(0xFFFF, 0x0001)),
+    Case("falling", "unit", vector(0xFFFF, 0x0001), vector(0xFFFF, 0x0000)),
     Case("rising", "read", vector(raddr=0, words={0: 0x0000, 1: 0x0001}),
          vector(raddr=1, words={0: 0x0000, 1: 0x0001})),
     Case("falling", "read", vector(raddr=1, words={0: 0x0000, 1: 0x0001}),
@@ -241,10 +245,10 @@ def merged_nodes(net):
 
 
 def build_deck(netlist, nets, cells, path_pins, start_port, loads_pf):
-    # start_port is None where the path starts at an instance pin, whose net is then a source
     """The routed path as a netlist: every instance with a pin on a path net is drawn from its
     extracted netlist, the path nets carry their SPEF resistors and capacitors, the other inputs of
-    those instances are sources and their other outputs carry the net's load from OpenSTA."""
+    those instances are sources and their other outputs carry the net's load from OpenSTA.
+    start_port is None where the path starts at an instance pin, whose net is then a source."""
     pins_of = {}
     for instance in netlist.instances.values():
         for pin, net in instance.pins.items():
@@ -271,7 +275,7 @@ def build_deck(netlist, nets, cells, path_pins, start_port, loads_pf):
     for net_name in path_nets:
         net = nets[net_name]
         find = merged_nodes(net)
-        for index, (first, second, ohm) in enumerate(net.resistors):
+        for first, second, ohm in net.resistors:
             if ohm != 0:
                 lines.append(f"r{len(lines)} {node(find(first))} {node(find(second))} {ohm:.6g}")
         for spef_node, picofarad in net.caps:
@@ -357,7 +361,7 @@ class Plan:
     deck: Deck
     first: dict                 # net levels before the launch
     second: dict
-    launch_node: str            # the port driver's input, or the launching pin's source
+    launch_node: str            # the start port, or the launching pin's source
     launch_net: str             # net of the launch edge: the start port or the launching pin's net
     end: str                    # end port
     point_nodes: list           # (pin, spice node) of the OpenSTA points
@@ -411,6 +415,8 @@ def read_traces(path):
         words = line.split()
         try:
             values = [float(word) for word in words]
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError
         except ValueError:
             raise AgreementError(f"{path}:{count}: cannot read '{line}'") from None
         if len(values) != len(header):
