@@ -246,6 +246,7 @@ routed acc16 and simulates each in ngspice against OpenSTA's delay for the same 
 |---|---|---|---|
 | glbb | `x[0]` | `cout` | the 16 `nb_fa_glbb_1`, B then CIN to COUT |
 | zbb | `x[0]` | `cout_zbb` | `twin_b_driver` and the 16 `nb_fa_zbb_6` |
+| unit | `x[0]` | `cout_unit` | the 16 `nb_fa_zbb_1` |
 | read | `raddr[0]` | `sum[0]` | the decoder, `read_port[1].select_driver`, the AOI22 of words 0 and 1, the read merge and the adder's A to SUM |
 
 OpenSTA reads the same netlist, SPEF and Liberty as `make timing`, with no derate. Its path is the
@@ -287,7 +288,8 @@ the slowest side state at each grid point). The review case holds `x[0]` at 1, s
 ### Figures
 
 From `make agreement` (six workers pinned to cores 2 to 7, 12.8 minutes) on the timing study's
-landing. Delays are in ns.
+landing, and the one-leg chain's cases from a run of those alone (`--case unit_rising` and the
+other three, two workers pinned to cores 2 and 3) once that chain was added. Delays are in ns.
 
 | path | case | corner | OpenSTA | ngspice | difference |
 |---|---|---|---|---|---|
@@ -302,6 +304,10 @@ landing. Delays are in ns.
 | zbb | falling | tt_027C_0v30 | 136932.3 | 129839.0 | -5.2 % |
 | zbb | falling_swapped | tt_027C_0v30 | 136932.3 | 136204.1 | -0.5 % |
 | zbb | reverse | tt_027C_0v30 | 136932.3 | 6321.5 | -95.4 % |
+| unit | rising | tt_027C_0v30 | 128237.6 | 118810.5 | -7.4 % |
+| unit | rising_swapped | tt_027C_0v30 | 128237.6 | 124656.8 | -2.8 % |
+| unit | falling | tt_027C_0v30 | 140370.3 | 132836.3 | -5.4 % |
+| unit | falling_swapped | tt_027C_0v30 | 140370.3 | 139312.9 | -0.8 % |
 | read | rising | tt_027C_0v30 | 43091.8 | 42397.1 | -1.6 % |
 | read | falling | tt_027C_0v30 | 44823.0 | 40406.6 | -9.9 % |
 | glbb | rising | ss_027C_0v30 | 424478.3 | 397278.5 | -6.4 % |
@@ -315,19 +321,24 @@ landing. Delays are in ns.
 | zbb | falling | ss_027C_0v30 | 588042.2 | 556057.3 | -5.4 % |
 | zbb | falling_swapped | ss_027C_0v30 | 588042.2 | 583457.3 | -0.8 % |
 | zbb | reverse | ss_027C_0v30 | 588042.2 | does not switch | |
+| unit | rising | ss_027C_0v30 | 531204.7 | 490750.7 | -7.6 % |
+| unit | rising_swapped | ss_027C_0v30 | 531204.7 | 517423.1 | -2.6 % |
+| unit | falling | ss_027C_0v30 | 621864.2 | 585912.7 | -5.8 % |
+| unit | falling_swapped | ss_027C_0v30 | 621864.2 | 615062.0 | -1.1 % |
 | read | rising | ss_027C_0v30 | 191290.6 | 182438.1 | -4.6 % |
 | read | falling | ss_027C_0v30 | 196361.1 | 184935.8 | -5.8 % |
 
-Eleven of the 26 cases lie within 5 %, and every one of the 15 outside is listed in
+Fifteen of the 34 cases lie within 5 %, and every one of the 19 outside is listed in
 `signoff/pending` under `study:timing`. What the figures show:
 
-- With every stage in the Liberty's side state and only `x[0]` switching (falling_swapped), both
-  chains agree within 0.8 % at both corners.
+- With every stage in the Liberty's side state and only `x[0]` switching (falling_swapped), the
+  three chains agree within 1.1 % at both corners.
 - OpenSTA is slower than ngspice wherever a stage sits in a faster side state than the one the
-  Liberty keeps. That gives 2.3 to 5.4 % on the falling ripples of the word-0xFFFF cases and 1.6 to
+  Liberty keeps. That gives 2.3 to 5.8 % on the falling ripples of the word-0xFFFF cases and 1.6 to
   9.9 % on the read path, whose bit-0 carry-in is tied low, so the Liberty's slowest A to SUM side
   state (CIN at 1) never occurs there.
-- Every rising ripple is 5.6 to 7.8 % faster than OpenSTA, except the twin's swapped one at 2.8 %. In
+- Every rising ripple is 5.6 to 7.8 % faster than OpenSTA, except the ZBB chains' swapped ones at 2.6
+  to 2.8 %. In
   these cases every A or B rises at the launch, a stage delay before its carry arrives, where the
   Liberty holds the side inputs for H.
 - The reverse case is no ripple (-94 to -95 %). At SS the twin's chain takes 508 us to ripple the
