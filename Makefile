@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/layout/*.py) nudgebody/build.py nudgebody/schematic.py nudgebody/kit.py
 
-.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement unit signoff test bench clean
+.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement body_swing unit signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract annotate characterise block
@@ -81,6 +81,11 @@ timing: block
 # the ngspice runs of the routed paths take about 15 minutes of eight cores, so CI leaves them out
 agreement: block
 	$(PY) -m nudgebody.studies.agreement -j $(shell nproc) --points
+
+# BODY SWING STUDY
+# the supply sweep of the BBG levels runs outside CI
+body_swing: $(ANNOTATED) $(GDS) $(RECORDS)
+	$(TIMED) body_swing $(PY) -m nudgebody.studies.body_swing -j $(shell nproc)
 
 # SIZING STUDY
 sizing: build/sizing/table.md
