@@ -229,8 +229,13 @@ def test_fo4_still_off_after_its_runs_fails(monkeypatch):
 # TABLES
 
 def test_cell_that_does_not_switch_is_a_row_with_its_reason():
-    point = {"corner": "ss_027C_0v20", "fo4_ns": 1.0, "period_ns": 80.0, "slew_ns": 1.0, "wall_s": 1.0,
-             "cells": {name: {"switches": False, "reason": "cob at 0.1 V", "levels": []} for name in swing.CELLS}}
+    row = {"dc_high": (0.2, "A=0"), "dc_low": (0.05, "A=1"), "period_high": (0.18, "A rising"),
+           "period_low": (0.07, "A falling"), "cross_v": 1e-6, "bare_ratio": (0.5, 1.5), "bare_swing": 0.3}
+    common = {"fo4_ns": 1.0, "period_ns": 80.0, "slew_ns": 1.0, "wall_s": 1.0}
+    switching = dict(common, corner="ss_027C_0v25", process="ss", vdd=0.25,
+                     cells={name: {"switches": True, "nets": {"vb": row}} for name in swing.CELLS})
+    point = dict(common, corner="ss_027C_0v20", process="ss", vdd=0.2,
+                 cells={name: {"switches": False, "reason": "cob at 0.1 V", "levels": []} for name in swing.CELLS})
 
     class Out:
         text = ""
@@ -239,8 +244,12 @@ def test_cell_that_does_not_switch_is_a_row_with_its_reason():
             self.text += text
 
     out = Out()
-    swing.print_tables([point], out)
-    assert "| ss_027C_0v20 | does not switch: cob at 0.1 V |" in out.text
+    swing.print_tables([point, switching], out)
+    assert "| ss | vb | does not switch | 0.200 / 0.050 |" in out.text
+    assert "| ss | vb | does not switch | 0.180 / 0.070 |" in out.text
+    assert "does not switch: cob at 0.1 V" in out.text
+    assert "| ss_027C_0v20 | no cell switches | |" in out.text
+    assert "| ss_027C_0v25 | 0.001 | 0.50 to 1.50 | 2.00 to 2.00 |" in out.text
 
 
 # SIMULATIONS AT TT 0.5 V

@@ -476,9 +476,11 @@ def cell_point(inputs, where, name, folder, ramp, period):
                            for k, (state, values) in enumerate(levels)], where_net)
         after_high, after_low = worst([(edge, entry[net][0], entry[net][1]) for edge, entry in timed if net in entry],
                                       f"{where_net} after one period")
+        bare = {label(state): entry[net][2] for state, entry in crossed}
         result["nets"][net] = {"driver": network.driver, "dc_high": high, "dc_low": low,
                                "period_high": after_high, "period_low": after_low,
-                               "cross_v": summary[net][0], "bare_ratio": summary[net][1:]}
+                               "cross_v": summary[net][0], "bare_ratio": summary[net][1:],
+                               "bare_swing": bare[high[1]] - bare[low[1]]}
     result["cross"] = [(label(state), entry) for state, entry in crossed]
     if round(vdd * 1000) == JUNCTION_MV:
         path, diodes, wells = inputs.diodes[name]
@@ -537,8 +539,29 @@ def prepare(root=ROOT, work=WORK, cells=CELLS):
 
 # TABLES
 
-def volts(pair):
-    return f"{pair[0]:.3f}"
+def level_table(results, name, first, second):
+    """Rows of process and body net, a column a supply, each entry the levels first / second."""
+    supplies = sorted({point["vdd"] for point in results})
+    lines = ["| process | body net | " + " | ".join(f"{vdd:.2f} V" for vdd in supplies) + " |",
+             "|---|---|" + "---|" * len(supplies)]
+    reasons = []
+    for process in [p for p in PROCESSES if any(point["process"] == p for point in results)]:
+        points = {point["vdd"]: point["cells"][name] for point in results if point["process"] == process}
+        nets = sorted({net for entry in points.values() if entry["switches"] for net in entry["nets"]})
+        for net in nets:
+            cells = []
+            for vdd in supplies:
+                entry = points.get(vdd)
+                if entry is None:
+                    cells.append("not run")
+                elif not entry["switches"]:
+                    cells.append("does not switch")
+                    reasons.append(entry["reason"])
+                else:
+                    row = entry["nets"][net]
+                    cells.append(f"{row[first][0]:.3f} / {row[second][0]:.3f}")
+            lines.append(f"| {process} | {net} | " + " | ".join(cells) + " |")
+    return lines + [f"does not switch: {reason}" for reason in sorted(set(reasons))]
 
 
 def print_tables(results, out=sys.stdout):
@@ -551,35 +574,32 @@ def print_tables(results, out=sys.stdout):
         say(f"| {point['corner']} | {point['fo4_ns']:.4g} | {point['period_ns'] / 1000:.4g} | "
             f"{point['slew_ns']:.4g} | {point['wall_s']:.0f} |")
     for name in CELLS:
-        say(f"\n{name}: body levels in V, high with the driver high and low with it low, the worst input "
-            f"state at DC and the worst edge one 80 FO4 period after the driver switched")
-        say("| corner | body net | driver | DC high | DC low | DC swing | high after 80 FO4 | low after 80 FO4 "
-            "| swing after 80 FO4 |")
-        say("|---|---|---|---|---|---|---|---|---|")
-        for point in results:
-            entry = point["cells"][name]
-            if not entry["switches"]:
-                say(f"| {point['corner']} | does not switch: {entry['reason']} |")
-                continue
-            for net, row in entry["nets"].items():
-                say(f"| {point['corner']} | {net} | {row['driver']} | {volts(row['dc_high'])} | {volts(row['dc_low'])} "
-                    f"| {row['dc_high'][0] - row['dc_low'][0]:.3f} | {volts(row['period_high'])} "
-                    f"| {volts(row['period_low'])} | {row['period_high'][0] - row['period_low'][0]:.3f} |")
-    say("\nCross-check: the BBG loaded by its own body network, every other net pinned at the whole cell's "
-        "level, over every input state")
-    say("| corner | cell | body net | greatest difference from the whole cell (mV) | bare BBG over the whole "
-        "cell |")
-    say("|---|---|---|---|---|")
+        say(f"\n{name} at DC, high / low in V: the least body level over the input states with the driver "
+            f"high, the greatest with it low")
+        for line in level_table(results, name, "dc_high", "dc_low"):
+            say(line)
+        say(f"\n{name} one 80 FO4 period after the driver switched from a settled state, high / low in V: the "
+            f"least level over the rising edges, the greatest over the falling ones")
+        for line in level_table(results, name, "period_high", "period_low"):
+            say(line)
+
+    say("\nCross-check over every body net and input state: the BBG loaded by its body network, every "
+        "other net pinned at the whole cell's level, and the bare BBG")
+    say("| corner | loaded BBG against the whole cell, greatest difference (mV) | bare BBG level over the whole "
+        "cell's | bare BBG swing over the whole cell's |")
+    say("|---|---|---|---|")
     for point in results:
-        for name in CELLS:
-            entry = point["cells"][name]
-            if not entry["switches"]:
-                continue
-            for net, row in entry["nets"].items():
-                low, high = row["bare_ratio"]
-                say(f"| {point['corner']} | {name} | {net} | {row['cross_v'] * 1000:.3f} | {low:.2f} to {high:.2f} |")
-    junction_points = [point for point in results
-                       if any("junctions" in entry for entry in point["cells"].values())]
+        rows = [row for entry in point["cells"].values() if entry["switches"] for row in entry["nets"].values()]
+        if not rows:
+            say(f"| {point['corner']} | no cell switches | |")
+            continue
+        difference = max(row["cross_v"] for row in rows)
+        low, high = min(row["bare_ratio"][0] for row in rows), max(row["bare_ratio"][1] for row in rows)
+        swings = [row["bare_swing"] / (row["dc_high"][0] - row["dc_low"][0]) for row in rows]
+        say(f"| {point['corner']} | {difference * 1000:.3f} | {low:.2f} to {high:.2f} "
+            f"| {min(swings):.2f} to {max(swings):.2f} |")
+
+    junction_points = [point for point in results if any("junctions" in entry for entry in point["cells"].values())]
     if junction_points:
         say("\nWell junctions in the diode form: the greatest reverse current over the input states, "
             "beside the hand value from the card's js and jsw at that state")
@@ -589,9 +609,8 @@ def print_tables(results, out=sys.stdout):
         for point in junction_points:
             for name, entry in point["cells"].items():
                 for net, row in entry.get("junctions", {}).items():
-                    island, well = row.get("island"), row.get("well")
-                    cells = [f"{-value[0] * 1e15:.3f}, {value[1] * 1e15:.3f}" if value else "none"
-                             for value in (island, well)]
+                    cells = [f"{-row[kind][0] * 1e15:.3f}, {row[kind][1] * 1e15:.3f}" if kind in row else "none"
+                             for kind in ("island", "well")]
                     say(f"| {point['corner']} | {name} | {net} | {cells[0]} | {cells[1]} | {row['shift'] * 1000:.3f} |")
 
 
