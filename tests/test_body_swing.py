@@ -102,15 +102,41 @@ def test_deck_pins_every_net_but_the_body():
 
 # PICKING LEVELS
 
-@pytest.mark.parametrize("level, expected", [(0.0299, 0), (0.03, 0), (0.27, 1), (0.2701, 1)])
-def test_driver_within_a_tenth_of_a_rail_is_at_it(level, expected):
-    assert swing.rail(level, 0.3, "case") == expected
+@pytest.mark.parametrize("level, expected, off", [(0.0299, 0, False), (0.0301, 0, True), (0.2701, 1, False),
+                                                  (0.2699, 1, True), (0.3, 0, True), (0.0, 1, True)])
+def test_level_just_past_a_tenth_of_the_supply_is_off_its_rail(level, expected, off):
+    assert swing.off_rail(level, expected, 0.3) == off
 
 
-@pytest.mark.parametrize("level", [0.0301, 0.2699])
-def test_driver_just_past_a_tenth_of_the_rail_fails(level):
-    with pytest.raises(swing.SwingError, match="case: driver at"):
-        swing.rail(level, 0.3, "case")
+class Inverter:
+    name, outputs = "nb_case", ["Y"]
+
+    def evaluate(self, output, state):
+        return 1 - state["A"]
+
+
+@pytest.mark.parametrize("low, high, fails", [(0.0299, 0.2701, None), (0.0301, 0.2701, "A=1: Y at 0.0301 V"),
+                                              (0.0299, 0.2699, "A=0: Y at 0.2699 V")])
+def test_output_off_its_truth_table_is_a_cell_that_does_not_switch(low, high, fails):
+    levels = [({"A": 0}, {"Y": high}), ({"A": 1}, {"Y": low})]
+    if fails:
+        with pytest.raises(swing.SwingError, match=f"case {fails}, not within 10% of the supply"):
+            swing.check_outputs(Inverter(), levels, 0.3, "case")
+    else:
+        swing.check_outputs(Inverter(), levels, 0.3, "case")
+
+
+@pytest.mark.parametrize("level, expected", [(0.1499, 0), (0.15, 1)])
+def test_driver_is_taken_against_half_the_supply(level, expected):
+    assert swing.side(level, 0.3) == expected
+
+
+def test_weak_drivers_are_listed_with_their_state():
+    network = swing.networks(INVERTER, "nb_bbg_inv")
+    levels = [({"A": 0}, {"Y": 0.2701}), ({"A": 1}, {"Y": 0.0301})]
+    rails = swing.drivers(network, levels, 0.3)
+    assert rails == [{"Y": 1}, {"Y": 0}]
+    assert swing.weak_drivers(network, levels, rails, 0.3) == [("A=1", "Y", 0.0301)]
 
 
 @pytest.mark.parametrize("first, second", [(0.20, 0.18), (0.18, 0.20)])
@@ -305,10 +331,11 @@ def test_junction_current_at_0v5_meets_the_hand_value(adder, adder_levels, tmp_p
 @needs_build
 def test_body_follows_part_of_its_swing_in_one_period(adder, adder_levels, tmp_path):
     where, cell, found = adder
-    rails = swing.drivers(cell, found, adder_levels, where.vdd, "adder")
+    rails = swing.drivers(found, adder_levels, where.vdd)
     start = next(k for k, (state, _) in enumerate(adder_levels) if state == {"A": 0, "B": 0, "CIN": 0})
     after = next(k for k, (state, _) in enumerate(adder_levels) if state == {"A": 1, "B": 0, "CIN": 0})
     # A rising from 000 turns SUM on and sb off, so vb_sout rises and vb_sum falls
+    assert (start, "A", after, ["vb_sout", "vb_sum"]) in swing.edges(cell, found, adder_levels, rails)
     rises = {"vb_sout": True, "vb_sum": False}
     job = swing.period_job("edge", cell, found, adder_levels[start][0], "A", list(rises), rises, where.vdd,
                            200e-9, 13.5e-6)

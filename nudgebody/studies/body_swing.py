@@ -37,7 +37,7 @@ TAIL_FO4 = 20                   # a period run goes on this long past the period
 FO4_TRIES = 2
 
 # LIMITS
-RAIL_SHARE = 0.10               # a driver within this share of the supply of a rail is at that rail
+RAIL_SHARE = 0.10               # outputs of the truth table, share of the supply from their rail
 CROSS_SHARE = 0.005             # loaded BBG against the whole cell, share of the supply
 GUESS_BAND = 2.0                # an FO4 this far from its guess is measured again with itself as guess
 JUNCTION_SHARE = 0.10           # simulated junction current against the hand value
@@ -135,13 +135,23 @@ def networks(path, name):
 
 # PICKING LEVELS
 
-def rail(level, vdd, where):
-    """1 or 0 for a driver within RAIL_SHARE of the supply of VPWR or VGND; a driver between fails."""
-    if level >= (1 - RAIL_SHARE) * vdd:
-        return 1
-    if level <= RAIL_SHARE * vdd:
-        return 0
-    raise SwingError(f"{where}: driver at {level:.4g} V, not within {RAIL_SHARE:.0%} of a rail of {vdd:g} V")
+def off_rail(level, expected, vdd):
+    """True for a level farther than RAIL_SHARE of the supply from the rail of logic value expected."""
+    return abs(level - expected * vdd) > RAIL_SHARE * vdd
+
+
+def check_outputs(cell, levels, vdd, where):
+    """Fails, as a cell that does not switch, when an output misses its truth table in any state."""
+    for state, values in levels:
+        for output in cell.outputs:
+            expected = cell.evaluate(output, state)
+            if off_rail(values[output], expected, vdd):
+                raise SwingError(f"{where} {label(state)}: {output} at {values[output]:.4g} V, not within "
+                                 f"{RAIL_SHARE:.0%} of the supply from {expected * vdd:g} V")
+
+
+def side(level, vdd):
+    return 1 if level >= vdd / 2 else 0
 
 
 def worst(samples, where):
@@ -174,9 +184,9 @@ def dc_job(name, cell, state, vdd, nets):
 
 
 def measured_nets(cell, found):
-    """Nets of the whole cell's operating points: every body net, driver and terminal but the rails."""
+    """Nets of the whole cell's operating points: every output, body net, driver and terminal but the rails."""
     nets = {n for network in found.values() for n in [network.net, network.driver] + network.terminals()}
-    return sorted(nets - {"VPWR", "VGND"})
+    return sorted((nets | set(cell.outputs)) - {"VPWR", "VGND"})
 
 
 def dc_levels(session, cell, found, vdd):
@@ -187,10 +197,16 @@ def dc_levels(session, cell, found, vdd):
     return [(state, {n: results[f"dc{k}"][f"v_{n}"] for n in nets}) for k, state in enumerate(states)]
 
 
-def drivers(cell, found, levels, vdd, where):
-    """[{driver: rail}] of levels, one entry a state."""
-    return [{network.driver: rail(values[network.driver], vdd, f"{where} {label(state)} {network.driver}")
-             for network in found.values()} for state, values in levels]
+def drivers(found, levels, vdd):
+    """[{driver: logic value}] of levels, one entry a state, each driver taken against half the supply."""
+    return [{network.driver: side(values[network.driver], vdd) for network in found.values()} for _, values in levels]
+
+
+def weak_drivers(found, levels, rails, vdd):
+    """[(state, driver, level)] of the drivers farther than RAIL_SHARE of the supply from their rail."""
+    return [(label(state), network.driver, values[network.driver])
+            for (state, values), sides in zip(levels, rails) for network in found.values()
+            if off_rail(values[network.driver], sides[network.driver], vdd)]
 
 
 def edges(cell, found, levels, rails):
@@ -460,11 +476,12 @@ def cell_point(inputs, where, name, folder, ramp, period):
     with Session(folder / name, where, netlist([cell], LOAD_FF), inputs.options) as session:
         levels = dc_levels(session, cell, found, vdd)
         try:
-            rails = drivers(cell, found, levels, vdd, f"{name} at {where.name}")
+            check_outputs(cell, levels, vdd, f"{name} at {where.name}")
         except SwingError as error:
             return {"switches": False, "reason": str(error),
-                    "levels": [(label(state), {n: values[n] for n in found}) for state, values in levels]}
-        result = {"switches": True, "nets": {}}
+                    "levels": [(label(state), values) for state, values in levels]}
+        rails = drivers(found, levels, vdd)
+        result = {"switches": True, "nets": {}, "weak_drivers": weak_drivers(found, levels, rails, vdd)}
         timed = period_levels(session, cell, found, levels, rails, vdd, ramp, period)
     with Session(folder / f"{name}_cross", where, cross_netlist(cell, found), inputs.options) as session:
         crossed = cross_levels(session, cell, found, levels)
@@ -578,6 +595,11 @@ def print_tables(results, out=sys.stdout):
             f"high, the greatest with it low")
         for line in level_table(results, name, "dc_high", "dc_low"):
             say(line)
+        for point in results:
+            entry = point["cells"][name]
+            for state, driver, level in entry.get("weak_drivers", []):
+                say(f"{point['corner']}: {driver} at {level:.4g} V with {state}, farther than {RAIL_SHARE:.0%} of the "
+                    f"supply from its rail")
         say(f"\n{name} one 80 FO4 period after the driver switched from a settled state, high / low in V: the "
             f"least level over the rising edges, the greatest over the falling ones")
         for line in level_table(results, name, "period_high", "period_low"):
