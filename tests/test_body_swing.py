@@ -95,9 +95,12 @@ def test_deck_pins_every_net_but_the_body():
     loaded = swing.deck(network, "c")
     assert "vc_a c_a 0 0" in loaded and "vc_y c_y 0 0" in loaded
     assert "xc_XN c_y c_a 0 c_body sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15" in loaded
+    assert "xc_XBN c_vpwr c_y c_bbg 0 sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15" in loaded
+    assert "vc_sense c_bbg c_body 0" in loaded
     bare = swing.deck(network, "b", loaded=False)
     assert not any(line.startswith(("xb_XN", "xb_XP", "vb_a")) for line in bare)
     assert sum(line.startswith("xb_") for line in bare) == 2
+    assert "xb_XBP 0 b_y b_body b_vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in bare
 
 
 # PICKING LEVELS
@@ -168,18 +171,20 @@ def test_factor_of_two_is_caught():
 
 @pytest.mark.parametrize("first, second", [(0.1, 0.102), (0.102, 0.1)])
 def test_cross_check_fails_on_any_state_that_misses(first, second):
-    crossed = [({"A": 0}, {"vb": (0.1, first, 0.2)}), ({"A": 1}, {"vb": (0.1, second, 0.2)})]
+    crossed = [({"A": 0}, {"vb": (0.1, first, 0.2, 0.0)}), ({"A": 1}, {"vb": (0.1, second, 0.2, 0.0)})]
     with pytest.raises(swing.SwingError, match=f"case vb at A={0 if first == 0.102 else 1}: .* 0.102 V against 0.1 V"):
         swing.check_cross(crossed, 0.3, "case")
-    swing.check_cross([({"A": 0}, {"vb": (0.1, 0.1014, 0.2)})], 0.3, "case")
+    swing.check_cross([({"A": 0}, {"vb": (0.1, 0.1014, 0.2, 0.0)})], 0.3, "case")
 
 
 @pytest.mark.parametrize("first, second", [(0.101, 0.104), (0.104, 0.101)])
 def test_cross_summary_keeps_the_greatest_difference_and_the_ratio_range(first, second):
-    crossed = [("s0", {"vb": (0.1, first, 0.05)}), ("s1", {"vb": (0.1, second, 0.2)})]
-    difference, low, high = swing.cross_summary(crossed)["vb"]
+    crossed = [("s0", {"vb": (0.1, first, 0.05, 1e-12 if first < second else -3e-12)}),
+               ("s1", {"vb": (0.1, second, 0.2, -3e-12 if first < second else 1e-12)})]
+    difference, low, high, current = swing.cross_summary(crossed)["vb"]
     assert difference == pytest.approx(0.004)
     assert (low, high) == pytest.approx((0.5, 2.0))
+    assert current == pytest.approx(3e-12)
 
 
 # WELL JUNCTIONS
@@ -256,7 +261,8 @@ def test_fo4_still_off_after_its_runs_fails(monkeypatch):
 
 def test_cell_that_does_not_switch_is_a_row_with_its_reason():
     row = {"dc_high": (0.2, "A=0"), "dc_low": (0.05, "A=1"), "period_high": (0.18, "A rising"),
-           "period_low": (0.07, "A falling"), "cross_v": 1e-6, "bare_ratio": (0.5, 1.5), "bare_swing": 0.3}
+           "period_low": (0.07, "A falling"), "cross_v": 1e-6, "bare_ratio": (0.5, 1.5), "bare_swing": 0.3,
+           "network_current": 2e-12}
     common = {"fo4_ns": 1.0, "period_ns": 80.0, "slew_ns": 1.0, "wall_s": 1.0}
     switching = dict(common, corner="ss_027C_0v25", process="ss", vdd=0.25,
                      cells={name: {"switches": True, "nets": {"vb": row}} for name in swing.CELLS})
@@ -300,12 +306,15 @@ def test_loaded_bbg_meets_the_whole_cell_and_a_bare_one_does_not(adder, adder_le
     where, cell, found = adder
     with Session(tmp_path, where, swing.cross_netlist(cell, found), setup.spice_options()) as session:
         crossed = swing.cross_levels(session, cell, found, adder_levels)
+    rails = swing.drivers(found, adder_levels, where.vdd)
     missed = set()
-    for state, entry in crossed:
-        for net, (whole, loaded, bare) in entry.items():
+    for (state, entry), sides in zip(crossed, rails):
+        for net, (whole, loaded, bare, current) in entry.items():
             assert swing.agrees(whole, loaded, where.vdd), f"{net} at {state}: {loaded} V against {whole} V"
             if not swing.agrees(whole, bare, where.vdd):
                 missed.add(net)
+            # the NMOS follower feeds a high body and the PMOS follower drains a low one
+            assert (current > 0) == (sides[found[net].driver] == 1), f"{net} at {state}: {current} A"
     # the bare BBG is no check, so the limit must tell it apart on every net
     assert missed == set(found)
 

@@ -275,13 +275,21 @@ def pinned(network, prefix):
 
 def deck(network, prefix, loaded=True):
     """The BBG of one body net, with every transistor whose bulk is that net when loaded, all of
-    them with their other nets pinned; each pinned net is a source v<node>."""
+    them with their other nets pinned; each pinned net is a source v<node>. When loaded, the
+    followers reach the body through the source v<prefix>_sense, whose current is the body network's."""
     nodes = deck_nodes(network, prefix)
     kept = network.followers + (network.loads if loaded else [])
     used = {n for device in kept for n in device.nodes}
     lines = [f"v{prefix}_vpwr {prefix}_vpwr 0 {{vdd}}"]
     lines += [f"v{node_name} {node_name} 0 0" for n, node_name in pinned(network, prefix).items() if n in used]
-    lines += [device.line(f"x{prefix}_{device.name}", [nodes[n] for n in device.nodes]) for device in kept]
+    follower_nodes = dict(nodes)
+    if loaded:
+        follower_nodes[network.net] = f"{prefix}_bbg"
+        lines.append(f"v{prefix}_sense {prefix}_bbg {prefix}_body 0")
+    lines += [device.line(f"x{prefix}_{device.name}", [follower_nodes[n] for n in device.nodes])
+              for device in network.followers]
+    if loaded:
+        lines += [device.line(f"x{prefix}_{device.name}", [nodes[n] for n in device.nodes]) for device in network.loads]
     return lines
 
 
@@ -307,18 +315,22 @@ def cross_job(name, cell, found, values):
                 if n in used:
                     alters.append(f"alter @v{node_name}[dc] = {values[n]:.9g}")
             measures.append((f"v_{prefix}", f"let v({prefix}_body)"))
+            if loaded:
+                measures.append((f"i_{prefix}", f"let i(v{prefix}_sense)"))
     return Job(name, analysis="op", measures=measures, alters=alters)
 
 
 def cross_levels(session, cell, found, levels):
-    """[(state, {body net: (whole cell, loaded BBG, bare BBG)})] of every input state."""
+    """[(state, {body net: (whole cell, loaded BBG, bare BBG, followers' current in A)})] of every input
+    state."""
     results = session.run([cross_job(f"cross{k}", cell, found, values) for k, (_, values) in enumerate(levels)])
     taken = []
     for k, (state, values) in enumerate(levels):
         entry = {}
         for net in found:
             loaded, bare = prefixes(cell.name, net)
-            entry[net] = (values[net], results[f"cross{k}"][f"v_{loaded}"], results[f"cross{k}"][f"v_{bare}"])
+            found_here = results[f"cross{k}"]
+            entry[net] = (values[net], found_here[f"v_{loaded}"], found_here[f"v_{bare}"], found_here[f"i_{loaded}"])
         taken.append((state, entry))
     return taken
 
@@ -330,7 +342,7 @@ def agrees(whole, loaded, vdd):
 def check_cross(crossed, vdd, where):
     """Fails when the loaded BBG of any body net misses the whole cell's level in any state."""
     for state, entry in crossed:
-        for net, (whole, loaded, _) in entry.items():
+        for net, (whole, loaded, _, _) in entry.items():
             if not agrees(whole, loaded, vdd):
                 raise SwingError(f"{where} {net} at {label(state)}: the BBG loaded by its body network gives "
                                  f"{loaded:.4g} V against {whole:.4g} V in the whole cell, more than "
@@ -338,13 +350,15 @@ def check_cross(crossed, vdd, where):
 
 
 def cross_summary(crossed):
-    """{body net: (greatest loaded-to-whole difference in V, least and greatest bare-to-whole ratio)}."""
+    """{body net: (greatest loaded-to-whole difference in V, least and greatest bare-to-whole ratio,
+    greatest followers' current in A)}."""
     summary = {}
     for _, entry in crossed:
-        for net, (whole, loaded, bare) in entry.items():
-            difference, low, high = summary.get(net, (0.0, math.inf, -math.inf))
+        for net, (whole, loaded, bare, current) in entry.items():
+            difference, low, high, largest = summary.get(net, (0.0, math.inf, -math.inf, 0.0))
             ratio = bare / whole if whole else math.inf
-            summary[net] = (max(difference, abs(loaded - whole)), min(low, ratio), max(high, ratio))
+            summary[net] = (max(difference, abs(loaded - whole)), min(low, ratio), max(high, ratio),
+                            max(largest, abs(current)))
     return summary
 
 
@@ -496,7 +510,8 @@ def cell_point(inputs, where, name, folder, ramp, period):
         bare = {label(state): entry[net][2] for state, entry in crossed}
         result["nets"][net] = {"driver": network.driver, "dc_high": high, "dc_low": low,
                                "period_high": after_high, "period_low": after_low,
-                               "cross_v": summary[net][0], "bare_ratio": summary[net][1:],
+                               "cross_v": summary[net][0], "bare_ratio": summary[net][1:3],
+                               "network_current": summary[net][3],
                                "bare_swing": bare[high[1]] - bare[low[1]]}
     result["cross"] = [(label(state), entry) for state, entry in crossed]
     if round(vdd * 1000) == JUNCTION_MV:
@@ -624,16 +639,18 @@ def print_tables(results, out=sys.stdout):
     junction_points = [point for point in results if any("junctions" in entry for entry in point["cells"].values())]
     if junction_points:
         say("\nWell junctions in the diode form: the greatest reverse current over the input states, "
-            "beside the hand value from the card's js and jsw at that state")
+            "beside the hand value from the card's js and jsw at that state, and the greatest current of the "
+            "followers into the body network of the loaded BBG")
         say("| corner | cell | body net | island to deep n-well (fA), hand | n-well to substrate (fA), hand "
-            "| level change from the capacitors (mV) |")
-        say("|---|---|---|---|---|---|")
+            "| level change from the capacitors (mV) | followers (pA) |")
+        say("|---|---|---|---|---|---|---|")
         for point in junction_points:
             for name, entry in point["cells"].items():
                 for net, row in entry.get("junctions", {}).items():
                     cells = [f"{-row[kind][0] * 1e15:.3f}, {row[kind][1] * 1e15:.3f}" if kind in row else "none"
                              for kind in ("island", "well")]
-                    say(f"| {point['corner']} | {name} | {net} | {cells[0]} | {cells[1]} | {row['shift'] * 1000:.3f} |")
+                    say(f"| {point['corner']} | {name} | {net} | {cells[0]} | {cells[1]} | {row['shift'] * 1000:.3f} "
+                        f"| {entry['nets'][net]['network_current'] * 1e12:.2f} |")
 
 
 # RUN
