@@ -175,23 +175,22 @@ its swing 1.27 to 1.80 times the in-cell swing, and at ss_027C_0v50 its swing re
 
 The annotated netlist carries the well junctions as linear capacitors, which pass no DC current. At
 0.5 V the study therefore writes a second netlist from the one that `signoff extract` writes, with
-the junctions as the kit's
-diode cards `diode_pw2dn` and `diode_pd2nw` under our own names and without their series
-resistance (`nudgebody.junctions`, diode form), and runs the operating point of every input state
-on it.
+the junctions as the kit's diode cards `diode_pw2dn` and `diode_pd2nw` under our own names and
+without their series resistance (`nudgebody.junctions`, diode form), and runs the operating point
+of every input state on it.
 
-| corner | cell | body net | island to deep n-well (fA), hand | n-well to substrate (fA), hand | level change from the capacitors (mV) |
-|---|---|---|---|---|---|
-| tt_027C_0v50 | nb_fa_glbb_1 | vb_carry | 0.209, 0.211 | 0.035, 0.035 | 0.001 |
-| tt_027C_0v50 | nb_fa_glbb_1 | vb_cout | 0.116, 0.117 | 0.019, 0.020 | 0.001 |
-| tt_027C_0v50 | nb_fa_glbb_1 | vb_sout | 0.116, 0.117 | 0.019, 0.020 | 0.001 |
-| tt_027C_0v50 | nb_fa_glbb_1 | vb_sum | 0.234, 0.237 | 0.042, 0.043 | 0.001 |
-| tt_027C_0v50 | nb_aoi22_glbb_1 | vb_y | 0.189, 0.191 | 0.031, 0.031 | 0.001 |
-| ss_027C_0v50 | nb_fa_glbb_1 | vb_carry | 0.209, 0.211 | 0.035, 0.035 | 0.001 |
-| ss_027C_0v50 | nb_fa_glbb_1 | vb_cout | 0.116, 0.117 | 0.019, 0.020 | 0.001 |
-| ss_027C_0v50 | nb_fa_glbb_1 | vb_sout | 0.116, 0.117 | 0.019, 0.020 | 0.001 |
-| ss_027C_0v50 | nb_fa_glbb_1 | vb_sum | 0.234, 0.237 | 0.042, 0.043 | 0.001 |
-| ss_027C_0v50 | nb_aoi22_glbb_1 | vb_y | 0.189, 0.191 | 0.031, 0.031 | 0.001 |
+| corner | cell | body net | island to deep n-well (fA), hand | n-well to substrate (fA), hand | level change from the capacitors (mV) | followers (pA) |
+|---|---|---|---|---|---|---|
+| tt_027C_0v50 | nb_fa_glbb_1 | vb_carry | 0.209, 0.211 | 0.035, 0.035 | 0.001 | 36.26 |
+| tt_027C_0v50 | nb_fa_glbb_1 | vb_cout | 0.116, 0.117 | 0.019, 0.020 | 0.001 | 15.63 |
+| tt_027C_0v50 | nb_fa_glbb_1 | vb_sout | 0.116, 0.117 | 0.019, 0.020 | 0.001 | 15.63 |
+| tt_027C_0v50 | nb_fa_glbb_1 | vb_sum | 0.234, 0.237 | 0.042, 0.043 | 0.001 | 43.37 |
+| tt_027C_0v50 | nb_aoi22_glbb_1 | vb_y | 0.189, 0.191 | 0.031, 0.031 | 0.001 | 32.98 |
+| ss_027C_0v50 | nb_fa_glbb_1 | vb_carry | 0.209, 0.211 | 0.035, 0.035 | 0.001 | 15.65 |
+| ss_027C_0v50 | nb_fa_glbb_1 | vb_cout | 0.116, 0.117 | 0.019, 0.020 | 0.001 | 6.88 |
+| ss_027C_0v50 | nb_fa_glbb_1 | vb_sout | 0.116, 0.117 | 0.019, 0.020 | 0.001 | 6.88 |
+| ss_027C_0v50 | nb_fa_glbb_1 | vb_sum | 0.234, 0.237 | 0.042, 0.043 | 0.001 | 18.54 |
+| ss_027C_0v50 | nb_aoi22_glbb_1 | vb_y | 0.189, 0.191 | 0.031, 0.031 | 0.001 | 14.32 |
 
 Both junctions stay reverse-biased, because every body net lies between the rails, so each passes
 its saturation current. By hand, the island of `vb_sum` (16.75 um2, 16.52 um) gives
@@ -201,9 +200,17 @@ current and fails when the two are more than 10 % apart. The cards' js and jsw d
 the process corner and both junctions are saturated, so SS gives the same currents as TT to three
 digits. Moving from the capacitors to the diodes shifts no body level by more than 1 uV.
 
+The last column is the current that the followers of the loaded BBG (section Cross-check) drive
+into the body network, the greatest over the input states, read from a zero-volt source between the
+followers and the body net. It flows into the body with the driver high and out of it with the
+driver low, and at 7 to 43 pA it is about five orders of magnitude above the well junctions'. The
+current that holds the body back therefore flows into the transistors on the body net, which the
+extracted netlist already carries, and not into the well junctions. This current has no check of
+its own beyond its sign, which the tests hold, and the level it sets, which the cross-check holds.
+
 ## Run
 
-All figures in this note come from one run of the study on this branch at commit 8638280, pinned
+All figures in this note come from one run of the study on this branch at commit 8b199cc, pinned
 to two cores:
 
 ```
@@ -211,8 +218,8 @@ taskset -c 6,7 .venv/bin/python -m nudgebody.studies.body_swing -j 2
 ```
 
 It used the extracted and annotated netlists, GDS and well records that were in `build/` at the
-time, copied from the main tree, since no `make` ran in this clone. The 14 points took 19 to 27 s
-each, 154 s of wall time and 295 CPU s in all. `make body_swing` runs the same study with one
+time, copied from the main tree, since no `make` ran in this clone. The 14 points took 20 to 30 s
+each, 170 s of wall time and 309 CPU s in all. `make body_swing` runs the same study with one
 worker per core, after rebuilding any view that is out of date.
 
 ## Tests
@@ -220,8 +227,9 @@ worker per core, after rebuilding any view that is out of date.
 `tests/test_body_swing.py` runs three simulations at tt_027C_0v50:
 
 - The cross-check, where the loaded BBG of every body net of `nb_fa_glbb_1` must meet the whole cell
-  within 0.5 % of the supply in every input state, and the bare BBG must miss that limit on every
-  body net.
+  within 0.5 % of the supply in every input state, the bare BBG must miss that limit on every body
+  net, and the followers' current must flow into the body with the driver high and out of it with
+  the driver low.
 - The adder's junction currents in the diode form against the hand value.
 - One edge (A rising from A = B = CIN = 0), after which `vb_sout` and `vb_sum` must have moved 30 to
   95 % of their DC swing in 13.5 us.
