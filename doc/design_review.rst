@@ -27,7 +27,7 @@ covers it now. Where the covering test does not exist yet, the last column names
      - ``tests/cases/double_height/run.sh``: OpenROAD placed double-height probes FIRM before
        ``tapcell`` and ``check_placement`` passed, and ``signoff`` passed drc, abutment, lvs and lef
        on them. ``nb_fa_glbb_1`` came out 31.28 um wide, so it is a CORE cell on ``nb_dbl`` that the
-       block must place FIXED; pending ``block:acc16``
+       block must place FIXED; the block places it FIRM, pending ``block:column_fixed``
    * - 2
      - The CI budget did not close: about 2,550 delay transients a corner on a 7 by 7 grid plus
        constraint searches came to 31 to 70 minutes a corner.
@@ -104,7 +104,7 @@ covers it now. Where the covering test does not exist yet, the last column names
      - ``nb_fa_glbb_1`` (``signoff run``, drc and abutment in every pair and flip): its ring reaches
        the left edge over the single-height well band, so a ZBB run on its left shares the ring's
        VPWR taps, while a run on its right meets no n-well of the cell and needs a tap of its own;
-       the routed check is pending ``nudgebody:routed`` and ``block:acc16``
+       ``signoff`` ``routed`` passes on the routed acc16 in CI
    * - 11
      - Internal energy over a window that waits for the body nets is a small difference of large
        leakage terms, and comes out negative at FF.
@@ -173,7 +173,11 @@ A second review read the plan and the specification without simulating. Its case
      - high
      - The master row opens only after the gated clocks have fallen, and the hold check covers
        Monte Carlo mismatch at 0.3 V and 0.5 V.
-     - pending ``block:acc16`` and ``study:hold_race``
+     - ``benches/hold_race.sp`` (spec rows ``hold_race_margin`` and ``hold_race_kept``, ten
+       mismatch samples at tt_027C_0v30 and tt_027C_0v50): every word keeps its value, but the
+       margin is -0.59 us in one sample at 0.3 V, pending ``nudgebody:spec:hold_race_margin``. The
+       master row still opens before the gated clocks fall (Block timing, section The race at the
+       falling clk edge), so the fix is not built
    * - 13
      - The schematic holds only MOS devices, so an LVS-clean extraction of a GLBB cell carries no
        well junction on its body nets. A 4 by 4 um island adds a few fF, which the BBG moves by
@@ -376,8 +380,9 @@ plan's rows 3.1 to 3.5, here 29 to 33):
        block with the RTL's. The clock tree step is also told to skip the 18 clock nets, and the
        select and twin drivers are kept from buffer removal.
      - ``tests/test_block.py`` (1 ``nb_inv_4``, 8 ``nb_icg_1`` and 48 ``nb_buf_8`` in the routed block,
-       as in the RTL); setup and hold on the final database are pending ``block:acc16`` and
-       ``study:hold_race``
+       as in the RTL); setup and hold on the final database (``make timing``, run by CI) are met
+       at every corner with the measured GLBB derates, at tt_027C_0v30 only at 120 FO4; the race
+       under mismatch is pending ``nudgebody:spec:hold_race_margin``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's
