@@ -16,7 +16,7 @@ LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/layout/*.py) nudgebody/build.py nudgebody/schematic.py nudgebody/kit.py
 
-.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement unit signoff test bench clean
+.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement supply unit signoff test bench clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract annotate characterise block
@@ -40,11 +40,17 @@ $(LEF) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).v) scripts/write_lef.tcl
 	$(TIMED) lef $(PY) -m nudgebody.build lef $(CELLS)
 
 # EXTRACTION
-extract: $(EXTRACTED)
+KIT_ADDER := build/extracted/sky130_fd_sc_hd__fa_1.spice
+
+extract: $(EXTRACTED) $(KIT_ADDER)
 
 # GLBB cells sign off on their annotated netlists, so their Magic netlists are asked for with that unset
 $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 	$(TIMED) extract signoff extract -D annotated= $(CONFIG) $(CELLS)
+
+# the kit's adder, for the supply sweep and its tests
+$(KIT_ADDER): signoff/nudgebody.toml
+	$(TIMED) extract signoff extract $(CONFIG) sky130_fd_sc_hd__fa_1
 
 # WELL JUNCTIONS
 annotate: $(ANNOTATED)
@@ -81,6 +87,11 @@ timing: block
 # the ngspice runs of the routed paths take about 15 minutes of eight cores, so CI leaves them out
 agreement: block
 	$(PY) -m nudgebody.studies.agreement -j $(shell nproc) --points
+
+# SUPPLY SWEEP
+# about an hour of two cores, so CI leaves it out
+supply: $(ANNOTATED) $(KIT_ADDER) $(VENV)/installed
+	$(PY) -m nudgebody.studies.supply -j $(shell nproc)
 
 # SIZING STUDY
 sizing: build/sizing/table.md
