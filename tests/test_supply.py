@@ -120,6 +120,22 @@ def test_output_late_at_a_period_end(offset, late):
     assert supply.late_outputs(inverter(), sequence, values, 0.3) == late
 
 
+@pytest.mark.parametrize("history, expected", [(1095768.0, 1090000), (400000.0, 400000), (13517.4, 13500)])
+def test_history_is_rounded_down_to_three_digits(history, expected):
+    assert supply.rounded(history) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("history", [1095768.0, 13517.4, 400000.0, 9876543.2])
+def test_delay_measure_starts_before_the_input_crossing(history):
+    """At ss_027C_0v30 an 80 FO4 history of 1095768 ns wrote the measure's start 0.3 ns past the
+    end of the 0.83 ns ramp, and the delay had no value."""
+    cell = inverter()
+    job = supply.transition_job("d", [cell], supply.Edge(cell, "A", 0, {}), CORNER, 0.5, {"Y": 1.2}, 1.2,
+                                supply.rounded(history), 50, [("delay", "Y", False)])
+    start = float(job.measures[0][1].split("td=")[1].split()[0])
+    assert start < job.times["t2"] + job.times["ramp"] / 2
+
+
 # VECTORS
 
 def test_vectors_are_fixed_by_their_seed():

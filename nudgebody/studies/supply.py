@@ -248,6 +248,14 @@ def arc_delays(folder, corner, options, cell, histories_ns, window_ns, slew_ps=s
     return found
 
 
+def rounded(history_ns):
+    """A history rounded down to three significant digits. The delay measure writes the time of its
+    edge with six, and at a millisecond that rounding can pass the whole of a sub-nanosecond ramp,
+    so the input's crossing is missed."""
+    scale = 10 ** (math.floor(math.log10(history_ns)) - 2)
+    return math.floor(history_ns / scale) * scale
+
+
 def mean_after(delays, history_ns):
     chosen = {k: v for k, v in delays.items() if k[3] == history_ns}
     if any(v is None for v in chosen.values()):
@@ -290,14 +298,17 @@ def drives(cell, sequence, period, ramp):
 def energy_job(name, cell, corner, sequence, period, warmup, slew_ps=sizing.SLEW_PS, load_ff=sizing.LOAD_FF):
     """Supply charge over the counted periods, and every output sampled at the end of each period."""
     ramp = slew_ps / RAMP_SHARE * 1e-12
-    stop = (len(sequence)) * period
+    stop = len(sequence) * period
     start = (warmup + 1) * period
     measures = [("charge", f"tran {{key}} integ i({supply(cell)}) from={start:.9g} to={stop:.9g}")]
+    # the run goes a ramp past the last period, and each sample is taken a ramp before its period's
+    # end, since ngspice can end a hair short of its stop time and a sample there has no value
     for k in range(1, len(sequence) + 1):
         for output in cell.outputs:
-            measures.append((f"s{k}_{output}".lower(), f"tran {{key}} find v({node(cell, output)}) at={k * period:.9g}"))
+            measures.append((f"s{k}_{output}".lower(),
+                             f"tran {{key}} find v({node(cell, output)}) at={k * period - ramp:.9g}"))
     alters = stimulus([cell], drives(cell, sequence, period, ramp), {}, load_ff, corner.vdd, name)
-    analysis = f"tran {period / 200:.6g} {stop:.9g} 0 {period / PERIOD_STEPS:.6g}"
+    analysis = f"tran {period / 200:.6g} {stop + ramp:.9g} 0 {period / PERIOD_STEPS:.6g}"
     return Job(name, analysis=analysis, measures=measures, alters=alters)
 
 
@@ -458,6 +469,7 @@ class Point:
     vdd: float
     fo4_ns: float = None
     fault: str = None               # "does not switch ..." or a failed run
+    history_ns: float = None        # of the delays in the table
     leakage: float = None
     states: dict = field(default_factory=dict)      # state text: leakage W
     delays: dict = field(default_factory=dict)
@@ -475,9 +487,14 @@ def measure_point(root, name, corner, fo4_ns, options, work):
         point.fault = does_not_switch(cell, rows, corner.vdd)
         if point.fault:
             return point
-        history = setup.history_ns()
-        histories = [history] + ([PERIOD_FO4 * fo4_ns] if name == GLBB else [])
-        point.delays = arc_delays(folder / "delay", corner, options, cell, histories, WINDOW_FO4 * fo4_ns)
+        point.history_ns = setup.history_ns()
+        window = WINDOW_FO4 * fo4_ns
+        histories = [point.history_ns] + ([rounded(PERIOD_FO4 * fo4_ns)] if name == GLBB else [])
+        point.delays = arc_delays(folder / "delay", corner, options, cell, histories, window)
+        if name != GLBB and slowest(point.delays) is None:
+            # the output has not settled H after the opposite edge, so it is given the whole window
+            point.history_ns = rounded(max(point.history_ns, window))
+            point.delays = arc_delays(folder / "settled", corner, options, cell, [point.history_ns], window)
     except SpiceError as error:
         point.fault = f"failed run: {error}"
     return point
@@ -562,9 +579,10 @@ def delay_table(fo4s, points, corners, names, history_ns):
                 cells.append(_short(point))
                 after_period = _short(point) if name == GLBB else after_period
                 continue
-            cells.append(_time(mean_after(point.delays, history_ns)))
+            mean = _time(mean_after(point.delays, point.history_ns))
+            cells.append(mean if point.history_ns == history_ns else f"{mean} (after {_time(point.history_ns * 1e-9)})")
             if name == GLBB:
-                after_period = _time(mean_after(point.delays, PERIOD_FO4 * fo4_ns))
+                after_period = _time(mean_after(point.delays, rounded(PERIOD_FO4 * fo4_ns)))
         lines.append(_row([corner.name, _time(fo4_ns * 1e-9), _time(PERIOD_FO4 * fo4_ns * 1e-9)] + cells
                           + [after_period if GLBB in names else ""]))
     return lines
