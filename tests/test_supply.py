@@ -136,6 +136,45 @@ def test_delay_measure_starts_before_the_input_crossing(history):
     assert start < job.times["t2"] + job.times["ramp"] / 2
 
 
+class StoppingSession:
+    """Stops every run whose cap is coarser than finest steps, as ngspice does on a step too small."""
+
+    def __init__(self, finest, error="no value for level"):
+        self.finest, self.error, self.steps = finest, error, []
+
+    def run(self, jobs):
+        steps = jobs[0].params["steps"]
+        self.steps.append(steps)
+        if steps < self.finest:
+            raise SpiceError(f"job {jobs[0].name}: {self.error} (ngspice: Error: &level: no such variable.)")
+        return {jobs[0].name: {"level": 0.1}}
+
+
+def stopping_job(steps):
+    return supply.Job("d0", params={"steps": steps}, measures=[("level", ""), ("delay_y", "")])
+
+
+@pytest.mark.parametrize("finest, used", [(200, [200]), (20000, [200, 20000])])
+def test_a_run_that_stops_early_is_made_once_more_with_a_finer_cap(finest, used):
+    session = StoppingSession(finest)
+    assert supply.to_the_end(session, stopping_job, 200) == ({"level": 0.1}, used[-1])
+    assert session.steps == used
+
+
+def test_a_run_that_stops_with_the_finer_cap_fails():
+    session = StoppingSession(10 ** 9)
+    with pytest.raises(SpiceError, match="no value for level"):
+        supply.to_the_end(session, stopping_job, 200)
+    assert session.steps == [200, 20000]
+
+
+def test_another_missing_value_is_not_run_again():
+    session = StoppingSession(10 ** 9, error="no value for delay_y")
+    with pytest.raises(SpiceError, match="delay_y"):
+        supply.to_the_end(session, stopping_job, 200)
+    assert session.steps == [200]
+
+
 # VECTORS
 
 def test_vectors_are_fixed_by_their_seed():

@@ -45,7 +45,7 @@ def netlist(cells, default_load_ff):
     return "\n".join(lines) + "\n"
 
 
-def stimulus(cells, drives, loads_ff, default_load_ff, vdd, where):
+def stimulus(cells, drives, loads_ff, default_load_ff, vdd, where, digits=9):
     """alter commands that set every input source and load of the fixture, so that no job inherits
     another's. drives {(cell, pin): [(time s, level 0 or 1)]}, loads_ff {(cell, output): fF}; pins
     not driven sit at 0 and loads not given take the default."""
@@ -57,7 +57,7 @@ def stimulus(cells, drives, loads_ff, default_load_ff, vdd, where):
                 points.append((1.0, points[0][1]))
             if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
                 raise ValueError(f"job {where}: the edges of {cell.name}/{pin} overlap")
-            values = " ".join(f"{time:.9g} {value * vdd:.6g}" for time, value in points)
+            values = " ".join(f"{time:.{digits}g} {value * vdd:.6g}" for time, value in points)
             lines.append(f"alter @{source(cell, pin)}[pwl] = [ {values} ]")
         for output in cell.outputs:
             value = loads_ff.get((cell.name, output), default_load_ff)

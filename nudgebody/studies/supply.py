@@ -51,6 +51,10 @@ COUNT = 100                     # vectors whose energy is counted
 WARMUP = 10                     # vectors run first and not counted, so that the body nets leave their DC levels
 PERIOD_STEPS = 20               # time step cap of the energy run: the period over this many steps
 WINDOW_STEPS = 200              # time step cap of a delay run: its window over this many steps
+# A run that stops on a step too small is made once more with a cap this many times finer, since
+# ngspice's least step follows the cap. The kit's adder stopped so at SS 0.2 V, where its 0.83 ns
+# edges come 97 ms into a delay run and seconds into an energy run.
+FINER = 100
 
 
 
@@ -225,27 +229,57 @@ def energy_period(fo4_s, slowest_s, share=SETTLE_SHARE):
 
 # DELAY
 
+def to_the_end(session, make_job, steps):
+    """Results of the job make_job(steps), whose first measure is taken at its end, so that a run which
+    stops early loses it; such a run is made again once with FINER times the steps. Returns the
+    results and the steps used."""
+    job = make_job(steps)
+    try:
+        return session.run([job])[job.name], steps
+    except SpiceError as error:
+        if f"no value for {job.measures[0][0]}" not in str(error):
+            raise
+    job = make_job(steps * FINER)
+    return session.run([job])[job.name], steps * FINER
+
+
 def arc_delays(folder, corner, options, cell, histories_ns, window_ns, slew_ps=sizing.SLEW_PS,
                load_ff=sizing.LOAD_FF, arcs=sizing.ARCS):
-    """{(cell, arc, edge, history ns): s} of the sizing study's arcs; None where the output did not
-    cross inside the window after its edge."""
-    found = {}
+    """{(cell, arc, edge, history ns): s} of the sizing study's arcs, and {key: V} of the output at the
+    end of the window where it did not cross inside it (its delay is then None)."""
+    found, levels = {}, {}
     with Session(folder, corner, netlist([cell], load_ff), options) as session:
         for index, ((pin, output, side), before, history) in enumerate(
                 (arc, before, history) for arc in arcs for before in (0, 1) for history in histories_ns):
             rises = cell.evaluate(output, dict(side, **{pin: 1 - before})) == 1
             window = max(window_ns, history)
-            job = transition_job(f"d{index}", [cell], Edge(cell, pin, before, side), corner, slew_ps / 1000,
-                                 {output: load_ff}, load_ff, history, WINDOW_STEPS, [("delay", output, rises)],
-                                 window_ns=window, step_ns=window / WINDOW_STEPS)
+
+            def job(steps, timed=True):
+                made = transition_job(f"d{index}", [cell], Edge(cell, pin, before, side), corner, slew_ps / 1000,
+                                      {output: load_ff}, load_ff, history, steps,
+                                      [("delay", output, rises)] if timed else [],
+                                      window_ns=window, step_ns=window / steps)
+                end = made.times["stop"] - made.times["ramp"]
+                made.measures.insert(0, ("level", f"tran {{key}} find v({node(cell, output)}) at={end:.9g}"))
+                return made
+
             key = (cell.name, f"{pin}-{output}", "rise" if rises else "fall", history)
             try:
-                found[key] = session.run([job])[job.name][f"delay_{output.lower()}"]
+                found[key] = to_the_end(session, job, WINDOW_STEPS)[0][f"delay_{output.lower()}"]
             except SpiceError as error:
                 if "no value for delay" not in str(error):
                     raise
                 found[key] = None
-    return found
+                levels[key] = to_the_end(session, lambda steps: job(steps, timed=False), WINDOW_STEPS)[0]["level"]
+    return found, levels
+
+
+def stuck(levels, window_ns):
+    """The "does not switch" text of arcs whose output did not cross half the supply inside the window."""
+    ends = ", ".join(f"{arc} {edge} after {_time(history * 1e-9)} of history at {level * 1000:.1f} mV"
+                     for (_, arc, edge, history), level in sorted(levels.items()))
+    return (f"does not switch: no output crosses half the supply within {_time(window_ns * 1e-9)} of its edge, "
+            f"while the DC levels are within {LEVEL_SHARE:.0%} of their rails; the outputs end at {ends}")
 
 
 def rounded(history_ns):
@@ -295,20 +329,25 @@ def drives(cell, sequence, period, ramp):
     return found
 
 
-def energy_job(name, cell, corner, sequence, period, warmup, slew_ps=sizing.SLEW_PS, load_ff=sizing.LOAD_FF):
-    """Supply charge over the counted periods, and every output sampled at the end of each period."""
+def energy_job(name, cell, corner, sequence, period, warmup, steps=PERIOD_STEPS, slew_ps=sizing.SLEW_PS,
+               load_ff=sizing.LOAD_FF):
+    """Supply charge over the counted periods, and every output sampled at the end of each period,
+    after a first sample at the end of the run."""
     ramp = slew_ps / RAMP_SHARE * 1e-12
     stop = len(sequence) * period
     start = (warmup + 1) * period
-    measures = [("charge", f"tran {{key}} integ i({supply(cell)}) from={start:.9g} to={stop:.9g}")]
+    first = cell.outputs[0]
+    measures = [("reached", f"tran {{key}} find v({node(cell, first)}) at={stop:.15g}"),
+                ("charge", f"tran {{key}} integ i({supply(cell)}) from={start:.15g} to={stop:.15g}")]
     # the run goes a ramp past the last period, and each sample is taken a ramp before its period's
     # end, since ngspice can end a hair short of its stop time and a sample there has no value
     for k in range(1, len(sequence) + 1):
         for output in cell.outputs:
             measures.append((f"s{k}_{output}".lower(),
-                             f"tran {{key}} find v({node(cell, output)}) at={k * period - ramp:.9g}"))
-    alters = stimulus([cell], drives(cell, sequence, period, ramp), {}, load_ff, corner.vdd, name)
-    analysis = f"tran {period / 200:.6g} {stop + ramp:.9g} 0 {period / PERIOD_STEPS:.6g}"
+                             f"tran {{key}} find v({node(cell, output)}) at={k * period - ramp:.15g}"))
+    # times with fifteen digits: the slowest runs last seconds, where nine would round off the ramp
+    alters = stimulus([cell], drives(cell, sequence, period, ramp), {}, load_ff, corner.vdd, name, digits=15)
+    analysis = f"tran {period / 200:.6g} {stop + ramp:.15g} 0 {period / steps:.6g}"
     return Job(name, analysis=analysis, measures=measures, alters=alters)
 
 
@@ -331,10 +370,11 @@ def energy_run(folder, corner, options, cell, activity, period, multiple, count=
     # Gear integration: with the trapezoidal rule the supply current rang, and a period with no
     # edge drew -5.25 fJ against 0.09 fJ of leakage (nb_fa_zbb_1, TT 0.5 V)
     options = f"{options} method=gear"
+    steps = PERIOD_STEPS
     with Session(folder, corner, netlist([cell], sizing.LOAD_FF), options) as session:
         for _ in range(doublings + 1):
-            job = energy_job(f"e{multiple}", cell, corner, sequence, period, warmup)
-            values = session.run([job])[job.name]
+            values, steps = to_the_end(session, lambda count: energy_job(f"e{multiple}_{count}", cell, corner, sequence,
+                                                                         period, warmup, count), steps)
             late = late_outputs(cell, sequence, values, corner.vdd)
             if not late:
                 return {"energy": -values["charge"] * corner.vdd / count, "period": period, "multiple": multiple,
@@ -490,11 +530,13 @@ def measure_point(root, name, corner, fo4_ns, options, work):
         point.history_ns = setup.history_ns()
         window = WINDOW_FO4 * fo4_ns
         histories = [point.history_ns] + ([rounded(PERIOD_FO4 * fo4_ns)] if name == GLBB else [])
-        point.delays = arc_delays(folder / "delay", corner, options, cell, histories, window)
-        if name != GLBB and slowest(point.delays) is None:
+        point.delays, levels = arc_delays(folder / "delay", corner, options, cell, histories, window)
+        if name != GLBB and levels:
             # the output has not settled H after the opposite edge, so it is given the whole window
             point.history_ns = rounded(max(point.history_ns, window))
-            point.delays = arc_delays(folder / "settled", corner, options, cell, [point.history_ns], window)
+            point.delays, levels = arc_delays(folder / "settled", corner, options, cell, [point.history_ns], window)
+        if levels:
+            point.fault = stuck(levels, max([window] + [key[3] for key in levels]))
     except SpiceError as error:
         point.fault = f"failed run: {error}"
     return point
@@ -525,11 +567,7 @@ def study(root=ROOT, names=CELLS, corners=None, workers=1, work=WORK, options=No
             points.append(point)
             if point.fault:
                 continue
-            late = slowest(point.delays)
-            if late is None:
-                point.fault = "slower than its delay window"
-                continue
-            period, multiple = energy_period(point.fo4_ns * 1e-9, late)
+            period, multiple = energy_period(point.fo4_ns * 1e-9, slowest(point.delays))
             for activity in (HELD,) + ACTIVITIES:
                 planned.append((point, activity, pool.submit(measure_energy, root, point.cell, by_corner[point.corner],
                                                              options, activity, period, multiple, work)))
