@@ -136,6 +136,16 @@ def test_delay_measure_starts_before_the_input_crossing(history):
     assert start < job.times["t2"] + job.times["ramp"] / 2
 
 
+def test_end_probe_lies_inside_a_stop_rounded_down():
+    """The kit's adder at tt_027C_0v25: a stop of 0.015640915 s is written as 0.0156409."""
+    cell = inverter()
+    job = supply.transition_job("d", [cell], supply.Edge(cell, "A", 0, {}), CORNER, 0.5, {"Y": 1.2}, 1.2,
+                                7820000.0, 200, [], window_ns=7820914.0)
+    assert job.analysis.split()[2] == "0.0156409"
+    probe = supply.probe_end(job, cell, "Y").measures[0]
+    assert probe[0] == "level" and float(probe[1].split("at=")[1]) < 0.0156409
+
+
 class StoppingSession:
     """Stops every run whose cap is coarser than finest steps, as ngspice does on a step too small."""
 

@@ -243,6 +243,14 @@ def to_the_end(session, make_job, steps):
     return session.run([job])[job.name], steps * FINER
 
 
+def probe_end(job, cell, output):
+    """The job with a first measure, "level", of the output a ramp before the end of its analysis. The
+    end is read back from the analysis, which writes it with six digits and so can round it down."""
+    end = float(job.analysis.split()[2]) - job.times["ramp"]
+    job.measures.insert(0, ("level", f"tran {{key}} find v({node(cell, output)}) at={end:.9g}"))
+    return job
+
+
 def arc_delays(folder, corner, options, cell, histories_ns, window_ns, slew_ps=sizing.SLEW_PS,
                load_ff=sizing.LOAD_FF, arcs=sizing.ARCS):
     """{(cell, arc, edge, history ns): s} of the sizing study's arcs, and {key: V} of the output at the
@@ -259,9 +267,7 @@ def arc_delays(folder, corner, options, cell, histories_ns, window_ns, slew_ps=s
                                       {output: load_ff}, load_ff, history, steps,
                                       [("delay", output, rises)] if timed else [],
                                       window_ns=window, step_ns=window / steps)
-                end = made.times["stop"] - made.times["ramp"]
-                made.measures.insert(0, ("level", f"tran {{key}} find v({node(cell, output)}) at={end:.9g}"))
-                return made
+                return probe_end(made, cell, output)
 
             key = (cell.name, f"{pin}-{output}", "rise" if rises else "fall", history)
             try:
