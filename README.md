@@ -181,6 +181,7 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 | `.venv/bin/python -m nudgebody.studies.load_points CELL` | the error of linear interpolation in load on a cell's load index at every SS slew, against a dense load sweep |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |
 | `make agreement` (`.venv/bin/python -m nudgebody.studies.agreement`) | the GLBB and ZBB carry chains and a read path of the routed acc16 in ngspice against OpenSTA at both CI corners, and the GLBB derate (`doc/timing.md`) |
+| `make supply` (`.venv/bin/python -m nudgebody.studies.supply -j N`) | truth table, mean delay, leakage and energy per operation at 80 FO4 and activity 0.1, 0.2 and 0.3 of the four adders, `sky130_fd_sc_hd__fa_1` included, from 0.2 to 0.5 V at TT and SS (`doc/supply.md`, `doc/comparison.md`) |
 | `make body_swing` (`.venv/bin/python -m nudgebody.studies.body_swing -j N`) | high and low levels of every BBG of both GLBB cells at DC and one 80 FO4 period after a switch, from 0.2 to 0.5 V at TT and SS, the loaded-BBG cross-check and the well-junction currents at 0.5 V (`doc/body_swing.md`) |
 | `tests/cases/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
 | `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the twin widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI, fails when a schematic does not carry its widths; `--write` rewrites them; `sizing/README.md`) |
