@@ -89,7 +89,7 @@ agreement: block
 	$(PY) -m nudgebody.studies.agreement -j $(shell nproc) --points
 
 # SUPPLY SWEEP
-# about an hour of two cores, so CI leaves it out
+# about half an hour of two cores, so CI leaves it out
 supply: $(ANNOTATED) $(KIT_ADDER) $(VENV)/installed
 	$(PY) -m nudgebody.studies.supply -j $(shell nproc)
 
