@@ -94,7 +94,7 @@ body_swing: $(ANNOTATED) $(GDS) $(RECORDS)
 	$(TIMED) body_swing $(PY) -m nudgebody.studies.body_swing -j $(shell nproc)
 
 # SUPPLY SWEEP
-# about an hour of two cores, so CI leaves it out
+# about half an hour of two cores, so CI leaves it out
 supply: $(ANNOTATED) $(KIT_ADDER) $(VENV)/installed
 	$(PY) -m nudgebody.studies.supply -j $(shell nproc)
 
