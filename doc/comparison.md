@@ -15,6 +15,44 @@ The areas are the LEF sizes (`cells/*/*.lef` and the kit's `sky130_fd_sc_hd.lef`
 are always GLBB over the other adder, so a ratio under 1 favours GLBB in delay, leakage, energy and
 area alike.
 
+## Single cells
+
+From the supply sweep (Supply sweep note, run at the sweep's commit on two cores), on the extracted
+netlists, the GLBB adder's with its well junctions. Delay is the mean of A to SUM and CIN to COUT,
+rising and falling, at 500 ps and 1.2 fF after the history H. Leakage is the mean over the eight
+input states. Energy per operation is taken over 100 random vectors of seed 21 at activity 0.2, one
+vector per period of 80 FO4, with 1.2 fF on each output. The kit's adder does not settle within H at
+0.3 V, so its delay there is taken from a settled start, and its energy at a period that covers its
+slowest edge.
+
+| corner | figure | GLBB | ZBB six legs | ZBB one leg | `fa_1` | GLBB / six legs | GLBB / one leg | GLBB / `fa_1` |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_0v30 | delay (us) | 3.91 | 5.04 | 5.26 | 430 (after 3.2 ms) | 0.78 | 0.74 | 0.0091 |
+| tt_027C_0v30 | leakage (pW) | 19.9 | 19.9 | 3.11 | 0.0105 | 1.00 | 6.4 | 1900 |
+| tt_027C_0v30 | energy per operation (fJ) | 5.75 | 8.16 | 1.32 | 0.338 (at 8 x 80 FO4) | 0.70 | 4.4 | 17 |
+| ss_027C_0v30 | delay (us) | 19.0 | 21.4 | 22.9 | 6730 (after 13.6 ms) | 0.89 | 0.83 | 0.0028 |
+| ss_027C_0v30 | leakage (pW) | 2.70 | 2.57 | 0.390 | 0.00283 | 1.05 | 6.9 | 950 |
+| ss_027C_0v30 | energy per operation (fJ) | 4.01 | 5.95 | 0.959 | 0.419 (at 32 x 80 FO4) | 0.67 | 4.2 | 9.6 |
+| tt_027C_0v50 | delay (us) | 0.161 | 0.292 | 0.300 | 3.48 | 0.55 | 0.54 | 0.046 |
+| tt_027C_0v50 | leakage (pW) | 123 | 43.0 | 6.66 | 0.0242 | 2.9 | 18 | 5100 |
+| tt_027C_0v50 | energy per operation (fJ) | 4.77 | 9.26 | 1.56 | 0.861 | 0.52 | 3.1 | 5.5 |
+| all | area (um2) | 382.9 | 281.5 | 50.7 | 20.0 | 1.36 | 7.6 | 19 |
+
+At the leakage of its twin the GLBB adder is 11 to 45 % faster and spends 30 to 48 % less energy
+per operation, for 1.36 times the area. At 0.5 V it leaks 2.9 times its twin, because its body
+nets forward-bias the leaking devices harder as the supply rises (Body swing note). Against the
+equal-width one leg it is faster by 17 to 46 %, but leaks six to eighteen times as much and spends
+3.1 to 4.4 times the energy, because over an 80 FO4 period most of the energy is leakage (4.28 of
+the GLBB adder's 5.38 fJ at activity 0.1 at TT 0.3 V). The kit's `fa_1` leaks three orders of
+magnitude less than any of ours and is 22 to 357 times slower, so it cannot run at an 80 FO4 clock
+at 0.3 V.
+
+Across the sweep (Supply sweep note, section Delay) the GLBB adder is faster than its twin from
+0.25 V up at TT and from 0.3 V up at SS, and the slowest of our three adders at 0.2 V. After one
+80 FO4 period of history it is slower than after H where that period is shorter than H (from
+0.3 V up at TT and from 0.4 V up at SS), and faster where the period is longer, since its body nets
+then settle further than after H.
+
 ## 16-bit chains in the routed block
 
 The routed acc16 holds 16-bit ripple-carry chains of the first three adders. The timing study

@@ -96,8 +96,10 @@ The GLBB adder is faster than its equal-leakage twin from 0.25 V up at TT (3.91 
 slowest of our three adders at both corners (29.1 us against 26.3 us and 28.3 us at TT), and at
 SS 0.25 V it lies between its twin and `nb_fa_zbb_1`. After one 80 FO4 period of history it is
 slower than after H from 0.3 V up at TT and from 0.4 V up at SS, as the plan expects, but faster
-than after H below that (24.1 us against 29.1 us at TT 0.2 V). That low-supply figure has not been
-checked against a hand estimate yet.
+than after H below that (24.1 us against 29.1 us at TT 0.2 V). Those are exactly the points where
+80 FO4 is longer than H (1.58 ms and 626 us at TT 0.2 and 0.25 V, 442 us to 7.79 ms at SS 0.2 to
+0.35 V, against 400 us), so the body nets have settled further there than after H, as in the
+history curve of the Characterisation note, section History H.
 
 ## Leakage
 
