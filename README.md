@@ -230,29 +230,33 @@ imports a layout generator.
 each stage with the core count. `make test` builds the layouts and netlists, then runs the
 characterisation, the sizing study and the block's flow side by side, and then the unit tests,
 `signoff run` and the block's timing side by side, so the stage times overlap and the total is less
-than their sum. Two runs on clean clones of the block's landing ended green, one pinned to cores 0
-and 1 (`taskset -c 0,1 bash .ci/run`) and one to cores 2 to 7, the second for its first 20 minutes
-beside the first. The twin's landing, before the block, is given for comparison.
+than their sum. The timing study's landing was run on clean clones twice. One run on cores 2 to 7
+(at b51de90, before the body swing and the supply sweep) ended green in 1679 s, beside a two-core
+run and the helpers' studies for its whole length. One run pinned to cores 0 and 1 (at abd000b,
+with every piece of code of this landing, alone on the machine but for a two-minute benchmark on
+another core) ended green in 4922 s, which is
+over the 60 minutes and listed in `signoff/pending` as `ci:two_cores`. The block's landing is given
+for comparison.
 
-| stage | 6 cores (s) | 2 cores (s) | 2 cores, twin's landing (s) |
+| stage | 2 cores, this landing (s) | 2 cores, block's landing (s) | 6 cores, block's landing (s) |
 |---|---|---|---|
-| install (venv and packages) | 93 | 53 | 49 |
-| layout | 45 | 31 | 32 |
-| lef | 38 | 33 | 36 |
-| extract | 7 | 14 | 11 |
-| annotate | 1 | 1 | 0 |
-| characterise (42 sessions) | 1026 | 2575 | 2458 |
-| sizing, beside characterise | 251 | 488 | 296 |
-| block, beside characterise | 539 | 769 | |
-| unit tests | 143 | 573 | 461 |
-| signoff run, beside the unit tests | 261 | 882 | 736 |
-| timing, beside the unit tests | 6 | 5 | |
-| total | 1433 | 3556 | 3286 |
+| install (venv and packages) | 63 | 53 | 93 |
+| layout | 37 | 31 | 45 |
+| lef | 36 | 33 | 38 |
+| extract (the kit's adder included) | 19 | 14 | 7 |
+| annotate | 1 | 1 | 1 |
+| characterise (42 sessions) | 3623 | 2575 | 1026 |
+| sizing, beside characterise | 574 | 488 | 251 |
+| block, beside characterise | 1107 | 769 | 539 |
+| unit tests | 885 | 573 | 143 |
+| signoff run, beside the unit tests | 1182 | 882 | 261 |
+| timing, beside characterise | 21 | 5 | 6 |
+| total | 4922 | 3556 | 1433 |
 
-On two cores the run ends 44 s inside the 60 minutes. The twin `nb_fa_zbb_6` has 168 devices and
-takes about 70 % of the session time, so it has a session for each input pin, and its 2183
-transients at three corners are about 40 minutes of the two cores on their own. The 45 minutes that
-the twin's landing aimed at, to leave room for the block, were not reached.
+The characterisation took 41 % longer than on the block's landing, although none of its decks changed
+and only that benchmark ran beside it. The block's routing took 924 s against 609 s beside it. On two
+cores the run therefore ends over the 60 minutes, and what takes the time (the twin's 2183
+transients, the block's routing and the sizing study) is not yet cut.
 
 Two changes took time off by count. Each ngspice session read the kit's whole model library, about
 10 s of CPU for a 2 MB transistor file, and the project's decks start well over a hundred sessions
