@@ -36,9 +36,11 @@ The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
 `signoff run` ended in `SIGNOFF PASS` in the CI runs of the block's landing. Since the hold race
 bench came with the timing study it ends in `SIGNOFF OPEN`, because one of the ten mismatch samples
 of the race margin at tt_027C_0v30 is below zero, and that row is listed in `signoff/pending`
-(Block timing, section Hold race). Only `SIGNOFF PASS` is signed off. `signoff/pending` still lists
-every figure, cell, study and fault of the specification that is not met or not built yet, and the
-project's own misses, and no release is cut while it holds a row.
+(Block timing, section Hold race). The race at the rising clk edge loses the master's value at both
+0.3 V corners, and its two rows are listed there too (Block timing, section Hold race at the rising
+clk edge). Only `SIGNOFF PASS` is signed off. `signoff/pending` still lists every figure, cell,
+study and fault of the specification that is not met or not built yet, and the project's own
+misses, and no release is cut while it holds a row.
 
 ## Template
 

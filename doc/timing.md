@@ -189,6 +189,137 @@ On two cores (`taskset -c 6,7`):
 The bench therefore adds 40 to 53 s of CPU to signoff. Twenty samples would about double that, so
 the rows keep ten.
 
+## Hold race at the rising clk edge
+
+At the rising clk edge `nb_inv_4` closes the master row, and the word written at that edge takes
+the master's value, so every master latch must keep the sum of the cycle before. The inputs change
+at the same edge (input delay 0), so a new `x` reaches the master D through its port driver and one
+GLBB adder while clk_n is still falling. OpenSTA gives master[15] the least hold slack (section
+Setup and hold). The testbench `benches/hold_rise.sp` is the signoff bench `hold_rise`, and it
+simulates that path.
+
+The bench has eight cases, every state of A (the operand) and CIN with `x[15]` rising and with it
+falling. Where A equals CIN the sum follows `x[15]`, otherwise it is its inverse. Each case has its
+own `x[15]` port driver, the three loads of `x[15]` as cells (the GLBB adder's B, the `nb_fa_zbb_1`
+B and `twin_b_driver`), its own `sum[15]` net and its own master latch. The cases share the clock
+cells, as the bits of the block do:
+
+- an `nb_buf_8` drives clk and another drives each case's `x[15]`, all from one edge of FO4 / 20;
+- `nb_inv_4` drives clk_n into the eight master GATEs;
+- one `nb_icg_1` has its enable low, as every clock gate has here, so no gated clock switches.
+
+A and CIN are ideal sources and never change. The run starts from the operating point, which is
+the settled state of every input, and holds it for H (400 us) before the edge, so the GLBB adder
+has at least the Liberty's history. The master Q is judged 12 FO4 after the edge, long after clk_n
+and every sum have settled. FO4 is 13.7 us at 0.3 V and 169 ns at 0.5 V, as in the falling-edge
+race, and the time step is capped at H / 50, the characteriser's cap.
+
+Each net carries the wire of its D_NET total in the routed SPEF of 3ff65b2 and the pins of the block
+that the bench leaves out, as Liberty capacitances of tt_027C_0v30.
+
+| net (SPEF) | wire, fF | pins left out |
+|---|---|---|
+| `clk` | 12.42 | 7 `nb_icg_1` CLK |
+| `clk_n` | 41.71 | 8 `nb_latch_1` GATE |
+| `gated_clock[0]` | 2.77 | `nb_buf_8` A |
+| `x[15]` | 6.58 | none |
+| `sum[15]` | 10.24 | none |
+| `cout` | 3.74 | none |
+| `sum_unit[15]` and `cout_unit` | 2.11 and 1.99 | none |
+| `slices[15].twin_b` | 0.67 | `nb_fa_zbb_6` B |
+| `master[15]` | 14.75 | 8 `nb_latch_1` D |
+
+The bench prints these figures:
+
+- `margin_CASE_us` (for example `margin_rise_a0_cin0_us`) is the time from clk_n falling through
+  50 % to the sum crossing 50 % toward its new value. It is negative when the sum comes first, and
+  it leaves out the latch's hold time, which is negative in the Liberty. `margin_us` is the least
+  of the eight.
+- `kept` is 1 when, 12 FO4 after the edge, every case's sum is at its new value and its master Q at
+  its old one, each within 10 % of the rail. `kept_CASE` gives each case.
+- `clk_n_us` is the time from the clk source at 50 % to clk_n at 50 %.
+
+The spec row `hold_rise_kept` (at least 1) runs at the three corners, and `hold_rise_kept_mismatch`
+at tt_027C_0v30 with 10 mismatch samples (seeds 1 to 10).
+
+### Figures
+
+From `signoff sim signoff/nudgebody.toml hold_rise --corner CORNER --samples N` pinned to cores 6
+and 7, with N = 0 at each corner and N = 10 at tt_027C_0v30, on the bench as it landed. Margins
+are in us, and a case marked lost ended at its new value.
+
+| case | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
+|---|---|---|---|
+| `x[15]` rising, A = 0, CIN = 0 | -2.268, lost | -9.995, lost | -0.031 |
+| `x[15]` rising, A = 0, CIN = 1 | 1.092 | 5.044 | 0.131 |
+| `x[15]` rising, A = 1, CIN = 0 | 0.447 | 1.913 | 0.079 |
+| `x[15]` rising, A = 1, CIN = 1 | -1.859 | -8.768, lost | -0.031 |
+| `x[15]` falling, A = 0, CIN = 0 | -1.329 | -4.430 | 0.220 |
+| `x[15]` falling, A = 0, CIN = 1 | 0.536 | 3.089 | 0.290 |
+| `x[15]` falling, A = 1, CIN = 0 | 0.075 | 0.638 | 0.252 |
+| `x[15]` falling, A = 1, CIN = 1 | -2.278 | -9.182 | 0.144 |
+| clk_n after clk, us | 11.249 | 47.446 | 0.371 |
+| `kept` | 0 | 0 | 1 |
+
+Three of the ten samples at tt_027C_0v30 lose the value. Sample 4 loses it in three cases (`x[15]`
+rising with A equal to CIN, and falling with A = 1 and CIN = 0), and samples 2 and 7 in one each
+(rising with A = CIN = 1 and with A = CIN = 0). The margins of the samples range from -4.83 us
+(sample 4, falling with A = CIN = 0, kept) to 5.90 us, and clk_n falls 8.85 to 13.05 us after clk.
+Both rows therefore fail at 0.3 V, and both are listed in `signoff/pending`.
+
+The cases with A equal to CIN have the fastest sum, and a rising D is lost at a smaller negative
+margin than a falling one. At tt_027C_0v30 a rising D was kept at -1.86 us and lost at -2.27 us,
+where the Liberty's hold time at the simulated slews (clk_n 7.10 us, D 1.80 us) is -1.76 us. A
+falling D was kept at -2.28 us, inside its hold time of -4.34 us. The hold constraints of
+`nb_latch_1` therefore agree with the bench.
+
+OpenSTA still meets hold at master[15] by 2.72 us at tt_027C_0v30 (section Setup and hold),
+because the Liberty holds one B to SUM arc of `nb_fa_glbb_1`, in the slowest side state. At the
+slew (1.66 us) and load (12.8 fF) of this path it gives 8.03 us, where the bench's adder takes
+4.81 us from `x[15]` to `sum[15]` with A = CIN = 0. The Liberty's history adds to the difference
+(below).
+
+### Variants
+
+Two variants of the decks that `signoff sim` wrote were run once with `ngspice -b` on cores 6 and 7,
+and are not committed. Figures are the least margin in us and the cases lost.
+
+| deck | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
+|---|---|---|---|
+| the bench | -2.28, 1 lost | -9.99, 2 lost | -0.031, none |
+| history of exactly H | -1.92, none | -6.84, none | -0.031, none |
+| clock loads as cells | -2.09, 1 lost | -8.91, 2 lost | -0.034, none |
+
+- History of exactly H: `x[15]` starts at its new value and takes the old one H before the edge,
+  as the characteriser holds an arc. The adder's body nets then still hold part of the other state,
+  so the sum of `x[15]` rising with A = CIN = 0 comes 0.35 us later at tt_027C_0v30 and 3.1 us
+  later at ss_027C_0v30, and every case keeps its value. The bench keeps the settled state,
+  because `x`, A and CIN can hold for many cycles in the block.
+- Clock loads as cells: the eight other master latches and seven clock gates are cells in place of
+  their Liberty capacitances. clk_n then falls 0.19 us earlier at tt_027C_0v30 (11.06 us) and
+  1.10 us earlier at ss_027C_0v30 (46.34 us), and the same cases are lost. The Liberty
+  capacitances therefore make the bench pessimistic by that much.
+
+A run without the hold of H, from the operating point straight into the edge, gave the same
+figures to four digits at tt_027C_0v30 and tt_027C_0v50. A time step capped at FO4 / 5 in place of
+H / 50 moved no margin by more than 0.4 ns, and it took 76 s of analysis at tt_027C_0v50 against 7
+to 9 s.
+
+### Run time
+
+On two cores (`taskset -c 6,7`), each nominal run with `-j 1`, those of ss_027C_0v30 and
+tt_027C_0v50 side by side:
+
+| run | wall, s | CPU, s |
+|---|---|---|
+| `hold_rise` at tt_027C_0v30 | 9.3 | 9.1 |
+| `hold_rise` at ss_027C_0v30 | 11.6 | 11.2 |
+| `hold_rise` at tt_027C_0v50 | 13.8 | 13.4 |
+| `hold_rise`, nominal and 10 samples at tt_027C_0v30, `-j 2` | 42.3 | 79.0 |
+| `signoff run signoff/nudgebody.toml --only spec -j 2`, every spec row | 89.4 | 169.8 |
+
+The bench therefore adds about 104 s of CPU to signoff, 79 s of it in the mismatch row.
+
 ## Grid test
 
 The grid test fails when a pin of the routed block has a slew or a load outside its cell's Liberty
