@@ -1,11 +1,16 @@
 from pathlib import Path
 
+import os
+import re
+import subprocess
+
 import pytest
 
 from nudgebody.characterise import setup
 from nudgebody.junctions import JunctionError, record_path
 from nudgebody.spice.session import Corner, Job, Session
-from nudgebody.studies import history, load_points, slew_points, well_junctions
+from nudgebody.kit import kit_file
+from nudgebody.studies import history, load_points, settled, slew_points, well_junctions
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -200,3 +205,128 @@ def test_loads_past_the_top_of_the_index_are_not_judged():
 def test_index_point_without_a_simulation_fails():
     with pytest.raises(load_points.StudyError, match="no simulation at the index point 3 fF"):
         load_points.worst([0.5, 3, 16], load_tables(), "delay")
+
+
+# SETTLED HISTORY
+def arcs_at(first, second):
+    """Two arcs at one point whose S to H ratios are first and second."""
+    return {"Ar_B0_Y": {"g22": {"H": 100.0, "S": 100.0 * first}},
+            "Af_B0_Y": {"g22": {"H": 200.0, "S": 200.0 * second}}}
+
+
+@pytest.mark.parametrize("first, second", [(0.91, 0.87), (0.87, 0.91)])
+def test_least_ratio_taken_in_both_orders(first, second):
+    found = settled.ratios(arcs_at(first, second), ["g22"])
+    ratio, arc, label = settled.least(found)
+    assert ratio == pytest.approx(min(first, second))
+    assert arc == ("Ar_B0_Y" if first < second else "Af_B0_Y") and label == "g22"
+    assert settled.largest(found)[0] == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("first, second", [(0.912, 0.9), (0.9, 0.912)])
+def test_derate_takes_the_least_cell(first, second):
+    summaries = [{"least": (first, "Ar_B0_Y", "g00")}, {"least": (second, "Af_B0_Y", "g44")}]
+    assert settled.derate(summaries) == 0.9
+
+
+@pytest.mark.parametrize("ratio, factor", [(0.914, 0.914), (0.91399999, 0.913), (0.9149999, 0.914),
+                                           (0.9140001, 0.914), (1.0, 1.0)])
+def test_ratio_is_rounded_down(ratio, factor):
+    assert settled.rounded_down(ratio) == factor
+
+
+def test_missing_delay_fails():
+    arcs = arcs_at(0.9, 0.9)
+    del arcs["Af_B0_Y"]["g22"]["S"]
+    with pytest.raises(settled.StudyError, match="Af_B0_Y g22: no delay after S"):
+        settled.ratios(arcs, ["g22"])
+    with pytest.raises(settled.StudyError, match="Af_B0_Y g44: no delay after S"):
+        settled.ratios(arcs_at(0.9, 0.9), ["g22", "g44"])
+
+
+@pytest.mark.parametrize("value", [-5.0, 0.0, float("nan"), "5.0e3", None])
+def test_garbled_or_negative_delay_fails(value):
+    arcs = arcs_at(0.9, 0.9)
+    arcs["Ar_B0_Y"]["g22"]["H"] = value
+    with pytest.raises(settled.StudyError, match="Ar_B0_Y g22: .*after H"):
+        settled.ratios(arcs, ["g22"])
+    with pytest.raises(settled.StudyError, match="not a positive number"):
+        settled.rounded_down(-0.9)
+
+
+def task(corner_name, arc, points, folder):
+    corner = {c.name: c for c in setup.corners()}[corner_name]
+    return settled.Task(corner, "nb_fa_glbb_1", arc, points, setup.history_ns(), setup.spice_options(), folder)
+
+
+@needs_build
+def test_failed_run_fails_the_study_naming_it(tmp_path):
+    runs = [task("tt_027C_0v30", "CINf_A1B0_COUT", (("g22", 5000.0, 5.0, ("H",)),), tmp_path / "good"),
+            task("tt_027C_0v30", "CINf_A9B0_COUT", (("g22", 5000.0, 5.0, ("H",)),), tmp_path / "unknown"),
+            task("tt_027C_0v30", "CINf_A1B0_COUT", (("g22", 1e9, 5.0, ("H",)),), tmp_path / "ramp")]
+    with pytest.raises(settled.StudyError) as failure:
+        settled.run(runs)
+    text = str(failure.value)
+    assert "2 of 3 runs failed" in text and "no arc CINf_A9B0_COUT" in text and "no longer than" in text
+
+
+@needs_build
+def test_settled_job_meets_the_hand_deck(tmp_path):
+    point = (("g22", 5000.0, 5.0, ("H", "S")),)
+    delays = settled.run_task(task("tt_027C_0v30", "CINf_A1B0_COUT", point, tmp_path / "study"))
+    assert isinstance(delays, dict), delays
+    deck = (CASES / "glbb_carry_settled.sp").read_text()
+    deck = deck.replace("MODELS", str(kit_file("libs.tech", "combined", "sky130.lib.spice")))
+    (tmp_path / "deck.sp").write_text(deck.replace("NETLIST", str(ROOT / "build/annotated/nb_fa_glbb_1.spice")))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = re.search(r"^delay = ([0-9.eE+-]+)$", run.stdout, re.M)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    by_hand = float(found.group(1)) * 1e9
+    assert delays["g22"]["S"] == pytest.approx(by_hand, rel=0.02)
+    # the history H is 7 % slower, so a history that went astray fails
+    assert delays["g22"]["H"] != pytest.approx(by_hand, rel=0.02)
+
+
+def corner_results(corner, bad=None):
+    """Every arc of both GLBB cells at every search point of corner, S a tenth faster than H but for
+    bad {(arc, label): S delay}."""
+    grid = setup.grids()[corner]
+    labels = [settled.point_label(i, j) for i, j in grid.search_points()]
+    centre = settled.point_label(*setup.CENTRE)
+    results = {}
+    for cell, arcs in (("nb_fa_glbb_1", ["Ar_B0CIN0_SUM", "CINf_A1B0_COUT"]), ("nb_aoi22_glbb_1", ["A1f_A21B10B20_Y"])):
+        for arc in arcs:
+            delays = {label: {"H": 1000.0, "S": (bad or {}).get((arc, label), 900.0)} for label in labels}
+            delays[centre]["S2"] = delays[centre]["S"]
+            results[(corner, cell, arc)] = delays
+    return results
+
+
+def test_report_gives_the_derate_of_a_corner():
+    _, factors, failures = settled.report(corner_results("tt_027C_0v50"), ["tt_027C_0v50"])
+    assert factors == {"tt_027C_0v50": 0.9} and failures == []
+
+
+def test_report_fails_a_corner_with_a_delay_that_is_not_positive():
+    results = corner_results("ss_027C_0v30", {("A1f_A21B10B20_Y", "g50"): -120.0, ("A1f_A21B10B20_Y", "g54"): 0.0})
+    table, factors, failures = settled.report(results, ["ss_027C_0v30"])
+    assert factors == {} and "| ss_027C_0v30 | nb_aoi22_glbb_1 | fails |" in table
+    assert len(failures) == 1 and "2 of 5 points failed" in failures[0]
+    assert "A1f_A21B10B20_Y g50: delay after S is -120 ns" in failures[0] and "g54" in failures[0]
+
+
+@pytest.mark.parametrize("after_h, after_s, passes", [(5330 * 1.029, 4870.0, True), (5330.0, 4870 * 0.971, True),
+                                                      (5330 * 1.031, 4870.0, False), (5330.0, 4870 * 0.969, False)])
+def test_carry_check_allows_three_percent(after_h, after_s, passes):
+    delays = {"carry": {"H": after_h, "S": after_s}}
+    if passes:
+        assert "Carry check" in settled.carry_check(delays)
+    else:
+        with pytest.raises(settled.StudyError, match="more than 3% apart"):
+            settled.carry_check(delays)
+
+
+def test_carry_check_without_its_delays_fails():
+    with pytest.raises(settled.StudyError, match="carry: no delay after H"):
+        settled.carry_check({})

@@ -49,6 +49,9 @@ def main(argv=None):
     from ..characterise import setup
 
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["settled"]:
+        from . import settled
+        return settled.main(argv[1:])
     root = setup.ROOT
     options = setup.spice_options()
     if argv == ["carry"]:
@@ -61,7 +64,7 @@ def main(argv=None):
         print(f"| {corner.name} | {previous / 1000:.2f} | " + " | ".join(f"{d / 1000:.2f}" for _, d in points) + " |")
         return 0
     if argv:
-        print("usage: python -m nudgebody.studies.history [carry]", file=sys.stderr)
+        print("usage: python -m nudgebody.studies.history [carry | settled [-j N] [--corner NAME]]", file=sys.stderr)
         return 2
     wanted = {"tt_027C_0v30": 2000, "ss_027C_0v30": 8000}
     print("| corner | cell | previous edge (us) | " + " | ".join(f"{h} us" for h in HISTORIES_US) + " |")

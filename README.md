@@ -177,6 +177,7 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 |---|---|
 | `.venv/bin/python -m nudgebody.studies.fo4` | FO4 of `nb_inv_1` in a chain where every stage drives four, at every corner |
 | `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
+| `.venv/bin/python -m nudgebody.studies.history settled -j N` | every arc of both GLBB cells at the grid's search points after H and after 20 ms, and the early derate of each corner (Block timing, section GLBB early derate) |
 | `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays without well junctions, with them as capacitors and with the kit's diode cards, at the three corners |
 | `.venv/bin/python -m nudgebody.studies.load_points CELL` | the error of linear interpolation in load on a cell's load index at every SS slew, against a dense load sweep |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |

@@ -394,6 +394,81 @@ finished its rise. The derate goes into the SDC of `make timing` and is never fo
 agreement figures. At SS the one-period cases are faster than after H, because 80 FO4 (1.1 ms) is
 longer than H.
 
+### GLBB early derate
+
+A hold check needs the fastest delay of a GLBB cell. Every Liberty arc holds its inputs for H before
+its edge, and an arc whose inputs have been held longer is faster, because the body nets keep moving
+for milliseconds. `python -m nudgebody.studies.history settled` measures that speed-up. At every
+corner it runs each candidate edge of `nb_fa_glbb_1` and `nb_aoi22_glbb_1` that the characteriser
+searches (every side state and direction that moves an output) at the five search points of the grid,
+after H and after a settled history S of 20 ms. The centre point is also run after 80 ms (S2). The
+window after the edge stays at H and the time step cap at H / 50 for every history, so only the
+history differs. The early derate of a corner is the least ratio of the delay after S to the delay
+after H over both cells, every candidate and every point, rounded down to three decimals. A run that
+fails, or a delay that is missing or not positive, fails the corner, and the study exits with 1.
+
+The figures are from `python -m nudgebody.studies.history settled -j 2` pinned to cores 4 and 5
+(180 sessions, 315 s). The S to S2 column is the largest change of a centre delay.
+
+| corner | cell | least S/H | at | largest S/H | at | S to S2 |
+|---|---|---|---|---|---|---|
+| tt_027C_0v30 | nb_fa_glbb_1 | 0.7509 | CINf_A1B1_SUM, 32000 ns, 0.5 fF | 0.9563 | CINr_A1B0_COUT, 5000 ns, 5 fF | +0.039 % (Ar_B0CIN0_SUM) |
+| tt_027C_0v30 | nb_aoi22_glbb_1 | fails | | | | |
+| ss_027C_0v30 | nb_fa_glbb_1 | 0.7613 | Bf_A1CIN0_COUT, 133000 ns, 0.5 fF | 0.8986 | CINr_A0B0_SUM, 20000 ns, 5 fF | +0.018 % (Br_A0CIN0_SUM) |
+| ss_027C_0v30 | nb_aoi22_glbb_1 | 0.4931 | A1f_A21B10B20_Y, 133000 ns, 0.5 fF | 0.9428 | B2r_A10A21B11_Y, 20000 ns, 5 fF | -0.004 % (B2f_A10A20B11_Y) |
+| tt_027C_0v50 | nb_fa_glbb_1 | 0.9993 | CINr_A1B1_SUM, 43 ns, 30 fF | 1.0009 | CINr_A0B1_SUM, 43 ns, 0.5 fF | +0.009 % (Bf_A1CIN0_COUT) |
+| tt_027C_0v50 | nb_aoi22_glbb_1 | 0.9963 | A1f_A21B10B20_Y, 43 ns, 30 fF | 1.0046 | A1f_A21B10B21_Y, 43 ns, 30 fF | -0.003 % (B2r_A10A21B11_Y) |
+
+The least ratio of both cells at each search point:
+
+| corner | centre | first slew, first load | first slew, top load | top slew, first load | top slew, top load |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | 0.882 | 0.866 | 0.857 | fails | 0.791 |
+| ss_027C_0v30 | 0.828 | 0.785 | 0.765 | 0.493 | 0.780 |
+| tt_027C_0v50 | 1.000 | 0.997 | 0.996 | 0.999 | 1.000 |
+
+| corner | early derate |
+|---|---|
+| tt_027C_0v30 | none, the study fails |
+| ss_027C_0v30 | 0.493 |
+| tt_027C_0v50 | 0.996 |
+
+What the figures show:
+
+- S has settled, since S2 moves no centre delay by more than 0.04 %.
+- The delays after H are the Liberty's. For each AOI22 input, the slowest side state after H equals
+  the `cell_rise` entry of the Liberty at the top slew and first load and at the centre, at all three
+  corners.
+- The carry arc of the history study (CIN falling with A 1 and B 0, 750 ns, 16.5 fF) runs in the
+  same session. It takes 5.342 us after H and 4.874 us after S, against 5.33 us after 400 us and
+  4.87 us after 2 ms in the table above. The study fails when either is more than 3 % off.
+- The least ratios lie at the top slew and the first load. The settled bodies move the input level at
+  which the output switches, which shifts the delay by a time that grows with the input ramp and not
+  with the delay. For the AOI22 with A1 falling, A2 at 1 and B1 and B2 at 0, the shift is 2.02 us on
+  the 53 us ramp of the 32 us slew at TT 0.3 V (about 11 mV of input), and 13.7 us on the 222 us ramp
+  of the 133 us slew at SS (about 18 mV). Where the delay after H is short against the ramp, the ratio
+  falls far, to 0.493 at SS.
+- At TT 0.3 V, 32 us and 0.5 fF, nine of the twelve AOI22 edges with a falling input have a negative
+  delay after S (-1226 to -128 ns, from 235 ns to 1.93 us after H), because Y crosses 50 % before the
+  input does. The other three keep 53 to 744 ns, ratios of 0.038 to 0.351. A deck written by hand
+  with the kit's models, a straight ramp and a 0.5 us step cap gives 790 ns after H and -1220 ns
+  after S for the edge above, against 791.7 and -1226.3 ns from the study. No factor on the cell
+  delay covers a delay that changes sign, so this corner gets none. The adder alone would give 0.750.
+- At TT 0.5 V every ratio lies between 0.996 and 1.005.
+
+One factor on every cell delay fits this effect badly. At SS it takes half of every GLBB delay because
+of one corner of the grid, where the least ratio at the centre is 0.828. An early Liberty
+characterised after S and read by OpenSTA as the min library (`read_liberty -min`) would carry the
+effect point by point. `make timing` applies no early derate yet. Histories between H and S, and
+histories shorter than H, were not run.
+
+`tests/test_studies.py` checks the pick of the least and largest ratio from either order, the
+rounding on either side of a thousandth, a missing, garbled, zero or negative delay, a failed run and
+the carry check's 3 % on either side. It also runs the study's job for the carry arc at 5 us and 5 fF
+after S against `tests/cases/glbb_carry_settled.sp`, a deck written by hand with the kit's models,
+which gives 5688.4 ns against the study's 5691.6 ns. The test allows 2 %, and the study's delay after
+H (6107.3 ns) lies outside it.
+
 ## Checks of the study
 
 `tests/test_agreement.py` holds:
