@@ -13,6 +13,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 ANNOTATED := $(CELLS:%=build/annotated/%.spice)
 LIBS := $(CORNERS:%=build/lib/nudgebody__%.lib)
+SETTLED := $(CORNERS:%=build/lib/nudgebody__%_settled.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/layout/*.py) nudgebody/build.py nudgebody/schematic.py nudgebody/kit.py
 
@@ -59,15 +60,15 @@ $(ANNOTATED) &: $(EXTRACTED) $(GDS) $(RECORDS) nudgebody/junctions.py
 	$(TIMED) annotate $(PY) -m nudgebody.junctions $(CELLS)
 
 # CHARACTERISATION
-characterise: $(LIBS) $(VERILOG)
+characterise: $(LIBS) $(SETTLED) $(VERILOG)
 
-$(LIBS) $(VERILOG) &: $(ANNOTATED) $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) lib/grid.toml signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).v)
+$(LIBS) $(SETTLED) $(VERILOG) &: $(ANNOTATED) $(wildcard nudgebody/characterise/*.py nudgebody/spice/*.py) lib/grid.toml signoff/nudgebody.toml $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	$(TIMED) characterise $(PY) -m nudgebody.characterise
 
 # copies the rebuilt views over the committed ones
 views: lef characterise
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
-	cp $(LIBS) lib/
+	cp $(LIBS) $(SETTLED) lib/
 
 # BLOCK
 # The flow reads only the committed LEF, Liberty and Verilog views and the built GDS, so it can run

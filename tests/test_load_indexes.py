@@ -37,7 +37,11 @@ def _result(loads_ff):
     arcs = {f"A/{output}/{edge}": {"delay_ns": _table(OFFSETS[output]), "slew_ns": _table(OFFSETS[output] + 100),
                                    "energy_fj": [[1.0] * 5 for _ in SLEWS]}
             for output in ("X", "Y") for edge in ("rise", "fall")}
-    entry = {"leakage_w": {"A=0": 1e-12, "A=1": 2e-12}, "arcs": arcs,
+    states = {f"A{'r' if before == 0 else 'f'}__{output}": {
+        "pin": "A", "output": output, "before": before, "rises": (before == 0) == (output == "X"), "side": [],
+        "delay_ns": _table(OFFSETS[output]), "slew_ns": _table(OFFSETS[output] + 100)}
+        for output in ("X", "Y") for before in (0, 1)}
+    entry = {"leakage_w": {"A=0": 1e-12, "A=1": 2e-12}, "arcs": arcs, "states": states,
              "sense": {"A/X": "positive_unate", "A/Y": "negative_unate"},
              "capacitance": {"A": {"rise_ff": 1.0, "fall_ff": 1.2}}}
     return {"corner": {"name": "tt_027C_0v30", "process": "tt", "vdd": 0.3, "temp": 27.0}, "history_ns": 400000.0,

@@ -6,7 +6,7 @@ import pytest
 
 from nudgebody.characterise import fixture, setup
 from nudgebody.characterise.cells import load
-from nudgebody.characterise.fixture import Edge, leakage_job, netlist, transition_job
+from nudgebody.characterise.fixture import RAMP_SHARE, Edge, leakage_job, measured_edge, netlist, transition_job
 from nudgebody.spice.session import Corner, Job, Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +100,17 @@ def test_ramp_points_leave_delay_and_slew(inverter, tmp_path, monkeypatch, slew_
     found = run(SLOW, inverter, tmp_path, "", [job, reference])
     assert found["coarse"]["delay_y"] == pytest.approx(found["fine"]["delay_y"], rel=0.01)
     assert found["coarse"]["slew_y"] == pytest.approx(found["fine"]["slew_y"], rel=0.03)
+
+
+@pytest.mark.parametrize("slew_ns", [25.0, 85000.0])
+def test_measured_edge_holds_h_after_the_opposite_edge(inverter, slew_ns):
+    """With after_ramp the opposite edge ends H before the measured one starts, so their 50 % points
+    are H and one ramp apart; without it the two starts are H apart."""
+    ramp = slew_ns / RAMP_SHARE * 1e-9
+    spaced = transition_job("spaced", [inverter], Edge(inverter, "A", 0, {}), FAST, slew_ns, {"Y": LOAD_FF}, 0.5,
+                            400000.0, 200, [], after_ramp=True)
+    plain = transition_job("plain", [inverter], Edge(inverter, "A", 0, {}), FAST, slew_ns, {"Y": LOAD_FF}, 0.5,
+                           400000.0, 200, [])
+    assert spaced.times["t2"] - (spaced.times["t1"] + ramp) == pytest.approx(400000.0 * 1e-9)
+    assert plain.times["t2"] - plain.times["t1"] == pytest.approx(400000.0 * 1e-9)
+    assert spaced.times["t2"] == pytest.approx(measured_edge(slew_ns, 400000.0, after_ramp=True))

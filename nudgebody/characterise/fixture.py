@@ -141,11 +141,20 @@ def switching_measures(cell, outputs, t2, ramp, vdd):
     return taken
 
 
+def measured_edge(slew_ns, history_ns, after_ramp=False):
+    """Start of the measured edge in s: one ramp after the opposite edge's start, and history_ns after
+    that start, or with after_ramp after its end."""
+    ramp = slew_ns / RAMP_SHARE * 1e-9
+    return ramp + history_ns * 1e-9 + (ramp if after_ramp else 0.0)
+
+
 def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff, history_ns,
-                   window_steps, measures, window_ns=None, step_ns=None):
-    """A job whose measured input edge follows one opposite edge by history_ns, and whose window after
-    that edge lasts window_ns (history_ns unless given). The time step is capped at step_ns, or else
-    at history_ns over window_steps.
+                   window_steps, measures, window_ns=None, step_ns=None, after_ramp=False, settled=False):
+    """A job whose measured input edge follows one opposite edge by history_ns, from start to start or
+    with after_ramp from the end of the opposite edge, and whose window after that edge lasts
+    window_ns (history_ns unless given). The time step is capped at step_ns, or else at history_ns
+    over window_steps. A settled job makes no opposite edge: it starts from the operating point of
+    the edge's before state, the state after an unbounded history, and the edge follows one ramp later.
 
     measures lists what to take: ("delay", output, output_rises), ("slew", output, output_rises),
     ("energy",) or ("charge",) over the window after the measured edge, ("switching", [(output,
@@ -160,12 +169,14 @@ def transition_job(name, cells, edge, corner, slew_ns, loads_ff, default_load_ff
     if window <= ramp:
         raise ValueError(f"job {name}: a window of {window * 1e9:g} ns is no longer than the {ramp * 1e9:g} ns ramp")
     t1 = ramp
-    t2 = t1 + history
+    t2 = ramp if settled else measured_edge(slew_ns, history_ns, after_ramp)
     stop = t2 + window
     cell = edge.cell
     drives = {}
     for pin in cell.inputs:
-        if pin == edge.pin:
+        if pin == edge.pin and settled:
+            drives[(cell.name, pin)] = [(0.0, edge.before)] + measured_ramp(t2, ramp, edge.before, edge.after)
+        elif pin == edge.pin:
             drives[(cell.name, pin)] = ([(0.0, edge.after), (t1, edge.after), (t1 + ramp, edge.before)]
                                         + measured_ramp(t2, ramp, edge.before, edge.after))
         else:

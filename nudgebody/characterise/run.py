@@ -9,7 +9,7 @@ from pathlib import Path
 from ..spice.session import Session
 from . import body, sequential, setup
 from .cells import NETLISTS, load
-from .fixture import END_SHARE, RAMP_SHARE, Edge, leakage_job, netlist, swing_keys, transition_job
+from .fixture import END_SHARE, Edge, leakage_job, measured_edge, netlist, swing_keys, transition_job
 
 
 @dataclass(frozen=True)
@@ -121,14 +121,15 @@ def _state_name(state):
     return ",".join(f"{pin}={value}" for pin, value in state.items())
 
 
-def characterise(root, corner, grid, history_ns, folder, names, options, netlists=NETLISTS, pins=None):
+def characterise(root, corner, grid, history_ns, folder, names, options, netlists=NETLISTS, pins=None,
+                 settled=False):
     """All figures of the named cells at one corner, or of the arcs and capacitances of the input
-    pins given; returns a JSON-ready dictionary."""
+    pins given; returns a JSON-ready dictionary. Settled, only the side-state tables of the
+    combinational cells, each edge from the operating point of its before state."""
     started = time.time()
     cells = [load(root, name, netlists) for name in names]
     logic = [cell for cell in cells if cell.outputs]
     vdd = corner.vdd
-    window = history_ns * 1e-9
     centre_slew = grid.slews_ns[setup.CENTRE[0]]
     default_load = setup.FIRST_LOAD_FF
     result = {"corner": asdict(corner), "history_ns": history_ns, "options": options, "netlists": str(netlists),
@@ -141,10 +142,14 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
         """Every output of the cell at the first point of its own index, the candidate's at load_ff."""
         return dict({o: index(cell, o)[0] for o in cell.outputs}, **{candidate.output: load_ff})
 
+    # The measured edge starts H after the opposite edge has ended, so that from 50 % to 50 % the two
+    # are H and one ramp apart, as in signoff's re-simulation. At the slowest SS slews the fastest side
+    # states of a GLBB cell moved by over 5 % between that spacing and H alone.
     def job(name, cell, candidate, slew, load_ff, measures, window_ns=None):
         step_ns = None if window_ns is None else window_ns / body.ENERGY_STEPS
         return transition_job(name, cells, _edge(cell, candidate), corner, slew, loads(cell, candidate, load_ff),
-                              default_load, history_ns, setup.WINDOW_STEPS, measures, window_ns, step_ns)
+                              default_load, history_ns, setup.WINDOW_STEPS, measures, window_ns, step_ns,
+                              after_ramp=True, settled=settled)
 
     def measures(cell, candidate):
         return [("delay", candidate.output, candidate.rises), ("slew", candidate.output, candidate.rises),
@@ -155,11 +160,39 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
         rising = [o for o, rises in _moved_outputs(cell, candidate) if rises]
         return load_energy(loads(cell, candidate, load_ff), rising, vdd, values)
 
+    def grid_jobs(cell, candidate, skipped=()):
+        """The candidate's jobs at every grid point but those skipped."""
+        return [job(f"g{i}{j}_{candidate.name}", cell, candidate, slew, load_ff, measures(cell, candidate))
+                for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(index(cell, candidate.output))
+                if (i, j) not in skipped]
+
+    def state_tables(cell, runs):
+        """The delay and slew tables of each candidate's side state, from its runs on the whole grid."""
+        tables = {}
+        for candidate, values in sorted(runs.items(), key=lambda item: item[0].name):
+            out = candidate.output.lower()
+            points = range(len(index(cell, candidate.output)))
+            tables[candidate.name] = {
+                "pin": candidate.pin, "output": candidate.output, "rises": candidate.rises,
+                "before": candidate.before, "side": [list(pair) for pair in candidate.side],
+                "delay_ns": [[values[f"g{i}{j}_{candidate.name}"][f"delay_{out}"] * 1e9 for j in points]
+                             for i in range(len(grid.slews_ns))],
+                "slew_ns": [[values[f"g{i}{j}_{candidate.name}"][f"slew_{out}"] * 1e9 for j in points]
+                            for i in range(len(grid.slews_ns))]}
+        return tables
+
     def edge_time(slew_ns):
-        return slew_ns / RAMP_SHARE * 1e-9 + window
+        return measured_edge(slew_ns, history_ns, after_ramp=True)
 
     with Session(folder, corner, netlist(cells, default_load), options) as session:
         for cell in logic:
+            if settled:
+                if cell.kind != "combinational":
+                    raise ValueError(f"{cell.name}: only a combinational cell has settled tables")
+                chosen = [c for c in candidates(cell) if pins is None or c.pin in pins]
+                runs = {c: session.run(grid_jobs(cell, c)) for c in sorted(chosen, key=lambda c: c.name)}
+                result["cells"][cell.name] = {"states": state_tables(cell, runs)}
+                continue
             if cell.kind != "combinational":
                 result["cells"][cell.name] = sequential.characterise_cell(session, cells, cell, corner, grid,
                                                                           history_ns)
@@ -217,35 +250,36 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                                                 "body_following_fc": (whole - switching) / vdd * 1e15}
                 entry["body"] = followed
 
-            # GRID: every winner of an arc runs on the rest of the grid, the corner's slews by its output's
-            # own load index, and each point keeps the slowest delay in the delay table and the slowest
-            # slew, which may be another side state's, in the transition table
+            # GRID: every candidate runs on the rest of the grid, the corner's slews by its output's own
+            # load index. Each side state keeps its own tables, the groups of the Liberty's when
+            # conditions, so that a min-delay check sees the fastest one that moves the output.
+            runs = {}
+            for candidate in sorted(options_found, key=lambda c: c.name):
+                runs[candidate] = session.run(grid_jobs(cell, candidate, grid.search_points()))
+                runs[candidate].update({f"g{i}{j}_{candidate.name}": found[f"g{i}{j}_{candidate.name}"]
+                                        for i, j in grid.search_points()})
+            entry["states"] = state_tables(cell, runs)
+
+            # SLOWEST: each point of an arc keeps the slowest delay of the winners of the search points,
+            # the slowest slew, which may be another side state's, and the energy of the first
             arcs = {}
             for key, chosen in sorted(winners.items()):
                 loads_ff = index(cell, key[1])
-                runs = {}
-                for candidate in sorted(chosen, key=lambda c: c.name):
-                    jobs = [job(f"g{i}{j}_{candidate.name}", cell, candidate, slew, load_ff,
-                                measures(cell, candidate))
-                            for i, slew in enumerate(grid.slews_ns) for j, load_ff in enumerate(loads_ff)
-                            if (i, j) not in grid.search_points()]
-                    runs[candidate] = session.run(jobs)
-                    runs[candidate].update({f"g{i}{j}_{candidate.name}": found[f"g{i}{j}_{candidate.name}"]
-                                            for i, j in grid.search_points()})
+                chosen_runs = {candidate: runs[candidate] for candidate in chosen}
                 delay, slew_table, energy, picked, picked_slew = [], [], [], [], []
                 out = key[1].lower()
                 for i in range(len(grid.slews_ns)):
                     rows = [[], [], [], [], []]
                     for j, load_ff in enumerate(loads_ff):
-                        candidate, slew_candidate = pick_point(runs, f"g{i}{j}", out)
-                        values = runs[candidate][f"g{i}{j}_{candidate.name}"]
+                        candidate, slew_candidate = pick_point(chosen_runs, f"g{i}{j}", out)
+                        values = chosen_runs[candidate][f"g{i}{j}_{candidate.name}"]
                         after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
                         settled = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
                         power = powers.get(candidate, settled)
                         energy_j = internal_energy(values, edge_time(grid.slews_ns[i]), power,
                                                    charged(cell, candidate, load_ff, values), vdd)
                         rows[0].append(values[f"delay_{out}"] * 1e9)
-                        rows[1].append(runs[slew_candidate][f"g{i}{j}_{slew_candidate.name}"][f"slew_{out}"] * 1e9)
+                        rows[1].append(chosen_runs[slew_candidate][f"g{i}{j}_{slew_candidate.name}"][f"slew_{out}"] * 1e9)
                         rows[2].append(energy_j * 1e15)
                         rows[3].append(candidate.name)
                         rows[4].append(slew_candidate.name)

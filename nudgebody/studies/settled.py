@@ -59,7 +59,7 @@ def delay_jobs(cell, candidate, corner, history_ns, points):
             held = history_ns if HISTORIES[history] is None else HISTORIES[history]
             jobs.append(transition_job(f"{label}_{history}", [cell], edge, corner, slew_ns, loads, first, held,
                                        setup.WINDOW_STEPS, [("delay", candidate.output, candidate.rises)],
-                                       window_ns=history_ns, step_ns=history_ns / setup.WINDOW_STEPS))
+                                       window_ns=history_ns, step_ns=history_ns / setup.WINDOW_STEPS, after_ramp=True))
     return jobs
 
 

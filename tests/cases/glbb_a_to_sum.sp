@@ -12,10 +12,10 @@
 
 vpwr vpwr 0 {vdd}
 
-* SUM rises in four states: A rising with B = CIN, after A fell H before, and A falling with B and
-* CIN apart, after A rose H before
-va a 0 pwl(0 {vdd} {ramp} {vdd} {2 * ramp} 0 {ramp + hist} 0 {2 * ramp + hist} {vdd})
-vna na 0 pwl(0 0 {ramp} 0 {2 * ramp} {vdd} {ramp + hist} {vdd} {2 * ramp + hist} 0)
+* SUM rises in four states: A rising with B = CIN, H after A has finished falling, and A falling
+* with B and CIN apart, H after A has finished rising
+va a 0 pwl(0 {vdd} {ramp} {vdd} {2 * ramp} 0 {2 * ramp + hist} 0 {3 * ramp + hist} {vdd})
+vna na 0 pwl(0 0 {ramp} 0 {2 * ramp} {vdd} {2 * ramp + hist} {vdd} {3 * ramp + hist} 0)
 vlow low 0 0
 vhigh high 0 {vdd}
 

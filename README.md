@@ -141,20 +141,29 @@ GDS. Each junction is a linear capacitor inside the cell, the kit's area and sid
 0.15 V of reverse bias times the kit's corner factor, so one netlist serves every corner. `signoff`
 signs both GLBB cells off on that annotated netlist (`extracted` in `signoff/nudgebody.toml`), so
 our tables and its re-simulation see the same circuit. The Liberty header names the cells so
-annotated. Every arc holds its inputs and outputs for the history H = 400 us before its
-edge (`step_ns` in `signoff/nudgebody.toml`), because a GLBB gate is slower shortly after its output
-last switched. The Verilog models carry `specify` delays read back from these files. The method,
-FO4, the choice of H and the run times are in `doc/characterisation.md`.
+annotated. Every arc holds its inputs and outputs for the history H = 400 us between the end of
+its opposite edge and the start of its own (`step_ns` in `signoff/nudgebody.toml`), because a GLBB
+gate is slower shortly after its output last switched. Each combinational arc has one timing group
+for each state of the other inputs that lets it move the output, under that state's `when`
+condition, so a min-delay check sees the fastest state and a max-delay check the slowest.
 
-| corner | FO4 (us) | slew grid (us) | transients | seconds in sessions |
-|---|---|---|---|---|
-| tt_027C_0v30 | 3.148 | 0.75 to 32 | 2770 | 1698 |
-| ss_027C_0v30 | 13.30 | 3.3 to 133, six points | 3107 | 1799 |
-| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 2688 | 1890 |
+A GLBB gate whose inputs have been held far longer than H is faster still. For min-delay checks
+`lib/nudgebody__CORNER_settled.lib` therefore holds the tables of `nb_fa_glbb_1` and
+`nb_aoi22_glbb_1` with every edge started from the operating point of its before state, and the
+block's timing reads it with `read_liberty -min`. `signoff` re-simulates every table of the three
+libraries after its own history and does not judge the settled ones (listed in `signoff/pending`).
+The Verilog models carry `specify` delays read back from the libraries, the slowest side state where
+an arc has several. The method, FO4, the choice of H and the run times are in
+`doc/characterisation.md`.
 
-The 39 sessions of this landing's run took 908 s of wall time on six cores
-(`python -m nudgebody.characterise` pinned with `taskset -c 0-5`, with other runs sharing the
-machine).
+| corner | FO4 (us) | slew grid (us) | transients | seconds in sessions | settled transients, seconds |
+|---|---|---|---|---|---|
+| tt_027C_0v30 | 3.148 | 0.75 to 32 | 4235 | 786 | 1500, 100 |
+| ss_027C_0v30 | 13.30 | 3.3 to 133, six points | 4994 | 872 | 1800, 118 |
+| tt_027C_0v50 | 0.173 | 0.043 to 1.75 | 4234 | 930 | 1500, 110 |
+
+The 48 sessions of the side-state landing's run took about ten minutes of wall time on eight cores
+(`python -m nudgebody.characterise` pinned with `taskset -c 0-7`, with nothing else running).
 
 Each output has its own load index in `lib/grid.toml`, shared by the three corners, and its
 `max_capacitance` is the top of it: 120 fF for `nb_buf_8` X and `nb_inv_4` Y, which drive the

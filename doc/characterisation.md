@@ -25,8 +25,8 @@ and its voltage named, so that a diverged solution is never taken for a result.
 | delay | 50 % of the input to 50 % of the output |
 | slew | 20 % to 80 % of the output, the Liberty's thresholds |
 | input edge | a straight ramp whose 20 to 80 % time is the table's slew, given as 51 points that are breakpoints of the transient |
-| history | the input makes the opposite edge H before the measured one, so the output last switched H before it |
-| side state | every side state that moves the output is simulated at five grid points (centre and corners); the slowest delay's and the slowest slew's side states of every point run on the rest of the grid, reusing the search runs, and each point keeps the slowest delay in the delay table and the slowest slew in the transition table, which may come from another side state |
+| history | the input makes the opposite edge with the same ramp and holds its level for H from the end of that edge to the start of the measured one, so that the two edges are H and one ramp apart at 50 %, as in `signoff`'s re-simulation |
+| side state | every side state that moves the output runs on the whole grid and has a timing group of its own in the Liberty, under a `when` condition where the arc has more than one, so that a min-delay check sees the fastest state and a max-delay check the slowest; the internal energy at each grid point is that of the slowest delay among the side states that were slowest in delay or slew at one of five search points (the centre and the corners) |
 | leakage | DC operating point for every input state, VPWR current times VDD |
 | internal energy | supply energy from the edge to the end of the switching (the input ramp over and every output that moves within 5 % of the supply of its new rail), less the energy that the supply has put on the load of every output that rises by then (C VDD times the swing that the output has made) and the leakage over the same time: the settled leakage of the new state, or for a GLBB cell its current at the end of a window of five body time constants (below) |
 | pin capacitance | charge from the input source over H, divided by VDD, for a rising and a falling edge with the other inputs low |
@@ -255,6 +255,38 @@ for this reason. Since the sizing landing the slowest SS delay on the grid was 1
 (`nb_latch_1` D to Q rising at 133 us and 60 fF, below), and three times that is 393 us, inside H.
 The block's clock period must be at least H.
 
+## Settled library
+
+The table above shows the other side of H: a GLBB gate whose inputs have held for milliseconds is
+faster than its table. A hold check needs that faster delay, because the inputs of a block can stay
+unchanged for many cycles. The characteriser therefore runs `nb_fa_glbb_1` and `nb_aoi22_glbb_1`
+once more at every corner, in every side state on the whole grid, with each edge started from the
+DC operating point of its before state, which is the state after an unbounded history. Those tables
+make `lib/nudgebody__CORNER_settled.lib`, which repeats every other figure of the library after H,
+and which OpenSTA reads with `read_liberty -min` for the min-delay side of every check.
+
+- At 5 us and 5 fF at tt_027C_0v30, CIN falling to COUT with A high and B low takes 5691.6 ns from
+  the operating point against 6096.0 ns after H. A deck written by hand that holds the before state
+  for 20 ms gives 5688.4 ns (`tests/test_liberty_by_hand.py`, on this landing).
+- The settled bodies shift the input level at which the output switches by about 11 mV at TT 0.3 V
+  and 18 mV at SS, which moves a delay by a time that grows with the input ramp. At the slowest slew
+  and least load some `nb_aoi22_glbb_1` delays are therefore negative at tt_027C_0v30 (the output
+  crosses 50 % before the input does), and the settled library keeps them so. The study of that
+  effect is in the block timing note, section GLBB early derate.
+- At 0.5 V the body nets settle within H, and the two libraries differ by 0.5 % at most.
+
+Settled delay over the delay after H, over every side state and grid point of the two libraries of
+this landing:
+
+| corner | `nb_fa_glbb_1` | `nb_aoi22_glbb_1` |
+|---|---|---|
+| tt_027C_0v30 | 0.777 to 0.965 | 0.044 to 0.979, and 13 of 600 entries negative |
+| ss_027C_0v30 | 0.785 to 0.924 | 0.536 to 0.950 |
+| tt_027C_0v50 | 0.999 to 1.001 | 0.995 to 1.005 |
+
+`signoff` re-simulates every table of a library in its configuration after its own history, so the
+settled libraries are not in it, and the row `views:settled_library` of `signoff/pending` says so.
+
 ## Well junctions
 
 `signoff extract` gives a GLBB body net only its MOS junctions and wiring. `nudgebody.junctions`
@@ -318,9 +350,9 @@ the capacitors leave out moves no delay that the 5 % of `arcs` could see. At 0.5
 have settled long before the end of H, and the junctions move the delays by 1.2 % at most.
 
 `tests/test_liberty_by_hand.py` runs a deck written by hand in `tests/cases/` for A to SUM rising at
-5 us and 5 fF on the annotated netlist, in all four side states in which SUM rises, against our
-table within 5 %, so that a swapped table or edge is still caught now that `signoff` and our runs
-share the netlist. On the sizing landing it gave 8.740 us against 8.742 us in the table, from A
+5 us and 5 fF on the annotated netlist, in all four side states in which SUM rises, each against the
+table of its own `when` group within 5 %, so that a swapped table, edge or condition is still caught
+now that `signoff` and our runs share the netlist. On the sizing landing it gave 8.740 us against 8.742 us in the table, from A
 falling with B low and CIN high.
 
 Until this landing `signoff` re-simulated Magic's netlist, without the junctions, and 60 GLBB items
@@ -416,20 +448,21 @@ higher than the cell's leakage at the time. The kit's own `sky130_fd_sc_hd__tt_0
 
 ## Runs
 
-The characterisation of this landing (`python -m nudgebody.characterise` pinned to six cores, 39
-sessions of eleven cells at three corners, the six-leg adder in a session for each input pin, with
-other runs sharing the machine) took 908 s of wall time:
+The characterisation of the side-state landing (`python -m nudgebody.characterise` pinned to eight
+cores with nothing else running, 42 sessions of twelve cells at three corners, the six-leg adder in a
+session for each input pin, and six settled sessions of the GLBB cells) took about ten minutes of wall
+time:
 
-| corner | transients | seconds in sessions | of which `nb_fa_glbb_1`, `nb_aoi22_glbb_1` |
-|---|---|---|---|
-| tt_027C_0v30 | 2770 | 1698 | 243, 50 |
-| ss_027C_0v30 | 3107 | 1799 | 239, 50 |
-| tt_027C_0v50 | 2688 | 1890 | 291, 49 |
+| corner | transients | seconds in sessions | of which `nb_fa_glbb_1`, `nb_aoi22_glbb_1` | settled transients, seconds |
+|---|---|---|---|---|
+| tt_027C_0v30 | 4235 | 786 | 121, 25 | 1500, 100 |
+| ss_027C_0v30 | 4994 | 872 | 136, 29 | 1800, 118 |
+| tt_027C_0v50 | 4234 | 930 | 153, 28 | 1500, 110 |
 
-The six-leg adder took 1270 to 1412 s of each corner's sessions. The body runs of the GLBB cells
-(time constants and one window run for each winning side state) add 14 to 24 runs a cell and
-corner. On the row cells' landing, with a CI run sharing eight cores, the 33 sessions took 246 s
-of wall time.
+Every side state runs on the whole grid, which takes 53 to 61 % more transients than the 2688 to
+3107 a corner of the run before, which ran only the slowest side states of the search points on it. The six-leg adder took 521 to 609 s of each corner's sessions for 906 to 1086
+transients. The body runs of the GLBB cells (time constants and one window run for each winning side
+state) add 14 to 24 runs a cell and corner.
 
 Until the read select's landing every corner ran in one session whose fixture held every cell,
 and that landing's run took 1342 to 2024 s a corner for 2342 to 2382 transients. A transient
