@@ -23,6 +23,8 @@ LONGEST_FO4 = 160
 # doc/timing.md). The adder's figure is taken for nb_aoi22_glbb_1 too, which was not measured.
 GLBB_DERATE = {"tt_027C_0v30": 2.925, "ss_027C_0v30": 1.199, "tt_027C_0v50": 1.540}
 GLBB_CELLS = ("nb_fa_glbb_1", "nb_aoi22_glbb_1")
+# bits of the operand x, each timed from its port to the D of its master latch
+OPERAND_BITS = 16
 # The block's inputs are taken as driven by the library's strongest buffer, so that no port pin
 # has the ideal zero slew that lies under every slew index
 PORT_DRIVER = ("nb_buf_8", "X")
@@ -51,6 +53,11 @@ def liberty_path(corner, root=ROOT):
     return root / "lib" / f"nudgebody__{corner}.lib"
 
 
+def settled_path(corner, root=ROOT):
+    """The GLBB cells' tables after an unbounded history, which min-delay checks read."""
+    return root / "lib" / f"nudgebody__{corner}_settled.lib"
+
+
 # INPUT CHECKS
 def check_netlist(path, top=TOP):
     if not path.is_file():
@@ -69,11 +76,12 @@ def check_spef(path):
         raise TimingError(f"{path}: SPEF holds no *D_NET")
 
 
-def check_liberty(path, corner):
+def check_liberty(path, corner, suffix=""):
     if not path.is_file():
         raise TimingError(f"{path}: Liberty of {corner} is missing")
-    if not re.search(rf"^\s*library\s*\(\s*\"?nudgebody__{corner}\"?\s*\)", path.read_text(errors="replace"), re.M):
-        raise TimingError(f"{path}: no library nudgebody__{corner}")
+    name = f"nudgebody__{corner}{suffix}"
+    if not re.search(rf"^\s*library\s*\(\s*\"?{name}\"?\s*\)", path.read_text(errors="replace"), re.M):
+        raise TimingError(f"{path}: no library {name}")
 
 
 def read_grid(path=GRID):
@@ -128,6 +136,7 @@ proc stop {file message} {
 }
 
 if {[catch {read_liberty {%(liberty)s}} message]} { stop {%(liberty)s} $message }
+if {[catch {read_liberty -min {%(settled)s}} message]} { stop {%(settled)s} $message }
 if {[catch {read_verilog {%(netlist)s}} message]} { stop {%(netlist)s} $message }
 if {[catch {link_design %(top)s} message]} { stop {%(netlist)s} $message }
 if {[catch {read_spef {%(spef)s}} message]} { stop {%(spef)s} $message }
@@ -219,6 +228,15 @@ foreach pair $pairs {
     puts $report "gates [get_full_name $stop] $opens $closes"
 }
 
+# OPERAND TO MASTER ROW
+for {set bit 0} {$bit < %(bits)s} {incr bit} {
+    set master [get_cells -quiet "master\\\[$bit\\\]\$_DLATCH_P_"]
+    if {$master == ""} { puts $report "operand $bit none"; continue }
+    set path [find_timing_paths -path_delay min -from [get_ports "x\[$bit\]"] -to [get_pins -of_objects $master -filter "lib_pin_name == D"]]
+    if {[llength $path] != 1} { puts $report "operand $bit none"; continue }
+    puts $report "operand $bit [get_property $path slack]"
+}
+
 # SLEWS AND LOADS
 set scene [sta::cmd_scene]
 foreach instance [get_cells *] {
@@ -269,6 +287,7 @@ class Report:
     checks: list = field(default_factory=list)
     borrows: dict = field(default_factory=dict)     # endpoint: (max borrow, actual borrow)
     gates: dict = field(default_factory=dict)       # hold endpoint: (start GATE opens, end GATE closes)
+    operands: dict = field(default_factory=dict)    # bit: hold slack from x[bit] to its master latch's D
     slews: list = field(default_factory=list)       # (pin, cell, port, driver, [max rise, max fall], [min rise, min fall])
     loads: list = field(default_factory=list)       # (pin, cell, port, fF)
 
@@ -288,7 +307,8 @@ def parse_report(path):
         raise TimingError(f"{path}:1: no corner line")
     if lines[-1] != "end":
         raise TimingError(f"{path}: report ends without its end line")
-    shapes = {"corner": 4, "unannotated": 3, "check": 7, "borrow": 4, "gates": 4, "slew": 9, "load": 5, "end": 1}
+    shapes = {"corner": 4, "unannotated": 3, "check": 7, "borrow": 4, "gates": 4, "operand": 3, "slew": 9, "load": 5,
+              "end": 1}
     report = None
     for count, line in enumerate(lines, 1):
         words = line.split()
@@ -309,6 +329,10 @@ def parse_report(path):
             report.borrows[words[1]] = (number(words[2], path, count), number(words[3], path, count))
         elif tag == "gates":
             report.gates[words[1]] = (number(words[2], path, count), number(words[3], path, count))
+        elif tag == "operand":
+            if words[2] == "none":
+                raise TimingError(f"{path}:{count}: no hold path from x[{words[1]}] to the D of master[{words[1]}]")
+            report.operands[int(number(words[1], path, count))] = number(words[2], path, count)
         elif tag == "slew":
             values = [number(word, path, count) for word in words[5:]]
             report.slews.append((words[1], words[2], words[3], words[4], values[:2], values[2:]))
@@ -343,6 +367,7 @@ class Summary:
     hold: Check
     race: Check
     overlap: float        # word GATE closing less master GATE opening on the race path
+    operand: tuple        # (bit, ns) least hold slack from an operand port to its master latch
 
 
 def closing_margin(check, borrows):
@@ -364,6 +389,8 @@ def summarise(report, path):
         raise TimingError(f"{path}: the report holds no {'setup' if not setups else 'hold'} check")
     if not races:
         raise TimingError(f"{path}: no hold check from the master row to a word latch")
+    if sorted(report.operands) != list(range(OPERAND_BITS)):
+        raise TimingError(f"{path}: the report holds no operand hold path for every bit of x")
 
     margins = [(check.end, closing_margin(check, report.borrows)) for check in setups]
     race = least(races, lambda check: check.slack)
@@ -372,7 +399,7 @@ def summarise(report, path):
     opens, closes = report.gates[race.end]
     return Summary(report.corner, report.period, report.derate, least(setups, lambda check: check.slack),
                    least(margins, lambda item: item[1]), least(holds, lambda check: check.slack), race,
-                   closes - opens)
+                   closes - opens, least(sorted(report.operands.items()), lambda item: item[1]))
 
 
 def setup_met(summary):
@@ -380,7 +407,7 @@ def setup_met(summary):
 
 
 def hold_met(summary):
-    return summary.hold.slack >= 0 and summary.race.slack >= 0
+    return summary.hold.slack >= 0 and summary.race.slack >= 0 and summary.operand[1] >= 0
 
 
 def grid_misses(report, slew_index, load_index):
@@ -428,9 +455,11 @@ def sta(script, report):
 
 def run_sta(corner, period, derate=None, results=RESULTS, work=WORK, root=ROOT):
     netlist, spef, liberty = netlist_path(results), spef_path(results), liberty_path(corner, root)
+    settled = settled_path(corner, root)
     check_netlist(netlist)
     check_spef(spef)
     check_liberty(liberty, corner)
+    check_liberty(settled, corner, "_settled")
     if derate is None and corner not in GLBB_DERATE:
         raise TimingError(f"no GLBB derate is set for {corner}")
     derate = GLBB_DERATE[corner] if derate is None else derate
@@ -441,9 +470,9 @@ def run_sta(corner, period, derate=None, results=RESULTS, work=WORK, root=ROOT):
     report = folder / "report.txt"
     (folder / f"{TOP}.sdc").write_text(sdc(period, derate))
     (folder / "run.tcl").write_text(SCRIPT % {
-        "liberty": liberty, "netlist": netlist, "spef": spef, "sdc": folder / f"{TOP}.sdc", "top": TOP,
+        "liberty": liberty, "settled": settled, "netlist": netlist, "spef": spef, "sdc": folder / f"{TOP}.sdc", "top": TOP,
         "report": report, "corner": corner, "period": f"{period:g}", "derate": f"{derate:g}",
-        "driver": " ".join(PORT_DRIVER)})
+        "driver": " ".join(PORT_DRIVER), "bits": OPERAND_BITS})
     sta(folder / "run.tcl", report)
     try:
         parsed = parse_report(report)
@@ -476,13 +505,15 @@ def listed(row, pending=PENDING):
 
 def print_tables(summaries, misses):
     print("| corner | period (ns) | GLBB derate | setup slack (ns) | margin to the closing edge (ns) | "
-          "hold slack (ns) | race hold slack (ns) | word closes after master opens (ns) |")
-    print("|---|---|---|---|---|---|---|---|")
+          "hold slack (ns) | race hold slack (ns) | word closes after master opens (ns) | "
+          "least x to master hold slack (ns) |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for summary in summaries:
         print(f"| {summary.corner} | {summary.period:g} ({summary.period / FO4_NS[summary.corner]:g} FO4) | "
               f"{summary.derate:g} | {summary.setup.slack:.1f} at {summary.setup.end} | "
               f"{summary.closing[1]:.1f} at {summary.closing[0]} | {summary.hold.slack:.1f} at {summary.hold.end} | "
-              f"{summary.race.slack:.1f}, {summary.race.start} to {summary.race.end} | {summary.overlap:.1f} |")
+              f"{summary.race.slack:.1f}, {summary.race.start} to {summary.race.end} | {summary.overlap:.1f} | "
+              f"{summary.operand[1]:.1f}, x[{summary.operand[0]}] |")
     print()
     for corner, found in misses.items():
         print(f"grid {corner}: {len(found)} pins outside the index")

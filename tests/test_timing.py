@@ -104,8 +104,31 @@ def check(kind, slack, end, start="s", start_gate="-", end_gate="-"):
     return Check(kind, slack, start, end, start_gate, end_gate)
 
 
-def report_of(checks, borrows=None, gates=None):
-    return Report(CORNER, 256320, 1, checks=checks, borrows=borrows or {}, gates=gates or {"w1/D": (10, 15), "w2/D": (10, 12)})
+def report_of(checks, borrows=None, gates=None, operands=None):
+    return Report(CORNER, 256320, 1, checks=checks, borrows=borrows or {}, gates=gates or {"w1/D": (10, 15), "w2/D": (10, 12)},
+                  operands=operands or {bit: 1000.0 + bit for bit in range(timing.OPERAND_BITS)})
+
+
+RACES = [check("hold", 30, "w1/D", "m1/Q", "nb_inv_4", "nb_buf_8"), check("setup", 500, "o1")]
+
+
+@pytest.mark.parametrize("first, last, least", [(-0.5, 20.0, (0, -0.5)), (20.0, -0.5, (15, -0.5))])
+def test_least_operand_slack_in_both_orders(first, last, least):
+    operands = {**{bit: 100.0 for bit in range(timing.OPERAND_BITS)}, 0: first, 15: last}
+    summary = timing.summarise(report_of(RACES, operands=operands), "report")
+    assert summary.operand == least
+    assert not timing.hold_met(summary)
+
+
+def test_operand_slack_just_over_zero_meets_hold():
+    operands = {bit: 0.1 for bit in range(timing.OPERAND_BITS)}
+    assert timing.hold_met(timing.summarise(report_of(RACES, operands=operands), "report"))
+
+
+def test_missing_operand_bit_fails():
+    operands = {bit: 100.0 for bit in range(timing.OPERAND_BITS - 1)}
+    with pytest.raises(TimingError, match="no operand hold path for every bit"):
+        timing.summarise(report_of(RACES, operands=operands), "report")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -145,6 +168,7 @@ def test_negative_margin_fails_setup():
 REPORT = """corner tt_027C_0v30 256320 1
 check setup 10.5 a/Q b/D nb_buf_8 nb_inv_4
 borrow b/D 100 0
+operand 3 -12.5
 load u1/Y nb_inv_1 Y 4.5
 end
 """
@@ -155,11 +179,14 @@ def test_report_parses(tmp_path):
     path.write_text(REPORT)
     report = timing.parse_report(path)
     assert report.checks[0].slack == 10.5 and report.borrows["b/D"] == (100, 0) and report.loads[0][3] == 4.5
+    assert report.operands == {3: -12.5}
 
 
 @pytest.mark.parametrize("text, message", [
     (REPORT.replace("10.5", "ten"), r"report.txt:2: 'ten' is not a number"),
-    (REPORT.replace("load u1/Y", "lode u1/Y"), r"report.txt:4: cannot parse"),
+    (REPORT.replace("load u1/Y", "lode u1/Y"), r"report.txt:5: cannot parse"),
+    (REPORT.replace("operand 3 -12.5", "operand 3 none"), r"report.txt:4: no hold path from x\[3\]"),
+    (REPORT.replace("operand 3 -12.5", "operand 3"), r"report.txt:4: cannot parse"),
     (REPORT.replace("borrow b/D 100 0", "borrow b/D unread unread"), r"report.txt:3: OpenSTA gave no time borrowing"),
     (REPORT.replace("end\n", ""), r"report.txt: report ends without its end line"),
     ("", r"report.txt:1: no corner line"),
@@ -214,12 +241,30 @@ def test_missing_liberty_fails(results, tmp_path):
         timing.run_sta("nokit", 1000, results=results, work=tmp_path / "work")
 
 
-def test_garbled_liberty_fails(results, tmp_path):
-    lib = tmp_path / "lib" / f"nudgebody__{CORNER}.lib"
-    lib.parent.mkdir()
-    text = (ROOT / "lib" / lib.name).read_text()
+@pytest.mark.parametrize("name", [f"nudgebody__{CORNER}.lib", f"nudgebody__{CORNER}_settled.lib"])
+def test_garbled_liberty_fails(results, tmp_path, name):
+    (tmp_path / "lib").mkdir()
+    for library in (timing.liberty_path(CORNER), timing.settled_path(CORNER)):
+        shutil.copy(library, tmp_path / "lib")
+    lib = tmp_path / "lib" / name
+    text = lib.read_text()
     lib.write_text(text[:len(text) // 2])
-    with pytest.raises(TimingError, match=rf"nudgebody__{CORNER}.lib: OpenSTA cannot read it"):
+    with pytest.raises(TimingError, match=rf"{name}: OpenSTA cannot read it"):
+        timing.run_sta(CORNER, 1000, results=results, work=tmp_path / "work", root=tmp_path)
+
+
+def test_missing_settled_liberty_fails(results, tmp_path):
+    (tmp_path / "lib").mkdir()
+    shutil.copy(timing.liberty_path(CORNER), tmp_path / "lib")
+    with pytest.raises(TimingError, match=rf"nudgebody__{CORNER}_settled.lib: Liberty of {CORNER} is missing"):
+        timing.run_sta(CORNER, 1000, results=results, work=tmp_path / "work", root=tmp_path)
+
+
+def test_settled_liberty_of_another_corner_fails(results, tmp_path):
+    (tmp_path / "lib").mkdir()
+    shutil.copy(timing.liberty_path(CORNER), tmp_path / "lib")
+    shutil.copy(timing.settled_path("tt_027C_0v50"), timing.settled_path(CORNER, tmp_path))
+    with pytest.raises(TimingError, match=rf"no library nudgebody__{CORNER}_settled"):
         timing.run_sta(CORNER, 1000, results=results, work=tmp_path / "work", root=tmp_path)
 
 

@@ -159,6 +159,7 @@ def run_sta(corner, queries, folder, results=timing.RESULTS, root=ROOT):
         timing.check_netlist(netlist)
         timing.check_spef(spef)
         timing.check_liberty(liberty, corner)
+        timing.check_liberty(timing.settled_path(corner, root), corner, "_settled")
     except timing.TimingError as error:
         raise AgreementError(str(error)) from None
     folder.mkdir(parents=True, exist_ok=True)
@@ -168,8 +169,8 @@ def run_sta(corner, queries, folder, results=timing.RESULTS, root=ROOT):
     words = " ".join("{" + " ".join([name, first, start, tcl_word(" ".join(through)), start_edge, pin, last, end])
                      + "}" for name, first, start, through, start_edge, pin, last, end in queries)
     (folder / "sta.tcl").write_text(STA_SCRIPT % {
-        "liberty": liberty, "netlist": netlist, "spef": spef, "sdc": folder / "acc16.sdc", "top": timing.TOP,
-        "report": report, "queries": words})
+        "liberty": liberty, "settled": timing.settled_path(corner, root), "netlist": netlist, "spef": spef,
+        "sdc": folder / "acc16.sdc", "top": timing.TOP, "report": report, "queries": words})
     try:
         timing.sta(folder / "sta.tcl", report)
     except timing.TimingError as error:
