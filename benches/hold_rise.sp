@@ -10,8 +10,8 @@
 .param tend = {tjudge + fo4}
 
 * The operating point is the settled state of every input, the longest history that the adder can
-* have, and every input is then held for H more before the edge. After a history of exactly H, as in
-* the Liberty, the sum comes later (Block timing, section Hold race at the rising clk edge).
+* have and its fastest, and every input is then held for H more before the edge. After a history of
+* exactly H, as in the Liberty, the sum comes later (characterisation note, section Settled library).
 vpwr vpwr 0 {vdd}
 vclk port 0 pwl(0 0 {tedge} 0 {tedge + edge} {vdd})
 
@@ -24,29 +24,33 @@ xclock_gate clk 0 gated_clock vpwr 0 vpwr 0 nb_icg_1
 
 * Wire from the D_NET totals of build/block/results/6_final.spef, and the pins left out of the deck
 * as their Liberty capacitances in lib/nudgebody__tt_027C_0v30.lib
-cclk clk 0 {12.4183f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
-cclk_n clk_n 0 {41.7072f + 8 * 4.91487f}      $ clk_n, eight more master GATEs
-cgated_clock gated_clock 0 {2.77341f + 5.2045f}  $ gated_clock[0], clock_driver A
+cclk clk 0 {15.4593f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
+cclk_n clk_n 0 {44.3852f + 8 * 4.91487f}      $ clk_n, eight more master GATEs
+cgated_clock gated_clock 0 {2.9175f + 5.20733f}  $ gated_clock[0], clock_driver A
 
 * BIT 15
-* The operand and the carry-in are held, and x[15] has its own port driver. Every net takes the
-* figures of bit 15 in the SPEF.
+* The operand and the carry-in are held, and x[15] has its own port driver. The GLBB adder takes
+* x[15] through the two hold delays of its slice. Every net takes the figures of bit 15 in the SPEF.
 .subckt bit15 clk_n sum q vpwr operand=0 carry=0 before=0
 vx port 0 pwl(0 {before * vdd} {tedge} {before * vdd} {tedge + edge} {(1 - before) * vdd})
 va a 0 {operand * vdd}
 vcin cin 0 {carry * vdd}
 xport port x vpwr 0 vpwr 0 nb_buf_8
-xadder_glbb a x cin cout sum vpwr 0 nb_fa_glbb_1
+xhold_delay_first x late_n vpwr 0 vpwr 0 nb_inv_1
+xhold_delay_second late_n late vpwr 0 vpwr 0 nb_inv_1
+xadder_glbb a late cin cout sum vpwr 0 nb_fa_glbb_1
 xadder_unit a x cin cout_unit sum_unit vpwr 0 vpwr 0 nb_fa_zbb_1
 xtwin_b_driver x twin_b vpwr 0 vpwr 0 nb_buf_8
 xmaster sum clk_n q vpwr 0 vpwr 0 nb_latch_1
-cx x 0 6.57858f                               $ x[15]
-csum sum 0 10.235f                            $ sum[15]
-ccout cout 0 3.73803f                         $ cout
-csum_unit sum_unit 0 2.10709f                 $ sum_unit[15]
-ccout_unit cout_unit 0 1.98837f               $ cout_unit
-ctwin_b twin_b 0 {0.670361f + 67.4275f}       $ slices[15].twin_b, adder_zbb B
-cq q 0 {14.7476f + 8 * 2.54748f}              $ master[15], eight word D pins
+cx x 0 3.7666f                                $ x[15]
+clate_n late_n 0 0.2937f                      $ slices[15].late_n
+clate late 0 2.8774f                          $ slices[15].late
+csum sum 0 11.4408f                           $ sum[15]
+ccout cout 0 3.9379f                          $ cout
+csum_unit sum_unit 0 1.6285f                  $ sum_unit[15]
+ccout_unit cout_unit 0 1.7032f                $ cout_unit
+ctwin_b twin_b 0 {0.4663f + 67.5207f}         $ slices[15].twin_b, adder_zbb B
+cq q 0 {16.9024f + 8 * 2.54748f}              $ master[15], eight word D pins
 .ends
 
 * CASES

@@ -383,6 +383,12 @@ plan's rows 3.1 to 3.5, here 29 to 33):
        as in the RTL); setup and hold on the final database (``make timing``, run by CI) are met
        at every corner with the measured GLBB derates, at tt_027C_0v30 only at 120 FO4; the race
        under mismatch is pending ``nudgebody:spec:hold_race_margin``
+   * - 34
+     - OpenSTA met hold from ``x[15]`` to ``master[15]`` on slowest-state tables, while the settled
+       GLBB sum beat clk_n at 0.3 V.
+     - high
+     - A ``when`` group per side state, a settled min library, two ``nb_inv_1`` on each ``x``.
+     - ``hold_rise`` rows; ``make timing``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

@@ -126,13 +126,13 @@ def test_results_without_side_states_fail(tmp_path):
         liberty.write(tmp_path, result, [], tmp_path / "out.lib", ["nb_xor"], "netlists")
 
 
-def test_timer_takes_the_fastest_state_for_min_and_the_slowest_for_max(tmp_path):
-    """OpenSTA on a one-gate netlist: Y rises 100 ns after A rises with B low and 400 ns after A falls
-    with B high (the first entries of those groups), so the earliest Y rise is 100 and the latest 400."""
-    path = _write(tmp_path)
+def _arrivals(tmp_path, libraries):
+    """Earliest and latest arrival of a rising Y from port a through one nb_xor in OpenSTA, with
+    libraries [(flag, path)] read in that order."""
     (tmp_path / "top.v").write_text("module top (input a, input b, output y);\n"
                                     "    nb_xor gate (.A(a), .B(b), .Y(y));\nendmodule\n")
-    (tmp_path / "run.tcl").write_text(f"""read_liberty {path}
+    reads = "\n".join(f"read_liberty {flag} {path}".replace("  ", " ") for flag, path in libraries)
+    (tmp_path / "run.tcl").write_text(f"""{reads}
 read_verilog {tmp_path / 'top.v'}
 link_design top
 create_clock -name clk -period 10000
@@ -144,9 +144,14 @@ report_checks -path_delay min -from [get_ports a] -rise_to [get_ports y] -digits
 report_checks -path_delay max -from [get_ports a] -rise_to [get_ports y] -digits 1
 """)
     run = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "run.tcl")], capture_output=True, text=True)
-    arrivals = [float(v) for v in re.findall(r"^\s*([0-9.]+)\s+data arrival time", run.stdout, re.M)]
-    assert arrivals == [100.0, 400.0], run.stdout + run.stderr
-    assert "Warning" not in run.stdout + run.stderr
+    assert "Warning" not in run.stdout + run.stderr, run.stdout + run.stderr
+    return [float(v) for v in re.findall(r"^\s*([0-9.]+)\s+data arrival time", run.stdout, re.M)]
+
+
+def test_timer_takes_the_fastest_state_for_min_and_the_slowest_for_max(tmp_path):
+    """OpenSTA on a one-gate netlist: Y rises 100 ns after A rises with B low and 400 ns after A falls
+    with B high (the first entries of those groups), so the earliest Y rise is 100 and the latest 400."""
+    assert _arrivals(tmp_path, [("", _write(tmp_path))]) == [100.0, 400.0]
 
 
 # SETTLED LIBRARY
@@ -176,24 +181,7 @@ def test_timer_reads_the_settled_library_for_min_delays_only(tmp_path):
     arrival takes the settled table, the latest keeps 400 ns from the library after H."""
     path = _write(tmp_path)
     settled = _write_settled(tmp_path, {key: value / 2 for key, value in BASES.items()})
-    (tmp_path / "top.v").write_text("module top (input a, input b, output y);\n"
-                                    "    nb_xor gate (.A(a), .B(b), .Y(y));\nendmodule\n")
-    (tmp_path / "run.tcl").write_text(f"""read_liberty {path}
-read_liberty -min {settled}
-read_verilog {tmp_path / 'top.v'}
-link_design top
-create_clock -name clk -period 10000
-set_input_delay 0 -clock clk [get_ports a]
-set_output_delay 0 -clock clk [all_outputs]
-set_input_transition 1 [all_inputs]
-set_load 0.5 [get_ports y]
-report_checks -path_delay min -from [get_ports a] -rise_to [get_ports y] -digits 1
-report_checks -path_delay max -from [get_ports a] -rise_to [get_ports y] -digits 1
-""")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "run.tcl")], capture_output=True, text=True)
-    arrivals = [float(v) for v in re.findall(r"^\s*([0-9.]+)\s+data arrival time", run.stdout, re.M)]
-    assert arrivals == [50.0, 400.0], run.stdout + run.stderr
-    assert "Warning" not in run.stdout + run.stderr
+    assert _arrivals(tmp_path, [("", path), ("-min", settled)]) == [50.0, 400.0]
 
 
 def test_settled_results_without_tables_fail():

@@ -82,6 +82,8 @@ module acc16 (
             wire       operand;
             wire       twin_a;
             wire       twin_b;
+            wire       late_n;
+            wire       late;
 
             for (p = 0; p < 4; p = p + 1) begin : pairs
                 nb_aoi22_glbb_1 read_select_gate (
@@ -96,8 +98,13 @@ module acc16 (
             nb_nor2_1 merge (.A(half[0]), .B(half[1]), .Y(operand_n));
             nb_inv_1 polarity (.A(operand_n), .Y(operand));
 
+            // The GLBB adder takes x through two inverters, so that a new x, which changes at the
+            // rising clk edge, reaches the master row only after clk_n has closed it
+            nb_inv_1 hold_delay_first (.A(x[i]), .Y(late_n));
+            nb_inv_1 hold_delay_second (.A(late_n), .Y(late));
+
             nb_fa_glbb_1 adder_glbb (
-                .A(operand), .B(x[i]), .CIN(carry_glbb[i]),
+                .A(operand), .B(late), .CIN(carry_glbb[i]),
                 .COUT(carry_glbb[i + 1]), .SUM(sum[i])
             );
 

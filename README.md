@@ -36,9 +36,7 @@ The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
 `signoff run` ended in `SIGNOFF PASS` in the CI runs of the block's landing. Since the hold race
 bench came with the timing study it ends in `SIGNOFF OPEN`, because one of the ten mismatch samples
 of the race margin at tt_027C_0v30 is below zero, and that row is listed in `signoff/pending`
-(Block timing, section Hold race). The race at the rising clk edge loses the master's value at both
-0.3 V corners, and its two rows are listed there too (Block timing, section Hold race at the rising
-clk edge). Only `SIGNOFF PASS` is signed off. `signoff/pending` still lists every figure, cell,
+(Block timing, section Hold race). Only `SIGNOFF PASS` is signed off. `signoff/pending` still lists every figure, cell,
 study and fault of the specification that is not met or not built yet, and the project's own
 misses, and no release is cut while it holds a row.
 
@@ -180,6 +178,22 @@ reports apart are in `doc/characterisation.md`.
 `make bench` runs `benchmarks/session_speed.py`: 18 transients took 27.7 s in one session a cell,
 29.4 s in one session on the fixture of all eleven cells and 131.3 s with one ngspice start each.
 
+## Block
+
+`make block` places and routes the accumulator `acc16` (`block/acc16/README.md`) with every row
+cell, and `make timing` times it in OpenSTA at the three corners (`doc/timing.md`). Each bit's GLBB
+adder takes `x` through two `nb_inv_1`, so that a new `x` at the rising clk edge cannot reach the
+master row before it has closed. On the hold-repair landing setup and hold are met at every corner,
+at 120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
+
+| corner | least hold slack from x to the master row (ns) | least margin of the rising-edge bench, nominal and 10 samples (us) |
+|---|---|---|
+| tt_027C_0v30 | 5387.8 | 3.885, 0.177 |
+| ss_027C_0v30 | 20658.2 | 17.398, 1.644 |
+| tt_027C_0v50 | 244.5 | 0.326, 0.198 |
+
+The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass.
+
 ## Studies
 
 Each study prints its table and writes its runs under `build/study/`, after `make`:
@@ -188,7 +202,7 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 |---|---|
 | `.venv/bin/python -m nudgebody.studies.fo4` | FO4 of `nb_inv_1` in a chain where every stage drives four, at every corner |
 | `.venv/bin/python -m nudgebody.studies.history` | a GLBB and a ZBB arc against the time since the output last switched |
-| `.venv/bin/python -m nudgebody.studies.history settled -j N` | every arc of both GLBB cells at the grid's search points after H and after 20 ms, and the early derate of each corner (Block timing, section GLBB early derate) |
+| `.venv/bin/python -m nudgebody.studies.history settled -j N` | every arc of both GLBB cells at the grid's search points after H and after 20 ms, and the least ratio of the two at each corner (Block timing, section GLBB early derate) |
 | `.venv/bin/python -m nudgebody.studies.well_junctions` | the wells of the GLBB adder, and its delays without well junctions, with them as capacitors and with the kit's diode cards, at the three corners |
 | `.venv/bin/python -m nudgebody.studies.load_points CELL` | the error of linear interpolation in load on a cell's load index at every SS slew, against a dense load sweep |
 | `.venv/bin/python -m nudgebody.studies.latch_margins` | hold and write margins of `nb_latch_1` from 0.5 V down, and its lowest supply |

@@ -13,7 +13,9 @@ the words, with time borrowing at both.
 corner it writes an SDC and a Tcl script into `build/timing/CORNER/` and runs `sta` on:
 
 - the flow's final netlist `6_final.v` and its `6_final.spef`;
-- our Liberty of that corner from `lib/`;
+- our Liberty of that corner from `lib/`, and its settled library `nudgebody__CORNER_settled.lib`
+  with `read_liberty -min`, so that every min-delay path takes the GLBB cells' delays after an
+  unbounded history (characterisation note, section Settled library);
 - the SDC below.
 
 | SDC item | value |
@@ -40,47 +42,52 @@ the file. It exits with 1 when a check fails that `signoff/pending` does not lis
 
 ## Setup and hold
 
-From `make timing` on the timing study's landing, with the derates above and the routed block of
-the block's landing, 8.9 s for the three corners. Slacks are in ns.
+From `make timing` on the hold-repair landing, with the derates above and the routed block of that
+landing (`make block` pinned to cores 6 and 7). Slacks are in ns.
 
-| corner | period | setup slack | setup margin to the closing edge | hold slack | race hold slack |
-|---|---|---|---|---|---|
-| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 15121.0, sum[15] | 2723.3, master[15] | 9760.4 |
-| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 216856.9, sum_unit[15] | 15632.8, master[15] | 41124.9 |
-| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1499.9, sum_zbb[15] | 171.1, master[15] | 612.3 |
+| corner | period | setup slack | setup margin to the closing edge | hold slack | race hold slack | hold slack from x to the master row |
+|---|---|---|---|---|---|---|
+| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 12470.8, sum[15] | 5283.1, `write_port[1].clock_gate` GATE | 10160.0 | 5387.8, x[15] |
+| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 203854.4, sum_unit[15] | 20658.2, master[15] | 43015.5 | 20658.2, x[15] |
+| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1307.7, sum_zbb[15] | 195.0, sum_unit[0] | 630.2 | 244.5, x[15] |
 
 Setup and hold are met at every corner, but at tt_027C_0v30 only at 120 FO4. With the derate of
 2.925 the GLBB sum of bit 15 misses the closing edge of master[15] at 80, 90, 100 and 110 FO4, so
-the run lengthens the period in steps of 10 FO4 until it is met. Without the derate every corner
-met setup at 80 FO4 (256.32 us at TT, margin 57819.2 ns at sum_unit[15]). The setup slack is
-OpenSTA's own, which is zero at a latch that borrows, and the GLBB sum of bit 15 arrives at
-master[15] after the master row has opened at every corner. The setup margin to the closing edge
-adds the borrow that each latch has left, so it is the time by which the data could come later
-before a latch misses its closing edge. The least hold slack is at master[15], where the sum of
-`x[15]` must not reach the master row before clk has risen through `nb_inv_4` and closed it. Hold
-takes no derate, so its slacks are those of the run without it.
+the run lengthens the period in steps of 10 FO4 until it is met. The setup slack is OpenSTA's own,
+which is zero at a latch that borrows, and the GLBB sum of bit 15 arrives at master[15] after the
+master row has opened at every corner. The setup margin to the closing edge adds the borrow that
+each latch has left, so it is the time by which the data could come later before a latch misses
+its closing edge.
+
+Each master latch must keep its value until clk has risen through `nb_inv_4` and closed it, while a
+new `x`, which changes at that edge, runs through its port driver and the GLBB adder of its bit.
+The GLBB adder therefore takes `x` through two `nb_inv_1` (`hold_delay_first` and
+`hold_delay_second` of each slice), and the last column gives the least slack of the sixteen paths
+from `x[i]` to the D of `master[i]`. Hold takes the fastest side state of every arc and, for the
+GLBB cells, the settled library, and no derate. The bench of section Hold race at the rising clk
+edge simulates the path from `x[15]`.
 
 ## The race at the falling clk edge
 
 At the falling clk edge `nb_inv_4` opens the master row, whose latches then pass the new sum to the
 words, while the gated clock of the written word falls through `nb_icg_1` and `nb_buf_8` and closes
 it. The report picks out these checks as the hold checks whose launching latch has its GATE from
-`nb_inv_4` and whose capturing latch has its GATE from an `nb_buf_8`. The worst of the 128 is bit 4
-of word 0, from `master[4]$_DLATCH_P_` to `words[0].bits[4]$_DLATCH_P_`. Times are in ns from the
+`nb_inv_4` and whose capturing latch has its GATE from an `nb_buf_8`. The worst of the 128 is bit 1
+of word 3, from `master[1]$_DLATCH_P_` to `words[3].bits[1]$_DLATCH_P_`. Times are in ns from the
 falling clk edge at the port, which comes after the port driver's own delay.
 
 | stage | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
 |---|---|---|---|
-| `master_clock` (`nb_inv_4`) A to Y rising | 6123.4 | 26025.0 | 480.4 |
-| `master[4]` GATE to Q | 13440.7 (rising) | 57746.1 (rising) | 624.1 (falling) |
-| `write_port[0].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5289.5 | 22883.9 | 258.9 |
-| `write_port[0].clock_driver` (`nb_buf_8`) A to X falling | 7455.6 | 31906.8 | 339.7 |
-| hold time of `words[0].bits[4]` D | -2941.4 | -12144.6 | -106.4 |
-| word GATE falls after master GATE rises | 6621.7 | 28765.8 | 118.3 |
-| hold slack | 9760.4 | 41124.9 | 612.3 |
+| `master_clock` (`nb_inv_4`) A to Y rising | 6263.5 | 26644.3 | 489.1 |
+| `master[1]` GATE to Q | 13608.8 (rising) | 58546.9 (rising) | 631.8 (falling) |
+| `write_port[3].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5534.8 | 23948.4 | 262.7 |
+| `write_port[3].clock_driver` (`nb_buf_8`) A to X falling | 7158.0 | 30682.7 | 333.4 |
+| hold time of `words[3].bits[1]` D | -2980.5 | -12455.3 | -105.3 |
+| word GATE falls after master GATE rises | 6429.3 | 27986.7 | 106.9 |
+| hold slack | 10160.0 | 43015.5 | 630.2 |
 
-The master row therefore opens before the gated clocks have fallen at every corner, by 6.6 us at
-TT 0.3 V, 28.8 us at SS and 0.12 us at TT 0.5 V. The check is met only because the master latch
+The master row therefore opens before the gated clocks have fallen at every corner, by 6.4 us at
+TT 0.3 V, 28.0 us at SS and 0.11 us at TT 0.5 V. The check is met only because the master latch
 takes longer from GATE to Q than that overlap less the word latch's hold time. The nominal slack is
 about 0.7 of the master's GATE to Q delay at 0.3 V and one of its delays at 0.5 V. The race under
 mismatch is simulated in ngspice (section Hold race).
@@ -88,14 +95,14 @@ mismatch is simulated in ngspice (section Hold race).
 ## Hold race
 
 The testbench `benches/hold_race.sp` is the signoff bench `hold_race`. It builds the race path of
-word 0 from the extracted cells with two pairs of master and word latch, one taking a new 1 over an
+bit 4 of word 0 from the extracted cells with two pairs of master and word latch, one taking a new 1 over an
 old 0 and the other a new 0 over an old 1. Both pairs share the clock cells, as bits of one word do
 in the block.
 
 - An `nb_buf_8` drives the clk net from a fast edge, as the SDC's driving cell does, so the clk
-  slew follows the corner. Its 20 to 80 % fall at nominal is 2416 ns at tt_027C_0v30, 10114 ns at
-  ss_027C_0v30 and 71.7 ns at tt_027C_0v50, where OpenSTA gives the clk port 2498.5, 10372.2 and
-  73.9 ns.
+  slew follows the corner. Its 20 to 80 % fall at nominal is 2499 ns at tt_027C_0v30, 10458 ns at
+  ss_027C_0v30 and 72.3 ns at tt_027C_0v50, where OpenSTA gives the clk port 2573.1, 10691.9 and
+  75.0 ns.
 - `nb_inv_4` drives the master GATE net, and `nb_icg_1` with its enable tied high drives the
   `nb_buf_8` of the word GATE net.
 - The master D takes the new value while the master row is closed, and clk falls 12 FO4 after it
@@ -106,11 +113,11 @@ bench leaves out, as Liberty capacitances of tt_027C_0v30.
 
 | net (SPEF) | wire, fF | pins left out |
 |---|---|---|
-| `clk` | 12.42 | 7 `nb_icg_1` CLK |
-| `clk_n` | 41.71 | 14 `nb_latch_1` GATE |
-| `gated_clock[0]` | 2.77 | none |
-| `word_gate[0]` | 67.64 | 14 `nb_latch_1` GATE |
-| `master[4]`, on both master Q nets | 3.11 | 7 `nb_latch_1` D |
+| `clk` | 15.46 | 7 `nb_icg_1` CLK |
+| `clk_n` | 44.39 | 14 `nb_latch_1` GATE |
+| `gated_clock[0]` | 2.92 | none |
+| `word_gate[0]` | 59.74 | 14 `nb_latch_1` GATE |
+| `master[4]`, on both master Q nets | 4.69 | 7 `nb_latch_1` D |
 
 The bench prints two figures:
 
@@ -126,52 +133,47 @@ tt_027C_0v30 and tt_027C_0v50 with 10 mismatch samples, which `signoff` runs wit
 
 ### Figures
 
-From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` pinned to cores 6 and 7,
-with N = 0 for nominal and 10 for mismatch, on the bench as it landed. Margins are in us.
+From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` on the hold-repair
+landing's bench and routed block, with N = 0 for nominal and 10 for mismatch. Margins are in us.
 
 | corner | nominal, Q rising | nominal, Q falling | least of 10 samples | samples under 0 | `kept` |
 |---|---|---|---|---|---|
-| tt_027C_0v30 | 7.25 | 6.02 | -0.59 (sample 4, Q falling) | 1 | 1 in every run |
-| tt_027C_0v50 | 0.794 | 0.525 | 0.247 (sample 4, Q falling) | 0 | 1 in every run |
-| ss_027C_0v30 | 30.81 | 25.66 | not run | not run | 1 |
+| tt_027C_0v30 | 7.78 | 6.54 | -0.25 (sample 4, Q falling) | 1 | 1 in every run |
+| tt_027C_0v50 | 0.831 | 0.544 | 0.262 | 0 | 1 in every run |
+| ss_027C_0v30 | 33.04 | 27.79 | not run | not run | 1 |
 
-Runs of 20 samples (seeds 1 to 20) found the same least margins, both in sample 4. The spread is
-wide at 0.3 V, from -0.59 to 11.10 us with a standard deviation of 2.7 us over 20 samples.
+The spread is wide at 0.3 V, from -0.25 to 11.63 us over the ten samples. An earlier landing's
+runs of 20 samples found the same least margin in sample 4 at both supplies.
 
 `signoff run signoff/nudgebody.toml --only spec` therefore fails `hold_race_margin` at
 tt_027C_0v30 and passes `hold_race_kept`, and the miss is listed in `signoff/pending`. In sample 4
-the master Q falls 0.59 us before the word GATE has fallen through 50 %, yet the word keeps its
-value. This agrees with the Liberty, whose hold time for a falling D of this latch is -4.42 us at
-the slews of this path at tt_027C_0v30 (OpenSTA).
+the master Q falls 0.25 us before the word GATE has fallen through 50 %, yet the word keeps its
+value, which agrees with the Liberty's negative hold time for a falling D of this latch.
 
 ### Comparison with OpenSTA
 
 The margin of OpenSTA's race path is the `nb_inv_4` delay plus the master's GATE to Q delay, less
 the `nb_icg_1` and `nb_buf_8` delays, for each edge of the master Q (`report_checks -path_delay min`
-through `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`).
+from `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`).
 
 | corner | Q rising, OpenSTA | Q rising, ngspice | Q falling, OpenSTA | Q falling, ngspice |
 |---|---|---|---|---|
-| tt_027C_0v30 | 6.82 | 7.25 (+6.4 %) | 5.64 | 6.02 (+6.9 %) |
-| ss_027C_0v30 | 28.98 | 30.81 (+6.3 %) | 23.37 | 25.66 (+9.8 %) |
-| tt_027C_0v50 | 0.762 | 0.794 (+4.1 %) | 0.506 | 0.525 (+3.8 %) |
+| tt_027C_0v30 | 7.34 | 7.78 (+6.0 %) | 6.16 | 6.54 (+6.1 %) |
+| ss_027C_0v30 | 31.28 | 33.04 (+5.6 %) | 25.73 | 27.79 (+8.0 %) |
+| tt_027C_0v50 | 0.800 | 0.831 (+3.9 %) | 0.526 | 0.544 (+3.5 %) |
 
-Both agree that the falling Q is the tighter edge at every corner. OpenSTA's least hold slack is at
-the rising Q at 0.3 V only because the word latch's hold time for a rising D is less negative.
+Both agree that the falling Q is the tighter edge at every corner. The bench is 3 to 8 % above
+OpenSTA for three reasons:
 
-The bench is 4 to 10 % above OpenSTA for three reasons:
-
-- The Liberty pin capacitances load the nets more than the latches themselves do. A variant of the
-  run deck with the 42 latches in place of their pin capacitances, run once with ngspice and not
-  committed, gives a nominal Q falling margin of 5.75 us at tt_027C_0v30 (2.0 % above OpenSTA) and
-  0.524 us at tt_027C_0v50. Sample 4 at tt_027C_0v30 gives -0.76 us in place of -0.59 us. The nominal
-  runs took 17 to 18 times the analysis time, so the bench keeps the capacitances.
-- The simulated clk slew is 2.5 to 3.3 % faster than OpenSTA's at the port.
+- The Liberty pin capacitances load the nets more than the latches themselves do. On an earlier
+  landing's block a variant of the run deck with the 42 latches in place of their pin capacitances,
+  run once with ngspice and not committed, came within 2.0 % of OpenSTA at tt_027C_0v30.
+- The simulated clk slew is 2 to 4 % faster than OpenSTA's at the port.
 - OpenSTA interpolates delays in the Liberty tables at its 20 to 80 % slews, where the bench
   simulates whole waveforms.
 
-The wire resistance is left out. The largest is 623 ohm on `word_gate[0]`, about 0.1 ns against
-its 146 fF, which is far below every figure here.
+The wire resistance is left out, because it is far below every figure here (on the earlier
+landing's block the largest, 623 ohm on `word_gate[0]`, was about 0.1 ns against its load).
 
 ### Run time
 
@@ -193,41 +195,41 @@ the rows keep ten.
 
 At the rising clk edge `nb_inv_4` closes the master row, and the word written at that edge takes
 the master's value, so every master latch must keep the sum of the cycle before. The inputs change
-at the same edge (input delay 0), so a new `x` reaches the master D through its port driver and one
-GLBB adder while clk_n is still falling. OpenSTA gives master[15] the least hold slack (section
-Setup and hold). The testbench `benches/hold_rise.sp` is the signoff bench `hold_rise`, and it
-simulates that path.
+at the same edge (input delay 0), so a new `x` reaches the master D through its port driver, the
+two hold delays of its slice and one GLBB adder while clk_n is falling. The testbench
+`benches/hold_rise.sp` is the signoff bench `hold_rise`, and it simulates that path for bit 15.
 
 The bench has eight cases, every state of A (the operand) and CIN with `x[15]` rising and with it
 falling. Where A equals CIN the sum follows `x[15]`, otherwise it is its inverse. Each case has its
-own `x[15]` port driver, the three loads of `x[15]` as cells (the GLBB adder's B, the `nb_fa_zbb_1`
-B and `twin_b_driver`), its own `sum[15]` net and its own master latch. The cases share the clock
-cells, as the bits of the block do:
+own `x[15]` port driver, the three loads of `x[15]` as cells (`hold_delay_first`, the `nb_fa_zbb_1`
+B and `twin_b_driver`), the two hold delays into the GLBB adder's B, its own `sum[15]` net and its
+own master latch. The cases share the clock cells, as the bits of the block do:
 
 - an `nb_buf_8` drives clk and another drives each case's `x[15]`, all from one edge of FO4 / 20;
 - `nb_inv_4` drives clk_n into the eight master GATEs;
 - one `nb_icg_1` has its enable low, as every clock gate has here, so no gated clock switches.
 
 A and CIN are ideal sources and never change. The run starts from the operating point, which is
-the settled state of every input, and holds it for H (400 us) before the edge, so the GLBB adder
-has at least the Liberty's history. The master Q is judged 12 FO4 after the edge, long after clk_n
-and every sum have settled. FO4 is 13.7 us at 0.3 V and 169 ns at 0.5 V, as in the falling-edge
-race, and the time step is capped at H / 50, the characteriser's cap.
+the settled state of every input and the fastest history that the GLBB adder can have, and holds it
+for H (400 us) before the edge. The master Q is judged 12 FO4 after the edge, long after clk_n and
+every sum have settled. FO4 is 13.7 us at 0.3 V and 169 ns at 0.5 V, as in the falling-edge race,
+and the time step is capped at H / 50, the characteriser's cap.
 
-Each net carries the wire of its D_NET total in the routed SPEF of 3ff65b2 and the pins of the block
-that the bench leaves out, as Liberty capacitances of tt_027C_0v30.
+Each net carries the wire of its D_NET total in the routed SPEF and the pins of the block that the
+bench leaves out, as Liberty capacitances of tt_027C_0v30.
 
 | net (SPEF) | wire, fF | pins left out |
 |---|---|---|
-| `clk` | 12.42 | 7 `nb_icg_1` CLK |
-| `clk_n` | 41.71 | 8 `nb_latch_1` GATE |
-| `gated_clock[0]` | 2.77 | `nb_buf_8` A |
-| `x[15]` | 6.58 | none |
-| `sum[15]` | 10.24 | none |
-| `cout` | 3.74 | none |
-| `sum_unit[15]` and `cout_unit` | 2.11 and 1.99 | none |
-| `slices[15].twin_b` | 0.67 | `nb_fa_zbb_6` B |
-| `master[15]` | 14.75 | 8 `nb_latch_1` D |
+| `clk` | 15.46 | 7 `nb_icg_1` CLK |
+| `clk_n` | 44.39 | 8 `nb_latch_1` GATE |
+| `gated_clock[0]` | 2.92 | `nb_buf_8` A |
+| `x[15]` | 3.77 | none |
+| `slices[15].late_n` and `slices[15].late` | 0.29 and 2.88 | none |
+| `sum[15]` | 11.44 | none |
+| `cout` | 3.94 | none |
+| `sum_unit[15]` and `cout_unit` | 1.63 and 1.70 | none |
+| `slices[15].twin_b` | 0.47 | `nb_fa_zbb_6` B |
+| `master[15]` | 16.90 | 8 `nb_latch_1` D |
 
 The bench prints these figures:
 
@@ -244,81 +246,31 @@ at tt_027C_0v30 with 10 mismatch samples (seeds 1 to 10).
 
 ### Figures
 
-From `signoff sim signoff/nudgebody.toml hold_rise --corner CORNER --samples N` pinned to cores 6
-and 7, with N = 0 at each corner and N = 10 at tt_027C_0v30, on the bench as it landed. Margins
-are in us, and a case marked lost ended at its new value.
+From `signoff sim signoff/nudgebody.toml hold_rise --corner CORNER` on the hold-repair landing,
+each run with its 10 mismatch samples. Margins are in us, and every case keeps its old value in
+every run.
 
 | case | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
 |---|---|---|---|
-| `x[15]` rising, A = 0, CIN = 0 | -2.268, lost | -9.995, lost | -0.031 |
-| `x[15]` rising, A = 0, CIN = 1 | 1.092 | 5.044 | 0.131 |
-| `x[15]` rising, A = 1, CIN = 0 | 0.447 | 1.913 | 0.079 |
-| `x[15]` rising, A = 1, CIN = 1 | -1.859 | -8.768, lost | -0.031 |
-| `x[15]` falling, A = 0, CIN = 0 | -1.329 | -4.430 | 0.220 |
-| `x[15]` falling, A = 0, CIN = 1 | 0.536 | 3.089 | 0.290 |
-| `x[15]` falling, A = 1, CIN = 0 | 0.075 | 0.638 | 0.252 |
-| `x[15]` falling, A = 1, CIN = 1 | -2.278 | -9.182 | 0.144 |
-| clk_n after clk, us | 11.249 | 47.446 | 0.371 |
-| `kept` | 0 | 0 | 1 |
+| `x[15]` rising, A = 0, CIN = 0 | 4.173 | 17.398 | 0.440 |
+| `x[15]` rising, A = 0, CIN = 1 | 7.675 | 33.019 | 0.633 |
+| `x[15]` rising, A = 1, CIN = 0 | 6.912 | 29.531 | 0.570 |
+| `x[15]` rising, A = 1, CIN = 1 | 4.508 | 18.309 | 0.443 |
+| `x[15]` falling, A = 0, CIN = 0 | 4.626 | 22.169 | 0.401 |
+| `x[15]` falling, A = 0, CIN = 1 | 6.966 | 31.665 | 0.473 |
+| `x[15]` falling, A = 1, CIN = 0 | 6.411 | 28.877 | 0.436 |
+| `x[15]` falling, A = 1, CIN = 1 | 3.885 | 18.385 | 0.326 |
+| clk_n after clk, us | 11.454 | 48.308 | 0.382 |
+| least `margin_us` of 10 samples | 0.177 | 1.644 | 0.198 |
+| `kept` | 1 | 1 | 1 |
 
-Three of the ten samples at tt_027C_0v30 lose the value. Sample 4 loses it in three cases (`x[15]`
-rising with A equal to CIN, and falling with A = 1 and CIN = 0), and samples 2 and 7 in one each
-(rising with A = CIN = 1 and with A = CIN = 0). The margins of the samples range from -4.83 us
-(sample 4, falling with A = CIN = 0, kept) to 5.90 us, and clk_n falls 8.85 to 13.05 us after clk.
-Both rows therefore fail at 0.3 V, and both are listed in `signoff/pending`.
+The cases with A equal to CIN have the fastest sum. The least margin over the samples is 0.18 us at
+tt_027C_0v30, where clk_n falls 9.05 to 13.22 us after clk, and the hold time of `nb_latch_1` is
+negative for both edges of D, so every sample keeps its value.
 
-The cases with A equal to CIN have the fastest sum, and a rising D is lost at a smaller negative
-margin than a falling one. At tt_027C_0v30 a rising D was kept at -1.86 us and lost at -2.27 us,
-where the Liberty's hold time at the simulated slews (clk_n 7.10 us, D 1.80 us) is -1.76 us. A
-falling D was kept at -2.28 us, inside its hold time of -4.34 us. The hold constraints of
-`nb_latch_1` therefore agree with the bench.
-
-OpenSTA still meets hold at master[15] by 2.72 us at tt_027C_0v30 (section Setup and hold),
-because the Liberty holds one B to SUM arc of `nb_fa_glbb_1`, in the slowest side state. At the
-slew (1.66 us) and load (12.8 fF) of this path it gives 8.03 us, where the bench's adder takes
-4.81 us from `x[15]` to `sum[15]` with A = CIN = 0. The Liberty's history adds to the difference
-(below).
-
-### Variants
-
-Two variants of the decks that `signoff sim` wrote were run once with `ngspice -b` on cores 6 and 7,
-and are not committed. Figures are the least margin in us and the cases lost.
-
-| deck | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
-|---|---|---|---|
-| the bench | -2.28, 1 lost | -9.99, 2 lost | -0.031, none |
-| history of exactly H | -1.92, none | -6.84, none | -0.031, none |
-| clock loads as cells | -2.09, 1 lost | -8.91, 2 lost | -0.034, none |
-
-- History of exactly H: `x[15]` starts at its new value and takes the old one H before the edge,
-  as the characteriser holds an arc. The adder's body nets then still hold part of the other state,
-  so the sum of `x[15]` rising with A = CIN = 0 comes 0.35 us later at tt_027C_0v30 and 3.1 us
-  later at ss_027C_0v30, and every case keeps its value. The bench keeps the settled state,
-  because `x`, A and CIN can hold for many cycles in the block.
-- Clock loads as cells: the eight other master latches and seven clock gates are cells in place of
-  their Liberty capacitances. clk_n then falls 0.19 us earlier at tt_027C_0v30 (11.06 us) and
-  1.10 us earlier at ss_027C_0v30 (46.34 us), and the same cases are lost. The Liberty
-  capacitances therefore make the bench pessimistic by that much.
-
-A run without the hold of H, from the operating point straight into the edge, gave the same
-figures to four digits at tt_027C_0v30 and tt_027C_0v50. A time step capped at FO4 / 5 in place of
-H / 50 moved no margin by more than 0.4 ns, and it took 76 s of analysis at tt_027C_0v50 against 7
-to 9 s.
-
-### Run time
-
-On two cores (`taskset -c 6,7`), each nominal run with `-j 1`, those of ss_027C_0v30 and
-tt_027C_0v50 side by side:
-
-| run | wall, s | CPU, s |
-|---|---|---|
-| `hold_rise` at tt_027C_0v30 | 9.3 | 9.1 |
-| `hold_rise` at ss_027C_0v30 | 11.6 | 11.2 |
-| `hold_rise` at tt_027C_0v50 | 13.8 | 13.4 |
-| `hold_rise`, nominal and 10 samples at tt_027C_0v30, `-j 2` | 42.3 | 79.0 |
-| `signoff run signoff/nudgebody.toml --only spec -j 2`, every spec row | 89.4 | 169.8 |
-
-The bench therefore adds about 104 s of CPU to signoff, 79 s of it in the mismatch row.
+Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5387.8 ns at
+tt_027C_0v30, 20658.2 ns at ss_027C_0v30 and 244.5 ns at tt_027C_0v50 (section Setup and hold),
+which includes the latch's hold time, so both find that bit 15 keeps its value at every corner.
 
 ## Grid test
 
@@ -332,24 +284,27 @@ index (`lib/grid.toml`):
 - each input port's load against the index of its `nb_buf_8` driver.
 
 Pins held by `nb_tie_1` are not judged, because a tie has no timing arc and their slew of zero is
-that of a net that never switches. The same run as above found 18 pins outside the index at
-tt_027C_0v30, 14 at ss_027C_0v30 and 99 at tt_027C_0v50. No slew lies over the top of its index.
+that of a net that never switches. The same run as above found 22 pins outside the index at
+tt_027C_0v30, 20 at ss_027C_0v30 and 118 at tt_027C_0v50. No slew lies over the top of its index.
 
 | outside the index | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 | top |
 |---|---|---|---|---|
-| gated-clock `nb_buf_8` X load, fF | 5 pins, up to 146.3 | 3, up to 144.8 | 7, up to 148.6 | 120 |
-| read-select `nb_buf_8` X load, fF | 4, up to 125.6 | 3, up to 124.4 | 4, up to 128.9 | 120 |
-| `nb_inv_4` Y load, fF | 120.4 | inside | 122.7 | 120 |
-| read-select `nb_aoi22_glbb_1` Y load, fF | 6, up to 46.9 | 6, up to 47.0 | 6, up to 46.9 | 30 |
-| read-merge `nb_nand2_1` Y load, fF | 2, up to 36.1 | 2, up to 36.1 | 2, up to 36.2 | 30 |
-| input slew under the index, ns | none | none | 79 pins, 12.9 to 42.4 | 43 (bottom) |
+| gated-clock `nb_buf_8` X load, fF | 7 pins, up to 138.4 | 6, up to 136.9 | 7, up to 140.7 | 120 |
+| read-select `nb_buf_8` X load, fF | 2, up to 127.4 | 2, up to 126.3 | 2, up to 130.1 | 120 |
+| `nb_inv_4` Y load, fF | 123.0 | 121.5 | 125.3 | 120 |
+| read-select `nb_aoi22_glbb_1` Y load, fF | 6, up to 41.1 | 6, up to 41.2 | 6, up to 41.1 | 30 |
+| read-merge `nb_nand2_1` Y load, fF | 3, up to 37.0 | 3, up to 36.9 | 3, up to 37.1 | 30 |
+| `nb_fa_glbb_1` SUM load, fF | 2, up to 36.5 | 2, up to 36.6 | 2, up to 36.3 | 30 |
+| read-merge `nb_inv_1` Y load, fF | 60.9 | inside | 62.0 | 60 |
+| input slew under the index, ns | none | none | 96 pins, 12.6 to 42.99 | 43 (bottom) |
 
 The loads come from wire. `slices[4].pairs[0].read_select_gate` drives one `nb_nand2_1` input of
-about 2 fF and 45 fF of routed wire to that gate, which the placer puts outside the column. The
-gated-clock drivers over the top carry their 16 latch GATEs, 78.6 fF, and 42 to 68 fF of routed
-word line. At tt_027C_0v50 the read merge, the decoders and the select
-drivers' inputs switch in 13 to 42 ns, faster than the index's 43 ns (0.25 FO4), because the NMOS
-at 0.5 V is much the stronger device and these gates drive a few fF. Both are listed under
+about 2 fF and about 39 fF of routed wire to that gate, which the placer puts outside the column.
+The gated-clock drivers over the top carry their 16 latch GATEs, 78.6 fF, and 43 to 62 fF of routed
+word line. At tt_027C_0v50 the inputs of the read merge, the decoders, the select drivers, the
+second hold delay of each bit and two master latches switch in 13 to 43 ns, faster than the index's
+43 ns (0.25 FO4), because the NMOS at 0.5 V is much the stronger device and these gates drive a few
+fF. Both are listed under
 `views:grid_check` in `signoff/pending`, and the index is left as it is.
 
 ## Checks of the run
@@ -538,67 +493,64 @@ history differs. The early derate of a corner is the least ratio of the delay af
 after H over both cells, every candidate and every point, rounded down to three decimals. A run that
 fails, or a delay that is missing or not positive, fails the corner, and the study exits with 1.
 
-The figures are from `python -m nudgebody.studies.history settled -j 2` pinned to cores 4 and 5
-(180 sessions, 315 s). The S to S2 column is the largest change of a centre delay.
+The figures are from `python -m nudgebody.studies.history settled -j 6` pinned to cores 0 to 5 on
+the hold-repair landing (180 sessions, 109 s), whose runs after H space the two edges as the
+characteriser does. The S to S2 column is the largest change of a centre delay.
 
 | corner | cell | least S/H | at | largest S/H | at | S to S2 |
 |---|---|---|---|---|---|---|
-| tt_027C_0v30 | nb_fa_glbb_1 | 0.7509 | CINf_A1B1_SUM, 32000 ns, 0.5 fF | 0.9563 | CINr_A1B0_COUT, 5000 ns, 5 fF | +0.039 % (Ar_B0CIN0_SUM) |
+| tt_027C_0v30 | nb_fa_glbb_1 | 0.7773 | CINf_A1B1_SUM, 32000 ns, 0.5 fF | 0.9615 | CINr_A1B0_COUT, 32000 ns, 30 fF | -0.013 % (Ar_B1CIN1_SUM) |
 | tt_027C_0v30 | nb_aoi22_glbb_1 | fails | | | | |
-| ss_027C_0v30 | nb_fa_glbb_1 | 0.7613 | Bf_A1CIN0_COUT, 133000 ns, 0.5 fF | 0.8986 | CINr_A0B0_SUM, 20000 ns, 5 fF | +0.018 % (Br_A0CIN0_SUM) |
-| ss_027C_0v30 | nb_aoi22_glbb_1 | 0.4931 | A1f_A21B10B20_Y, 133000 ns, 0.5 fF | 0.9428 | B2r_A10A21B11_Y, 20000 ns, 5 fF | -0.004 % (B2f_A10A20B11_Y) |
-| tt_027C_0v50 | nb_fa_glbb_1 | 0.9993 | CINr_A1B1_SUM, 43 ns, 30 fF | 1.0009 | CINr_A0B1_SUM, 43 ns, 0.5 fF | +0.009 % (Bf_A1CIN0_COUT) |
-| tt_027C_0v50 | nb_aoi22_glbb_1 | 0.9963 | A1f_A21B10B20_Y, 43 ns, 30 fF | 1.0046 | A1f_A21B10B21_Y, 43 ns, 30 fF | -0.003 % (B2r_A10A21B11_Y) |
+| ss_027C_0v30 | nb_fa_glbb_1 | 0.7845 | Bf_A1CIN0_COUT, 3300 ns, 30 fF | 0.9244 | CINr_A1B0_SUM, 133000 ns, 0.5 fF | -0.033 % (CINr_A0B0_SUM) |
+| ss_027C_0v30 | nb_aoi22_glbb_1 | 0.5362 | A1f_A21B10B20_Y, 133000 ns, 0.5 fF | 0.9490 | B2r_A10A21B11_Y, 133000 ns, 30 fF | -0.005 % (B1f_A11A20B21_Y) |
+| tt_027C_0v50 | nb_fa_glbb_1 | 0.9991 | Ar_B0CIN1_SUM, 43 ns, 0.5 fF | 1.0006 | CINr_A0B1_SUM, 280 ns, 5 fF | +0.007 % (Ar_B1CIN0_SUM) |
+| tt_027C_0v50 | nb_aoi22_glbb_1 | 0.9966 | B2r_A10A20B11_Y, 43 ns, 30 fF | 1.0023 | B1f_A10A21B21_Y, 43 ns, 30 fF | -0.010 % (B1r_A11A20B21_Y) |
 
 The least ratio of both cells at each search point:
 
 | corner | centre | first slew, first load | first slew, top load | top slew, first load | top slew, top load |
 |---|---|---|---|---|---|
-| tt_027C_0v30 | 0.882 | 0.866 | 0.857 | fails | 0.791 |
-| ss_027C_0v30 | 0.828 | 0.785 | 0.765 | 0.493 | 0.780 |
-| tt_027C_0v50 | 1.000 | 0.997 | 0.996 | 0.999 | 1.000 |
+| tt_027C_0v30 | 0.884 | 0.867 | 0.856 | fails | 0.809 |
+| ss_027C_0v30 | 0.835 | 0.786 | 0.761 | 0.536 | 0.809 |
+| tt_027C_0v50 | 0.999 | 0.998 | 0.997 | 0.999 | 1.000 |
 
 | corner | early derate |
 |---|---|
 | tt_027C_0v30 | none, the study fails |
-| ss_027C_0v30 | 0.493 |
+| ss_027C_0v30 | 0.536 |
 | tt_027C_0v50 | 0.996 |
 
 What the figures show:
 
 - S has settled, since S2 moves no centre delay by more than 0.04 %.
-- The delays after H are the Liberty's. For each AOI22 input, the slowest side state after H equals
-  the `cell_rise` entry of the Liberty at the top slew and first load and at the centre, at all three
-  corners.
 - The carry arc of the history study (CIN falling with A 1 and B 0, 750 ns, 16.5 fF) runs in the
-  same session. It takes 5.342 us after H and 4.874 us after S, against 5.33 us after 400 us and
+  same session. It takes 5.339 us after H and 4.874 us after S, against 5.33 us after 400 us and
   4.87 us after 2 ms in the table above. The study fails when either is more than 3 % off.
 - The least ratios lie at the top slew and the first load. The settled bodies move the input level at
   which the output switches, which shifts the delay by a time that grows with the input ramp and not
-  with the delay. For the AOI22 with A1 falling, A2 at 1 and B1 and B2 at 0, the shift is 2.02 us on
-  the 53 us ramp of the 32 us slew at TT 0.3 V (about 11 mV of input), and 13.7 us on the 222 us ramp
-  of the 133 us slew at SS (about 18 mV). Where the delay after H is short against the ramp, the ratio
-  falls far, to 0.493 at SS.
+  with the delay. For the AOI22 with A1 falling, A2 at 1 and B1 and B2 at 0, the shift is 1.80 us on
+  the 53 us ramp of the 32 us slew at TT 0.3 V, and 11.5 us on the 222 us ramp of the 133 us slew at
+  SS. Where the delay after H is short against the ramp, the ratio falls far, to 0.536 at SS.
 - At TT 0.3 V, 32 us and 0.5 fF, nine of the twelve AOI22 edges with a falling input have a negative
-  delay after S (-1226 to -128 ns, from 235 ns to 1.93 us after H), because Y crosses 50 % before the
-  input does. The other three keep 53 to 744 ns, ratios of 0.038 to 0.351. A deck written by hand
-  with the kit's models, a straight ramp and a 0.5 us step cap gives 790 ns after H and -1220 ns
-  after S for the edge above, against 791.7 and -1226.3 ns from the study. No factor on the cell
-  delay covers a delay that changes sign, so this corner gets none. The adder alone would give 0.750.
-- At TT 0.5 V every ratio lies between 0.996 and 1.005.
+  delay after S (-1226 to -127 ns, from 41 ns to 1.71 us after H), because Y crosses 50 % before the
+  input does. The other three keep 53 to 744 ns, ratios of 0.044 to 0.389. On the landing before,
+  a deck written by hand with the kit's models, a straight ramp and a 0.5 us step cap gave -1220 ns
+  after S for the first edge above, against -1226.3 ns from the study. No factor on the cell delay
+  covers a delay that changes sign, so this corner gets none. The adder alone would give 0.777.
+- At TT 0.5 V every ratio lies between 0.996 and 1.003.
 
 One factor on every cell delay fits this effect badly. At SS it takes half of every GLBB delay because
-of one corner of the grid, where the least ratio at the centre is 0.828. An early Liberty
-characterised after S and read by OpenSTA as the min library (`read_liberty -min`) would carry the
-effect point by point. `make timing` applies no early derate yet. Histories between H and S, and
-histories shorter than H, were not run.
+of one corner of the grid, where the least ratio at the centre is 0.828. The block's timing
+therefore takes no early derate, and reads the settled library of each corner as its min library
+(`read_liberty -min`), which carries the effect point by point and keeps the sign of a negative
+delay. Histories between H and S, and histories shorter than H, were not run.
 
 `tests/test_studies.py` checks the pick of the least and largest ratio from either order, the
 rounding on either side of a thousandth, a missing, garbled, zero or negative delay, a failed run and
 the carry check's 3 % on either side. It also runs the study's job for the carry arc at 5 us and 5 fF
 after S against `tests/cases/glbb_carry_settled.sp`, a deck written by hand with the kit's models,
 which gives 5688.4 ns against the study's 5691.6 ns. The test allows 2 %, and the study's delay after
-H (6107.3 ns) lies outside it.
+H (6096.0 ns on the hold-repair landing) lies outside it.
 
 ## Checks of the study
 

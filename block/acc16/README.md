@@ -17,6 +17,11 @@ acc16 is the accumulator that proves the library in a placed and routed block. E
 
 A master row of 16 `nb_latch_1` holds the GLBB sum while clk is low, its GATE driven by `nb_inv_4` from clk. Each word has an `nb_icg_1` whose enable is `we` and the decoded `waddr`, and an `nb_buf_8` that drives the 16 latch GATEs of the word, so the word takes the master row's value while clk is high. A word that is read and written in the same cycle therefore never closes a loop through an open latch. The sum of the inputs applied after one rising edge is written at the next.
 
+Each bit's GLBB adder takes `x` through two `nb_inv_1` in series (`hold_delay_first` and
+`hold_delay_second`). A new `x` arrives at the rising clk edge, and without them its sum reached
+the master D before `nb_inv_4` had closed the master row at 0.3 V, so the written word took the next
+cycle's sum. The twin and the one-leg adder take `x` directly, since they feed only ports.
+
 The read path is one `nb_aoi22_glbb_1` for each pair of words and bit, selected by eight `nb_buf_8` drivers of the decoded `raddr`. Two `nb_nand2_1`, one `nb_nor2_1` and one `nb_inv_1` merge the four pairs into the bit. The twin's A and B inputs have their own `nb_buf_8`, so every load lies inside its driver's Liberty index. One `nb_tie_1` gives the carry-in of all three chains. The adders, read selects, clock gates, buffers and the read merge are instantiated by name; Yosys maps the latches through the platform's latch map and the decoders through ABC.
 
 ## Floorplan and flow
@@ -26,7 +31,7 @@ The core is 230 um by 208.08 um (500 sites by 34 rows). `floorplan.tcl` places e
 The flow needed these settings, each explained where it is set:
 
 - The clock cells and nets of the RTL are marked do-not-touch after synthesis, and clock tree synthesis is told to skip the 18 clock nets, because it would otherwise rebuild the clock that the hold race is analysed on. The PDN script lifts the mark while the supplies are connected, since `global_connect` passes over do-not-touch instances.
-- The select and twin drivers are do-not-touch too, ports are not buffered, and timing-driven placement is off. Without these the flow removed 40 of the RTL's buffers and added 74 port buffers, and timing-driven placement buffered two operand nets that carry 41 fF against the 60 fF that `nb_inv_1` may drive.
+- The select and twin drivers and the hold delays are do-not-touch too, ports are not buffered, and timing-driven placement is off. Without these the flow removed 40 of the RTL's buffers and added 74 port buffers, and timing-driven placement buffered two operand nets that carry 41 fF against the 60 fF that `nb_inv_1` may drive.
 - While the block is routed, `nb_fa_glbb_1` and `nb_fa_zbb_6` are treated as blocks. Their pins carry up to 82 shapes each, and the router's pin access for standard cells had not finished on them after 13 minutes. They are placed and fixed before then, and are CORE again after detailed routing.
 - The cell LEFs carry no mcon shapes, so the router put its own mcon 0.06 um from a contact inside `nb_fa_glbb_1` and `nb_aoi22_glbb_1` (18 mcon.2 errors in Magic, 9 ct.2 in KLayout). Every mcon of the built GDS is therefore an obstruction while the block is routed, and the obstructions are removed after detailed routing.
 
@@ -34,25 +39,26 @@ The flow needed these settings, each explained where it is set:
 
 ## Figures
 
-From `make block` pinned to cores 2 to 5 (four cores) on the block's landing. A run before it, of the same sources, gave the same figures and 286.5 s.
+From `make block` pinned to cores 6 and 7 on the hold-repair landing, beside ngspice runs on other
+cores.
 
 | figure | value |
 |---|---|
 | die area | 250.24 um x 232.56 um, 58,195.8 um2 |
 | core area | 230.00 um x 208.08 um, 47,858.4 um2 |
-| utilisation after clock tree synthesis (cells and taps, before fill) | 73.7 % |
-| detailed-route wire length | 39,339 um |
+| utilisation after clock tree synthesis (cells and taps, before fill) | 74.3 % |
+| detailed-route wire length | 39,391 um |
 | router DRC violations after the last iteration | 0 |
-| antenna violations reported by the flow | 3 nets |
+| antenna violations reported by the flow | 1 net after global routing, none after detailed routing |
 
 | cell | instances |
 |---|---|
 | `nb_latch_1` | 144 |
 | `nb_aoi22_glbb_1` | 64 |
+| `nb_inv_1` | 56 |
 | `nb_buf_8` | 48 |
 | `nb_nand2_1` | 42 |
 | `nb_nor2_1` | 32 |
-| `nb_inv_1` | 24 |
 | `nb_fa_glbb_1` | 16 |
 | `nb_fa_zbb_6` | 16 |
 | `nb_fa_zbb_1` | 16 |
@@ -60,28 +66,24 @@ From `make block` pinned to cores 2 to 5 (four cores) on the block's landing. A 
 | `nb_inv_4` | 1 |
 | `nb_tie_1` | 1 |
 | `nb_tap_1` | 204 |
-| `nb_fill_1` | 4,469 |
+| `nb_fill_1` | 4,373 |
 
-| stage | 4 cores, alone (s) | 6 cores, beside the characterisation (s) | 2 cores, beside the characterisation (s) |
-|---|---|---|---|
-| synthesis | 6.1 | 12.4 | 13.7 |
-| floorplan | 10.3 | 24.1 | 24.7 |
-| placement | 14.0 | 132.4 | 71.1 |
-| clock tree | 6.2 | 17.6 | 21.4 |
-| routing | 201.9 | 315.9 | 608.8 |
-| finish | 19.4 | 35.4 | 28.3 |
-| total | 257.9 | 539 | 769 |
+| stage | 2 cores (s) |
+|---|---|
+| synthesis | 4.0 |
+| floorplan | 5.5 |
+| placement | 7.5 |
+| clock tree | 2.7 |
+| routing | 52.0 |
+| finish | 8.7 |
+| total | 80.4 |
 
-The 6 and 2 core columns are the CI runs of the block's landing (README, CI), where the flow shared
-its cores with the characterisation and the sizing study. No run was made on eight cores. All three
-runs gave the figures above.
-
-The library has no antenna diode, so the flow cannot repair the three antenna nets, and `signoff` does not judge antennas.
+The library has no antenna diode, so the flow could not repair an antenna net that detailed routing left, and `signoff` does not judge antennas.
 
 ## Verification
 
-`signoff run signoff/nudgebody.toml --only routed` passes on this run: the block uses every row cell as drawn, Magic and KLayout find no DRC violation, and LVS matches 7,508 devices.
+`signoff run signoff/nudgebody.toml --only routed` passes on this run: the block uses every row cell as drawn, Magic and KLayout find no DRC violation, and LVS matches 7,572 devices.
 
 `tests/test_block.py` compares the routed block's count of `nb_inv_4` (1), `nb_icg_1` (8) and `nb_buf_8` (48) with the RTL's, and simulates both the synthesised netlist and the final routed netlist in iverilog with the cells' Verilog models and their typical delays. The testbench `acc16_tb.v` loads each word from seed 19, applies 400 vectors of writes, reads and sums at a 256 us clock, and compares all three sums and carries with a cycle model of the RTL before each rising edge. One vector in five reads and writes the same word. Both netlists match on every vector (320 writes, 116 of them to the word read).
 
-`make timing` times the routed block in OpenSTA at the three corners, with the hold race at the falling clk edge and the grid test of loads and slews (`doc/timing.md`).
+`make timing` times the routed block in OpenSTA at the three corners, with the hold race at the falling clk edge, the hold of every master latch against its bit of `x`, and the grid test of loads and slews (`doc/timing.md`).
