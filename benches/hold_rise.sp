@@ -26,7 +26,7 @@ xclock_gate clk 0 gated_clock vpwr 0 vpwr 0 nb_icg_1
 * as their Liberty capacitances in lib/nudgebody__tt_027C_0v30.lib
 cclk clk 0 {15.4593f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
 cclk_n clk_n 0 {44.3852f + 8 * 4.91487f}      $ clk_n, eight more master GATEs
-cgated_clock gated_clock 0 {2.9175f + 5.20733f}  $ gated_clock[0], clock_driver A
+cgated_clock gated_clock 0 {2.9175f + 5.2044f}  $ gated_clock[0], clock_driver A
 
 * BIT 15
 * The operand and the carry-in are held, and x[15] has its own port driver. The GLBB adder takes
@@ -49,7 +49,7 @@ csum sum 0 11.4408f                           $ sum[15]
 ccout cout 0 3.9379f                          $ cout
 csum_unit sum_unit 0 1.6285f                  $ sum_unit[15]
 ccout_unit cout_unit 0 1.7032f                $ cout_unit
-ctwin_b twin_b 0 {0.4663f + 67.5207f}         $ slices[15].twin_b, adder_zbb B
+ctwin_b twin_b 0 {0.4663f + 67.3528f}         $ slices[15].twin_b, adder_zbb B
 cq q 0 {16.9024f + 8 * 2.54748f}              $ master[15], eight word D pins
 .ends
 

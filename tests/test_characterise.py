@@ -294,3 +294,43 @@ def test_sessions_of_one_cell_are_merged():
     assert set(cell["search"]["22"]) == {"Ar_B0_Y", "Br_A0_Y"}
     assert set(cell["arcs"]) == {"A/Y/rise", "B/Y/rise"} and set(cell["capacitance"]) == {"A", "B"}
     assert whole["transients"] == 7 and whole["seconds"] == 3.0
+
+
+# STIMULUS OF EVERY JOB
+class RecordingSession:
+    """Stands in for the ngspice session: keeps every job and gives each measure a small positive value."""
+    jobs = []
+
+    def __init__(self, folder, corner, netlist, options):
+        self.transients = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def run(self, jobs):
+        RecordingSession.jobs += jobs
+        return {job.name: {key: 1e-9 for key, _ in job.measures} for job in jobs}
+
+
+def _edge_points(job):
+    """The most points of any input's PWL in the job: 54 with the opposite edge, 52 from a settled state."""
+    counts = [len(re.search(r"\[ (.*) \]", line).group(1).split()) // 2 for line in job.alters if "[pwl]" in line]
+    return max(counts)
+
+
+@pytest.mark.parametrize("settled, points", [(False, 54), (True, 52)])
+def test_every_transient_keeps_its_history(monkeypatch, tmp_path, settled, points):
+    """After H every transient of a combinational cell, pin capacitances included, makes the opposite
+    edge before the measured one; a settled run makes none."""
+    from nudgebody.characterise import run
+    monkeypatch.setattr(run, "Session", RecordingSession)
+    RecordingSession.jobs = []
+    corner = setup.corners()[0]
+    run.characterise(setup.ROOT, corner, setup.grids()[corner.name], setup.history_ns(), tmp_path, ["nb_nand2_1"],
+                     "gmin=1e-18", settled=settled)
+    transients = [job for job in RecordingSession.jobs if job.analysis.startswith("tran")]
+    assert transients and {_edge_points(job) for job in transients} == {points}
+    assert any(job.name.startswith("cap_") for job in transients) != settled

@@ -193,3 +193,10 @@ def test_settled_results_without_tables_fail():
                            ["nb_xor"])
     assert whole["cells"]["nb_xor"]["states"] == {"x": 1} and whole["cells"]["nb_xor"]["leakage_w"]
     assert whole["transients"] == 3
+
+
+def test_settled_library_holds_no_internal_power(tmp_path):
+    after_h = _write(tmp_path).read_text()
+    settled = _write_settled(tmp_path, BASES).read_text()
+    assert "internal_power" not in settled and "cell_rise" in settled and "rise_capacitance" in settled
+    assert "internal_power" in after_h

@@ -54,8 +54,8 @@ def _settled_note(corner, settled):
         return []
     return ["   SETTLED: the timing tables of this file start every edge from the operating point of its",
             "   before state, the state after an unbounded history, where a GLBB cell is faster than after H.",
-            f"   It is the min-delay library of nudgebody__{corner} (read_liberty -min), whose other figures",
-            "   it repeats."]
+            f"   It is the min-delay library of nudgebody__{corner} (read_liberty -min). It holds no internal",
+            "   power, and its pin capacitances and leakage are those of that library."]
 
 
 def _body_note(result):
@@ -322,9 +322,11 @@ def write(root, result, physical, path, cells, netlists, settled=False):
                         lines += _table("        ", f"cell_{edge}", delay_template, by_edge[edge]["delay_ns"])
                         lines += _table("        ", f"{edge}_transition", delay_template, by_edge[edge]["slew_ns"])
                     lines.append("      }")
-                lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
-                lines += _energies("        ", rise, fall, f"{path}: {cell_name} {pin} to {output}", energy_template)
-                lines.append("      }")
+                if not settled:
+                    lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+                    lines += _energies("        ", rise, fall, f"{path}: {cell_name} {pin} to {output}",
+                                       energy_template)
+                    lines.append("      }")
             lines.append("    }")
         lines.append("  }")
     lines.append("}")

@@ -274,8 +274,8 @@ def characterise(root, corner, grid, history_ns, folder, names, options, netlist
                         candidate, slew_candidate = pick_point(chosen_runs, f"g{i}{j}", out)
                         values = chosen_runs[candidate][f"g{i}{j}_{candidate.name}"]
                         after = dict(candidate.side, **{candidate.pin: 1 - candidate.before})
-                        settled = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
-                        power = powers.get(candidate, settled)
+                        resting = entry["leakage_w"][_state_name({p: after[p] for p in cell.inputs})]
+                        power = powers.get(candidate, resting)
                         energy_j = internal_energy(values, edge_time(grid.slews_ns[i]), power,
                                                    charged(cell, candidate, load_ff, values), vdd)
                         rows[0].append(values[f"delay_{out}"] * 1e9)

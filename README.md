@@ -148,8 +148,10 @@ condition, so a min-delay check sees the fastest state and a max-delay check the
 A GLBB gate whose inputs have been held far longer than H is faster still. For min-delay checks
 `lib/nudgebody__CORNER_settled.lib` therefore holds the tables of `nb_fa_glbb_1` and
 `nb_aoi22_glbb_1` with every edge started from the operating point of its before state, and the
-block's timing reads it with `read_liberty -min`. `signoff` re-simulates every table of the three
-libraries after its own history and does not judge the settled ones (listed in `signoff/pending`).
+block's timing reads it with `read_liberty -min`. The settled libraries sign off in a configuration
+of their own, `signoff/nudgebody_settled.toml`, which holds every vector for 20 ms. Its routed check
+cannot pass for a library of two cells, so `make signoff` runs it without that check, and its
+verdict is SIGNOFF PARTIAL (listed in `signoff/pending`).
 The Verilog models carry `specify` delays read back from the libraries, the slowest side state where
 an arc has several. The method, FO4, the choice of H and the run times are in
 `doc/characterisation.md`.
@@ -188,9 +190,9 @@ at 120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
 
 | corner | least hold slack from x to the master row (ns) | least margin of the rising-edge bench, nominal and 10 samples (us) |
 |---|---|---|
-| tt_027C_0v30 | 5387.8 | 3.885, 0.177 |
-| ss_027C_0v30 | 20658.2 | 17.398, 1.644 |
-| tt_027C_0v50 | 244.5 | 0.326, 0.198 |
+| tt_027C_0v30 | 5373.4 | 3.885, 0.177 |
+| ss_027C_0v30 | 20644.7 | 17.398, 1.644 |
+| tt_027C_0v50 | 244.3 | 0.326, 0.198 |
 
 The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass.
 

@@ -284,8 +284,13 @@ this landing:
 | ss_027C_0v30 | 0.785 to 0.924 | 0.536 to 0.950 |
 | tt_027C_0v50 | 0.999 to 1.001 | 0.995 to 1.005 |
 
-`signoff` re-simulates every table of a library in its configuration after its own history, so the
-settled libraries are not in it, and the row `views:settled_library` of `signoff/pending` says so.
+The settled libraries sign off in `signoff/nudgebody_settled.toml`, whose `step_ns` of 20 ms (fifty
+times H) lets `signoff` start each re-simulated edge from a settled state. On this landing it passed
+every table, 836 of 836 items of `arcs` (`signoff run signoff/nudgebody_settled.toml --only
+lock,drc,abutment,lvs,pex,lef,original,logic,liberty,arcs`). The settled library holds no internal
+power, because the energies of the library after H did not hold after 20 ms (three items of 845 in
+the first run). Its `routed` check needs every cell of the block in that configuration's library,
+so it is left out, and the row `views:settled_library` of `signoff/pending` says so.
 
 ## Well junctions
 

@@ -47,9 +47,9 @@ landing (`make block` pinned to cores 6 and 7). Slacks are in ns.
 
 | corner | period | setup slack | setup margin to the closing edge | hold slack | race hold slack | hold slack from x to the master row |
 |---|---|---|---|---|---|---|
-| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 12470.8, sum[15] | 5283.1, `write_port[1].clock_gate` GATE | 10160.0 | 5387.8, x[15] |
-| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 203854.4, sum_unit[15] | 20658.2, master[15] | 43015.5 | 20658.2, x[15] |
-| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1307.7, sum_zbb[15] | 195.0, sum_unit[0] | 630.2 | 244.5, x[15] |
+| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 12804.8, sum[15] | 5285.4, `write_port[1].clock_gate` GATE | 10160.2 | 5373.4, x[15] |
+| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 203889.8, sum_unit[15] | 20644.7, master[15] | 43017.8 | 20644.7, x[15] |
+| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1305.8, sum_zbb[15] | 194.2, sum_unit[0] | 630.2 | 244.3, x[15] |
 
 Setup and hold are met at every corner, but at tt_027C_0v30 only at 120 FO4. With the derate of
 2.925 the GLBB sum of bit 15 misses the closing edge of master[15] at 80, 90, 100 and 110 FO4, so
@@ -78,13 +78,13 @@ falling clk edge at the port, which comes after the port driver's own delay.
 
 | stage | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
 |---|---|---|---|
-| `master_clock` (`nb_inv_4`) A to Y rising | 6263.5 | 26644.3 | 489.1 |
+| `master_clock` (`nb_inv_4`) A to Y rising | 6263.4 | 26644.3 | 489.1 |
 | `master[1]` GATE to Q | 13608.8 (rising) | 58546.9 (rising) | 631.8 (falling) |
-| `write_port[3].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5534.8 | 23948.4 | 262.7 |
-| `write_port[3].clock_driver` (`nb_buf_8`) A to X falling | 7158.0 | 30682.7 | 333.4 |
+| `write_port[3].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5534.6 | 23947.0 | 262.7 |
+| `write_port[3].clock_driver` (`nb_buf_8`) A to X falling | 7157.9 | 30681.7 | 333.4 |
 | hold time of `words[3].bits[1]` D | -2980.5 | -12455.3 | -105.3 |
-| word GATE falls after master GATE rises | 6429.3 | 27986.7 | 106.9 |
-| hold slack | 10160.0 | 43015.5 | 630.2 |
+| word GATE falls after master GATE rises | 6429.1 | 27984.3 | 106.9 |
+| hold slack | 10160.2 | 43017.8 | 630.2 |
 
 The master row therefore opens before the gated clocks have fallen at every corner, by 6.4 us at
 TT 0.3 V, 28.0 us at SS and 0.11 us at TT 0.5 V. The check is met only because the master latch
@@ -101,7 +101,7 @@ in the block.
 
 - An `nb_buf_8` drives the clk net from a fast edge, as the SDC's driving cell does, so the clk
   slew follows the corner. Its 20 to 80 % fall at nominal is 2499 ns at tt_027C_0v30, 10458 ns at
-  ss_027C_0v30 and 72.3 ns at tt_027C_0v50, where OpenSTA gives the clk port 2573.1, 10691.9 and
+  ss_027C_0v30 and 72.3 ns at tt_027C_0v50, where OpenSTA gives the clk port 2572.9, 10691.9 and
   75.0 ns.
 - `nb_inv_4` drives the master GATE net, and `nb_icg_1` with its enable tied high drives the
   `nb_buf_8` of the word GATE net.
@@ -159,7 +159,7 @@ from `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`).
 | corner | Q rising, OpenSTA | Q rising, ngspice | Q falling, OpenSTA | Q falling, ngspice |
 |---|---|---|---|---|
 | tt_027C_0v30 | 7.34 | 7.78 (+6.0 %) | 6.16 | 6.54 (+6.1 %) |
-| ss_027C_0v30 | 31.28 | 33.04 (+5.6 %) | 25.73 | 27.79 (+8.0 %) |
+| ss_027C_0v30 | 31.29 | 33.04 (+5.6 %) | 25.73 | 27.79 (+8.0 %) |
 | tt_027C_0v50 | 0.800 | 0.831 (+3.9 %) | 0.526 | 0.544 (+3.5 %) |
 
 Both agree that the falling Q is the tighter edge at every corner. The bench is 3 to 8 % above
@@ -268,8 +268,8 @@ The cases with A equal to CIN have the fastest sum. The least margin over the sa
 tt_027C_0v30, where clk_n falls 9.05 to 13.22 us after clk, and the hold time of `nb_latch_1` is
 negative for both edges of D, so every sample keeps its value.
 
-Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5387.8 ns at
-tt_027C_0v30, 20658.2 ns at ss_027C_0v30 and 244.5 ns at tt_027C_0v50 (section Setup and hold),
+Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5373.4 ns at
+tt_027C_0v30, 20644.7 ns at ss_027C_0v30 and 244.3 ns at tt_027C_0v50 (section Setup and hold),
 which includes the latch's hold time, so both find that bit 15 keeps its value at every corner.
 
 ## Grid test
@@ -290,12 +290,12 @@ tt_027C_0v30, 20 at ss_027C_0v30 and 118 at tt_027C_0v50. No slew lies over the 
 | outside the index | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 | top |
 |---|---|---|---|---|
 | gated-clock `nb_buf_8` X load, fF | 7 pins, up to 138.4 | 6, up to 136.9 | 7, up to 140.7 | 120 |
-| read-select `nb_buf_8` X load, fF | 2, up to 127.4 | 2, up to 126.3 | 2, up to 130.1 | 120 |
+| read-select `nb_buf_8` X load, fF | 2, up to 127.4 | 2, up to 126.2 | 2, up to 130.8 | 120 |
 | `nb_inv_4` Y load, fF | 123.0 | 121.5 | 125.3 | 120 |
-| read-select `nb_aoi22_glbb_1` Y load, fF | 6, up to 41.1 | 6, up to 41.2 | 6, up to 41.1 | 30 |
+| read-select `nb_aoi22_glbb_1` Y load, fF | 6, up to 41.1 | 6, up to 41.2 | 6, up to 41.2 | 30 |
 | read-merge `nb_nand2_1` Y load, fF | 3, up to 37.0 | 3, up to 36.9 | 3, up to 37.1 | 30 |
 | `nb_fa_glbb_1` SUM load, fF | 2, up to 36.5 | 2, up to 36.6 | 2, up to 36.3 | 30 |
-| read-merge `nb_inv_1` Y load, fF | 60.9 | inside | 62.0 | 60 |
+| read-merge `nb_inv_1` Y load, fF | 60.7 | inside | 62.2 | 60 |
 | input slew under the index, ns | none | none | 96 pins, 12.6 to 42.99 | 43 (bottom) |
 
 The loads come from wire. `slices[4].pairs[0].read_select_gate` drives one `nb_nand2_1` input of
