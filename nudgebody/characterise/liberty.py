@@ -82,7 +82,7 @@ def _finite_table(rows, where, positive=True):
         raise LibertyError(f"{where}: a table entry is missing, not a number{' or not positive' if positive else ''}")
 
 
-def side_states(entry, cell, pin, output, where, settled=False):
+def side_states(entry, pin, output, where, settled=False):
     """[(when, timing_sense, {edge: state})] of every side state in which an edge of pin moves output,
     in the order of its levels. Each state has a rising and a falling output edge, one for each
     direction of pin. A settled delay may be negative, where the output crosses 50 % before a slow
@@ -307,7 +307,7 @@ def write(root, result, physical, path, cells, netlists, settled=False):
             for pin in info.inputs:
                 rise = entry["arcs"].get(f"{pin}/{output}/rise")
                 fall = entry["arcs"].get(f"{pin}/{output}/fall")
-                groups = side_states(entry, cell_name, pin, output, f"{path}: {cell_name}", settled)
+                groups = side_states(entry, pin, output, f"{path}: {cell_name}", settled)
                 if bool(groups) != bool(rise or fall):
                     raise LibertyError(f"{path}: {cell_name} {pin} to {output} has side-state tables but no "
                                        "slowest arc, or the other way round; characterise it again")

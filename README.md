@@ -182,8 +182,8 @@ reports apart are in `doc/characterisation.md`.
 
 ## Block
 
-`make block` places and routes the accumulator `acc16` (`block/acc16/README.md`) with every row
-cell, and `make timing` times it in OpenSTA at the three corners (`doc/timing.md`). Each bit's GLBB
+`make block` places and routes the accumulator `acc16` (the acc16 note) with every row cell, and
+`make timing` times it in OpenSTA at the three corners (Block timing). Each bit's GLBB
 adder takes `x` through two `nb_inv_1`, so that a new `x` at the rising clk edge cannot reach the
 master row before it has closed. On the hold-repair landing setup and hold are met at every corner,
 at 120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
@@ -194,7 +194,9 @@ at 120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
 | ss_027C_0v30 | 20644.7 | 17.398, 1.644 |
 | tt_027C_0v50 | 244.3 | 0.326, 0.198 |
 
-The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass.
+The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass. The
+slacks are from `make timing` and the margins from `signoff sim signoff/nudgebody.toml hold_rise`
+at each corner, on the hold-repair landing.
 
 ## Studies
 

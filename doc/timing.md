@@ -270,7 +270,19 @@ negative for both edges of D, so every sample keeps its value.
 
 Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5373.4 ns at
 tt_027C_0v30, 20644.7 ns at ss_027C_0v30 and 244.3 ns at tt_027C_0v50 (section Setup and hold),
-which includes the latch's hold time, so both find that bit 15 keeps its value at every corner.
+which includes the latch's hold time, so both find that bit 15 keeps its value at every corner. Less
+that hold time, OpenSTA's slack is the bench's margin, the D arrival less the GATE arrival, for the
+edge of SUM on OpenSTA's worst path (`report_checks -path_delay min -from x[15]` on the inputs of
+`make timing`, against the least nominal margin of the bench's cases with the same SUM edge):
+
+| corner | SUM edge | OpenSTA D less GATE, us | bench, us | OpenSTA less bench |
+|---|---|---|---|---|
+| tt_027C_0v30 | rising | 3.700 | 4.173 | -11 % |
+| ss_027C_0v30 | rising | 15.269 | 17.398 | -12 % |
+| tt_027C_0v50 | falling | 0.155 | 0.326 | -52 % |
+
+OpenSTA gives the sum earlier at every corner, which is the safe side for hold. The gap at 0.5 V,
+half of the bench's margin, was not traced.
 
 ## Grid test
 
@@ -366,8 +378,8 @@ Each adder case is the word read plus `x`:
 The rising ripple switches every A (or B) at the launch as well as `x[0]`. Its literal reverse drops
 every A at once, so each carry falls from its own stage and nothing ripples. The falling ripple
 therefore keeps the word and drops `x[0]` alone. The swapped cases put the ones in `x`, which gives
-every stage A 0 and B 1, the side state of the Liberty's slowest carry arcs (the characteriser keeps
-the slowest side state at each grid point). The review case holds `x[0]` at 1, so it is launched at
+every stage A 0 and B 1, the side state of the Liberty's slowest carry arcs, whose tables OpenSTA's
+max-delay analysis takes. The review case holds `x[0]` at 1, so it is launched at
 `slices[1].adder_glbb/A` with the slew that OpenSTA gives that pin. The read path reads word 0
 (bit 0 at 0) and then word 1 (bit 0 at 1) with `x` at 0 (rising), and the reverse (falling).
 
@@ -375,7 +387,10 @@ the slowest side state at each grid point). The review case holds `x[0]` at 1, s
 
 From `make agreement` (six workers pinned to cores 2 to 7, 12.8 minutes) on the timing study's
 landing, and the one-leg chain's cases from a run of those alone (`--case unit_rising` and the
-other three, two workers pinned to cores 2 and 3) once that chain was added. Delays are in ns.
+other three, two workers pinned to cores 2 and 3) once that chain was added. Delays are in ns. These
+runs were made on the routed block and the Liberty of that landing, before the GLBB adders took `x`
+through their hold delays and before the Liberty's side-state groups, and the study was not run
+again on the present block.
 
 | path | case | corner | OpenSTA | ngspice | difference |
 |---|---|---|---|---|---|
@@ -417,10 +432,10 @@ other three, two workers pinned to cores 2 and 3) once that chain was added. Del
 Fifteen of the 34 cases lie within 5 %, and every one of the 19 outside is listed in
 `signoff/pending` under `study:timing`. What the figures show:
 
-- With every stage in the Liberty's side state and only `x[0]` switching (falling_swapped), the
+- With every stage in the side state of the slowest carry arcs and only `x[0]` switching (falling_swapped), the
   three chains agree within 1.1 % at both corners.
-- OpenSTA is slower than ngspice wherever a stage sits in a faster side state than the one the
-  Liberty keeps. That gives 2.3 to 5.8 % on the falling ripples of the word-0xFFFF cases and 1.6 to
+- OpenSTA is slower than ngspice wherever a stage sits in a faster side state than the slowest,
+  which its max-delay analysis takes. That gives 2.3 to 5.8 % on the falling ripples of the word-0xFFFF cases and 1.6 to
   9.9 % on the read path, whose bit-0 carry-in is tied low, so the Liberty's slowest A to SUM side
   state (CIN at 1) never occurs there.
 - Every rising ripple is 5.6 to 7.8 % faster than OpenSTA, except the ZBB chains' swapped ones at 2.6

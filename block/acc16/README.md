@@ -18,9 +18,10 @@ acc16 is the accumulator that proves the library in a placed and routed block. E
 A master row of 16 `nb_latch_1` holds the GLBB sum while clk is low, its GATE driven by `nb_inv_4` from clk. Each word has an `nb_icg_1` whose enable is `we` and the decoded `waddr`, and an `nb_buf_8` that drives the 16 latch GATEs of the word, so the word takes the master row's value while clk is high. A word that is read and written in the same cycle therefore never closes a loop through an open latch. The sum of the inputs applied after one rising edge is written at the next.
 
 Each bit's GLBB adder takes `x` through two `nb_inv_1` in series (`hold_delay_first` and
-`hold_delay_second`). A new `x` arrives at the rising clk edge, and without them its sum reached
-the master D before `nb_inv_4` had closed the master row at 0.3 V, so the written word took the next
-cycle's sum. The twin and the one-leg adder take `x` directly, since they feed only ports.
+`hold_delay_second`). A new `x` arrives at the rising clk edge, and the two inverters hold its sum
+back until `nb_inv_4` has closed the master row, so the written word takes the sum of the cycle
+before (Block timing, section Hold race at the rising clk edge). The twin and the one-leg adder
+take `x` directly, since they feed only ports.
 
 The read path is one `nb_aoi22_glbb_1` for each pair of words and bit, selected by eight `nb_buf_8` drivers of the decoded `raddr`. Two `nb_nand2_1`, one `nb_nor2_1` and one `nb_inv_1` merge the four pairs into the bit. The twin's A and B inputs have their own `nb_buf_8`, so every load lies inside its driver's Liberty index. One `nb_tie_1` gives the carry-in of all three chains. The adders, read selects, clock gates, buffers and the read merge are instantiated by name; Yosys maps the latches through the platform's latch map and the decoders through ABC.
 
