@@ -258,35 +258,31 @@ imports a layout generator.
 
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
 each stage with the core count. `make test` builds the layouts and netlists, then runs the
-characterisation, the sizing study and the block's flow side by side, and then the unit tests,
-`signoff run` and the block's timing side by side, so the stage times overlap and the total is less
-than their sum. The timing study's landing was run on clean clones twice. One run on cores 2 to 7
-(at b51de90, before the body swing and the supply sweep) ended green in 1679 s, beside a two-core
-run and the helpers' studies for its whole length. One run pinned to cores 0 and 1 (at abd000b,
-with every piece of code of this landing, alone on the machine but for a two-minute benchmark on
-another core) ended green in 4922 s, which is
-over the 60 minutes and listed in `signoff/pending` as `ci:two_cores`. The block's landing is given
-for comparison.
+characterisation, the sizing study and the block's flow side by side, and then the unit tests, both
+`signoff run`s and the block's timing side by side, so the stage times overlap and the total is less
+than their sum. The hold-repair landing (at ee04615) ran on a clean clone pinned to cores 0 and 1,
+alone on the machine, and ended green in 2129 s. The runs of the timing study's landing and the
+block's landing are given for comparison, as they were reported then.
 
-| stage | 2 cores, this landing (s) | 2 cores, block's landing (s) | 6 cores, block's landing (s) |
+| stage | 2 cores, hold-repair landing (s) | 2 cores, timing study's landing (s) | 2 cores, block's landing (s) |
 |---|---|---|---|
-| install (venv and packages) | 63 | 53 | 93 |
-| layout | 37 | 31 | 45 |
-| lef | 36 | 33 | 38 |
-| extract (the kit's adder included) | 19 | 14 | 7 |
+| install (venv and packages) | 25 | 63 | 53 |
+| layout | 13 | 37 | 31 |
+| lef | 19 | 36 | 33 |
+| extract (the kit's adder included) | 8 | 19 | 14 |
 | annotate | 1 | 1 | 1 |
-| characterise (42 sessions) | 3623 | 2575 | 1026 |
-| sizing, beside characterise | 574 | 488 | 251 |
-| block, beside characterise | 1107 | 769 | 539 |
-| unit tests | 885 | 573 | 143 |
-| signoff run, beside the unit tests | 1182 | 882 | 261 |
-| timing, beside characterise | 21 | 5 | 6 |
-| total | 4922 | 3556 | 1433 |
+| characterise (42 sessions, 48 on the hold-repair landing) | 1630 | 3623 | 2575 |
+| sizing, beside characterise | 171 | 574 | 488 |
+| block, beside characterise | 287 | 1107 | 769 |
+| unit tests | 240 | 885 | 573 |
+| signoff run, beside the unit tests (both configurations on the hold-repair landing) | 454 | 1182 | 882 |
+| timing, beside characterise | 8 | 21 | 5 |
+| total | 2129 | 4922 | 3556 |
 
-The characterisation took 41 % longer than on the block's landing, although none of its decks changed
-and only that benchmark ran beside it. The block's routing took 924 s against 609 s beside it. On two
-cores the run therefore ends over the 60 minutes, and what takes the time (the twin's 2183
-transients, the block's routing and the sizing study) is not yet cut.
+On the hold-repair landing every side state runs on the whole grid and the settled libraries add
+4800 transients, so the characterisation ran 13463 transients and 4800 settled ones, against 8565
+on the timing study's landing. Its sessions took 912 to 1066 s a corner, against 1698 to 1890 s
+there, although no deck of a transient grew. The cause of that difference was not looked into.
 
 Two changes took time off by count. Each ngspice session read the kit's whole model library, about
 10 s of CPU for a 2 MB transistor file, and the project's decks start well over a hundred sessions
