@@ -270,10 +270,11 @@ negative for both edges of D, so every sample keeps its value.
 
 Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5373.4 ns at
 tt_027C_0v30, 20644.7 ns at ss_027C_0v30 and 244.3 ns at tt_027C_0v50 (section Setup and hold),
-which includes the latch's hold time, so both find that bit 15 keeps its value at every corner. Less
-that hold time, OpenSTA's slack is the bench's margin, the D arrival less the GATE arrival, for the
-edge of SUM on OpenSTA's worst path (`report_checks -path_delay min -from x[15]` on the inputs of
-`make timing`, against the least nominal margin of the bench's cases with the same SUM edge):
+which includes the latch's hold time, so both find that bit 15 keeps its value at every corner.
+OpenSTA's slack plus that hold time, which is negative, is the D arrival less the GATE arrival, the
+counterpart of the bench's margin. The table gives it for the edge of SUM on OpenSTA's worst path
+(`report_checks -path_delay min -from x[15]` on the inputs of `make timing`), against the least
+nominal margin of the bench's cases with the same SUM edge:
 
 | corner | SUM edge | OpenSTA D less GATE, us | bench, us | OpenSTA less bench |
 |---|---|---|---|---|
