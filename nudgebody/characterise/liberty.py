@@ -49,9 +49,19 @@ def _energies(indent, rise, fall, where, template):
     return lines
 
 
-def _settled_note(corner, settled):
-    if not settled:
-        return []
+def _energy_note(result):
+    return [
+        "   Its internal power is that of the slowest state at each grid point. Internal energy is the supply",
+        "   energy from the edge until the input ramp is over and every output it moves is within",
+        f"   {SETTLED * 100:g} % of the supply of its new rail, less the charge that the rising outputs' loads have",
+        "   taken by then times the supply (C V squared of the swing that each has made), and less the settled",
+        "   leakage of the new state over the same time. For GLBB cells the supply power at the end of a window",
+        "   of five body time constants (the mean over its last tenth) takes the place of that leakage. Latch",
+        "   and clock gate energy is taken over H, less the settled leakage.",
+    ] + _body_note(result)
+
+
+def _settled_note(corner):
     return ["   SETTLED: the timing tables of this file start every edge from the operating point of its",
             "   before state, the state after an unbounded history, where a GLBB cell is faster than after H.",
             f"   It is the min-delay library of nudgebody__{corner} (read_liberty -min). It holds no internal",
@@ -219,15 +229,8 @@ def write(root, result, physical, path, cells, netlists, settled=False):
         f"   Every arc holds its inputs and outputs for the history H = {result['history_ns']:g} ns between the end of",
         "   the opposite edge and the start of its own.",
         "   A combinational arc has one timing group for each state of the other inputs in which it moves the",
-        "   output, under that state's when condition, so a min-delay check sees the fastest. Its internal",
-        "   power is that of the slowest state at each grid point.",
-        "   Internal energy is the supply energy from the edge until the input ramp is over and every output",
-        f"   it moves is within {SETTLED * 100:g} % of the supply of its new rail, less the charge that the rising",
-        "   outputs' loads have taken by then times the supply (C V squared of the swing that each has made),",
-        "   and less the settled leakage of the new state over the same time. For GLBB cells the supply power at",
-        "   the end of a window of five body time constants (the mean over its last tenth) takes the place of",
-        "   that leakage. Latch and clock gate energy is taken over H, less the settled leakage.",
-    ] + _body_note(result) + _settled_note(corner["name"], settled) + [
+        "   output, under that state's when condition, so a min-delay check sees the fastest.",
+    ] + (_settled_note(corner["name"]) if settled else _energy_note(result)) + [
         "   Each output has its own load index (lib/grid.toml), whose points name the templates of its",
         "   tables, and its max_capacitance is the top of that index.",
         f"   {result['transients']} transients, one ngspice session a cell.",

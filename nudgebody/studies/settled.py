@@ -161,25 +161,15 @@ def ratios(arcs, labels, numerator="S", denominator="H"):
     return found
 
 
-def least(found):
-    """The least (ratio, arc, label); a tie goes to the first in the list."""
+def least(found, sign=1):
+    """The least (ratio, arc, label), or with sign -1 the largest; a tie goes to the first in the list."""
     if not found:
         raise StudyError("no ratio to pick from")
-    chosen = found[0]
-    for entry in found[1:]:
-        if entry[0] < chosen[0]:
-            chosen = entry
-    return chosen
+    return min(found, key=lambda entry: sign * entry[0])
 
 
 def largest(found):
-    if not found:
-        raise StudyError("no ratio to pick from")
-    chosen = found[0]
-    for entry in found[1:]:
-        if entry[0] > chosen[0]:
-            chosen = entry
-    return chosen
+    return least(found, -1)
 
 
 def rounded_down(ratio, places=PLACES):
