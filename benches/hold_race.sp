@@ -25,12 +25,12 @@ xclock_driver gated_clock word_gate vpwr 0 vpwr 0 nb_buf_8
 * Wire from the D_NET totals of build/block/results/6_final.spef. The pins left out of the deck are
 * their Liberty capacitances in lib/nudgebody__tt_027C_0v30.lib, because 42 more latches made the
 * analysis 17 times longer.
-cclk clk 0 {15.4593f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
-cclk_n clk_n 0 {44.3852f + 14 * 4.91487f}     $ clk_n, 14 more master GATEs
-cgated_clock gated_clock 0 2.9175f            $ gated_clock[0]
-cword_gate word_gate 0 {59.7385f + 14 * 4.91487f}  $ word_gate[0], 14 more word GATEs
-cup qup 0 {4.6947f + 7 * 2.54748f}           $ master[4], seven more word D pins
-cdown qdown 0 {4.6947f + 7 * 2.54748f}       $ master[4], the same figure
+cclk clk 0 {14.0950f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
+cclk_n clk_n 0 {48.0042f + 14 * 4.91487f}     $ clk_n, 14 more master GATEs
+cgated_clock gated_clock 0 1.0205f            $ gated_clock[0]
+cword_gate word_gate 0 {57.1667f + 14 * 4.91487f}  $ word_gate[0], 14 more word GATEs
+cup qup 0 {3.8762f + 7 * 2.54748f}           $ master[4], seven more word D pins
+cdown qdown 0 {3.8762f + 7 * 2.54748f}       $ master[4], the same figure
 
 * RACE, Q FROM 0 TO 1
 vdup dup 0 pwl(0 0 {tdata} 0 {tdata + edge} {vdd})

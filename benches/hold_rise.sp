@@ -24,9 +24,9 @@ xclock_gate clk 0 gated_clock vpwr 0 vpwr 0 nb_icg_1
 
 * Wire from the D_NET totals of build/block/results/6_final.spef, and the pins left out of the deck
 * as their Liberty capacitances in lib/nudgebody__tt_027C_0v30.lib
-cclk clk 0 {15.4593f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
-cclk_n clk_n 0 {44.3852f + 8 * 4.91487f}      $ clk_n, eight more master GATEs
-cgated_clock gated_clock 0 {2.9175f + 5.2044f}  $ gated_clock[0], clock_driver A
+cclk clk 0 {14.0950f + 7 * 5.50712f}          $ clk, seven more nb_icg_1 CLK
+cclk_n clk_n 0 {48.0042f + 8 * 4.91487f}      $ clk_n, eight more master GATEs
+cgated_clock gated_clock 0 {1.0205f + 5.2044f}  $ gated_clock[0], clock_driver A
 
 * BIT 15
 * The operand and the carry-in are held, and x[15] has its own port driver. The GLBB adder takes
@@ -42,15 +42,15 @@ xadder_glbb a late cin cout sum vpwr 0 nb_fa_glbb_1
 xadder_unit a x cin cout_unit sum_unit vpwr 0 vpwr 0 nb_fa_zbb_1
 xtwin_b_driver x twin_b vpwr 0 vpwr 0 nb_buf_8
 xmaster sum clk_n q vpwr 0 vpwr 0 nb_latch_1
-cx x 0 3.7666f                                $ x[15]
-clate_n late_n 0 0.2937f                      $ slices[15].late_n
-clate late 0 2.8774f                          $ slices[15].late
-csum sum 0 11.4408f                           $ sum[15]
-ccout cout 0 3.9379f                          $ cout
-csum_unit sum_unit 0 1.6285f                  $ sum_unit[15]
-ccout_unit cout_unit 0 1.7032f                $ cout_unit
-ctwin_b twin_b 0 {0.4663f + 67.3528f}         $ slices[15].twin_b, adder_zbb B
-cq q 0 {16.9024f + 8 * 2.54748f}              $ master[15], eight word D pins
+cx x 0 6.6105f                                $ x[15]
+clate_n late_n 0 0.7602f                      $ slices[15].late_n
+clate late 0 1.4366f                          $ slices[15].late
+csum sum 0 10.6156f                           $ sum[15]
+ccout cout 0 3.5957f                          $ cout
+csum_unit sum_unit 0 1.1178f                  $ sum_unit[15]
+ccout_unit cout_unit 0 1.3645f                $ cout_unit
+ctwin_b twin_b 0 {1.8348f + 67.4795f}         $ slices[15].twin_b, adder_zbb B
+cq q 0 {13.8795f + 8 * 2.54748f}              $ master[15], eight word D pins
 .ends
 
 * CASES

@@ -135,3 +135,48 @@ def test_island_overlapping_the_ring_is_refused(edge, fits):
 def test_output_pin_beside_a_strap_is_refused():
     with pytest.raises(LayoutError, match="pin Y .* too close"):
         _aoi22(outputs={"Y": (30, 16)}).build()
+
+
+# DIFFUSION STEPS
+
+def test_island_step_lies_halfway_between_its_gates():
+    # vb_sum's island steps from the 1.83 um stack to the 1.55 um XNSX
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    order = ["XNSA3", "XNSB3", "XNSC3", "XNSX", "XNSA"]
+    spec = RowSpec("n", order, 920, 4670, "above", island_pads(circuit.devices, order), tap="vb_sum")
+    layout = Layout("step_test", 8000, wells.DOUBLE)
+    row = draw_row(layout, Router(8000, wells.DOUBLE), circuit, spec, {"ns2", "sb", "ns1", "VGND"})
+    gates = [x for x, _ in row.gates]
+    assert [b - a for a, b in zip(gates, gates[1:])] == [460, 460, 920, 460]
+    steps = [box for box in layout.shapes["diff"] if box[3] - box[1] == 1830]
+    edge = max(box[2] for box in steps)
+    assert edge - (gates[2] + 75) == 385 and (gates[3] - 75) - edge == 385
+    assert [x for x, _ in row.mids] == [920, 1380, 1840, 2300, 3220, 3680]
+
+
+def test_island_steps_keep_the_kits_poly7(tmp_path, monkeypatch):
+    from nudgebody.layout import blocks
+    from nudgebody.layout.drawing import write_gds
+    from nudgebody.poly7 import check
+
+    def markers(name):
+        layout = generator("nb_fa_glbb_1").draw()
+        write_gds([layout], tmp_path / f"{name}.gds")
+        return check(tmp_path / f"{name}.gds", tmp_path)
+
+    assert markers("drawn") == []
+    # a copy of the cell drawn with the step at the contact column, as before the steps were given room
+    monkeypatch.setattr(blocks, "stepping", lambda widths, index: False)
+    monkeypatch.setattr("nudgebody.layout.glbb.stepping", lambda widths, index: False)
+    assert len(markers("unstepped")) == 1
+
+
+def test_followers_whose_gates_miss_their_pads_are_refused():
+    module = generator("nb_fa_glbb_1")
+    circuit = read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice")
+    circuit.devices["XBNS"].w = 1.3
+    bbg = follower_rows(circuit.devices, ["XBNC", "XBNS"], ["XBPC", "XBPS"]) + module.PLAN.bbg[2:]
+    cell = GlbbCell("nb_fa_glbb_1", "cells/nb_fa_glbb_1/nb_fa_glbb_1.spice", dataclasses.replace(module.PLAN, bbg=bbg))
+    cell.circuit = circuit
+    with pytest.raises(LayoutError, match=r"gates of \['XBPC', 'XBPS'\] do not meet the pads"):
+        cell.build()

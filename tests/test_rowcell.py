@@ -26,7 +26,7 @@ def on_track(box):
     return (x - ROW.site // 2) % ROW.site == 0 and (y - ROW.track // 2) % ROW.track == 0
 
 
-@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 18), ("nb_inv_4", 7),
+@pytest.mark.parametrize("cell, sites", [("nb_inv_1", 3), ("nb_tap_1", 2), ("nb_fa_zbb_1", 19), ("nb_inv_4", 7),
                                          ("nb_buf_8", 15), ("nb_nand2_1", 4), ("nb_nor2_1", 4), ("nb_tie_1", 4),
                                          ("nb_fill_1", 1)])
 def test_cells_fill_whole_sites(cell, sites):
@@ -177,7 +177,7 @@ def test_taps_at_different_places_in_the_rows_are_refused(tapped_adder):
 def test_tap_columns_keep_clear_of_the_devices(tapped_adder):
     cell = tapped_adder
     layout = cell.build()
-    assert len(cell.taps) == 2 and layout.width == 101 * ROW.site
+    assert len(cell.taps) == 2 and layout.width == 103 * ROW.site
     for x in cell.taps:
         for x0, _, x1, _ in layout.shapes["diff"]:
             assert x0 >= x + 85 + 300 or x1 <= x - 85 - 300
@@ -196,7 +196,7 @@ def test_twin_is_double_height_on_whole_sites():
     twin = generator("nb_fa_zbb_6")
     layout = twin.draw()
     assert twin.SITE == "nb_dbl"
-    assert layout.width == 50 * ROW.site and layout.width <= 26000
+    assert layout.width == 51 * ROW.site and layout.width <= 26000
     assert layout.height == 2 * ROW.height
 
 
@@ -235,3 +235,30 @@ def test_twin_joins_the_shared_nets_of_its_rows_on_met2():
         for level in (y, layout.height - y):
             assert (x - 75, level - 75, x + 75, level + 75) in vias
         assert (x - 70, y, x + 70, layout.height - y) in layout.shapes["m2"]
+
+
+# DIFFUSION STEPS
+
+def _poly7_markers(layout, tmp_path):
+    from nudgebody.poly7 import check
+    path = tmp_path / f"{layout.name}.gds"
+    write_gds([layout], path)
+    return check(path, tmp_path)
+
+
+def test_diffusion_steps_keep_the_kits_poly7(tmp_path):
+    assert _poly7_markers(build(adder_plan()), tmp_path) == []
+
+
+def test_steps_at_the_contact_column_alone_break_poly7(tmp_path, monkeypatch):
+    # a copy of the cell drawn with every gap as it was before the steps were given room
+    monkeypatch.setattr(RowCell, "_step_gap", lambda self, gap, *rest: gap)
+    markers = _poly7_markers(build(adder_plan()), tmp_path)
+    assert len(markers) == 2
+
+
+def test_gap_too_narrow_for_a_step_is_refused(monkeypatch):
+    import nudgebody.layout.rowcell as rowcell
+    monkeypatch.setattr(rowcell, "WIDE_GAP", 320)       # 245 nm past the gate, under poly.7's 250
+    with pytest.raises(LayoutError, match="no gap keeps a diffusion step clear"):
+        build(adder_plan())

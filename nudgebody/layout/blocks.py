@@ -5,6 +5,7 @@ from .rowcell import LayoutError, _run_nodes
 from .template import rules
 
 DIFF_END = 125
+STEP_ROOM = 2 * X_STEP         # keeps contact columns and gates on their router nodes
 TAP_GAP = 270
 IMPLANT = 125
 
@@ -37,6 +38,17 @@ def _snap(y0, y1):
     low = (y0 - Y_OFFSET + HALF) // Y_STEP
     high = -(-(y1 - Y_OFFSET - HALF) // Y_STEP)
     return node_y(low) - HALF, node_y(high) + HALF
+
+
+def stepping(widths, index):
+    """True where the diffusion steps between the devices index - 1 and index of a row.
+
+    The kit's poly.7 keeps the step 0.25 um past the wider gate, and the narrower gate keeps the
+    spacing of poly on field to diffusion from it, which a single pitch cannot hold: such a
+    contact column gets STEP_ROOM more before the next gate, and the step lies halfway between
+    the gates.
+    """
+    return 0 < index < len(widths) and widths[index - 1] != widths[index]
 
 
 def tap_centre(diff_right):
@@ -72,14 +84,22 @@ def draw_row(layout, router, circuit, spec, contacted):
     def span(width):
         return (spec.edge, spec.edge + width) if up else (spec.edge - width, spec.edge)
 
-    mids = [(spec.x + 2 * X_STEP * k, node) for k, node in enumerate(nodes)]
-    gates = [(x + X_STEP, name) for (x, _), name in zip(mids, spec.order)]
+    mids, gates, bounds, x = [], [], [], spec.x
+    for index, node in enumerate(nodes):
+        mids.append((x, node))
+        if index == len(widths):
+            break
+        step = stepping(widths, index)
+        bounds.append(x + X_STEP if step else x)
+        x += X_STEP + (STEP_ROOM if step else 0)
+        gates.append((x, spec.order[index]))
+        x += X_STEP
 
     # DIFFUSION
     for index, (x, name) in enumerate(gates):
         y0, y1 = span(widths[index])
-        x0 = x - X_STEP if index else min(x - X_STEP - DIFF_END, x - 75 - r.diff_past_gate)
-        x1 = x + X_STEP if index < len(gates) - 1 else max(x + X_STEP + DIFF_END, x + 75 + r.diff_past_gate)
+        x0 = bounds[index] if index else min(x - X_STEP - DIFF_END, x - 75 - r.diff_past_gate)
+        x1 = bounds[index + 1] if index < len(gates) - 1 else max(x + X_STEP + DIFF_END, x + 75 + r.diff_past_gate)
         layout.rect("diff", x0, y0, x1, y1)
     diff_box = layout_bbox_of(layout, "diff", len(gates))
 

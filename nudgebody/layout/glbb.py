@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..schematic import read
 from . import wells
-from .blocks import DIFF_END, RowSpec, draw_row, tap_centre
+from .blocks import DIFF_END, STEP_ROOM, RowSpec, draw_row, stepping, tap_centre
 from .drawing import Layout
 from .router import HALF, SPACE, X_STEP, Y_OFFSET, Y_STEP, Router, box_gap, node_x, node_y
 from .rowcell import LayoutError, _run_nodes
@@ -87,9 +87,9 @@ class Plan:
     order: list = field(default_factory=list)     # routing order; the rest follow
 
 
-def row_length(count):
-    """Diffusion end and tap edge past the last contact column of a row of count gates."""
-    last = count * PITCH
+def row_length(widths):
+    """Diffusion end and tap edge past the first contact column of a row of devices this wide."""
+    last = len(widths) * PITCH + sum(STEP_ROOM for k in range(len(widths)) if stepping(widths, k))
     return last, tap_centre(last + DIFF_END) + 85
 
 
@@ -98,6 +98,9 @@ class GlbbCell:
         self.name = name
         self.circuit = read(schematic, name)
         self.plan = plan
+
+    def _widths(self, order):
+        return [round(self.circuit.devices[name].w * 1000) for name in order]
 
     def _contacted(self):
         rows = [i.order for i in self.plan.islands] + [r.order for r in self.plan.bbg] + [b.order for b in self.plan.body]
@@ -128,7 +131,7 @@ class GlbbCell:
         island_specs, strips, spans = [], [], []
         for index, island in enumerate(plan.islands):
             first = up(left + wells.NDIFF_TO_NWELL + 125)
-            _, tap_right = row_length(len(island.order))
+            _, tap_right = row_length(self._widths(island.order))
             island_specs.append(RowSpec("n", island.order, first, island.edge, "above", island.pad_rows, tap=island.tap))
             right = first + tap_right + wells.PTAP_TO_NWELL
             spans.append((left, right))
@@ -140,7 +143,7 @@ class GlbbCell:
         body_left = deep.x1 + wells.WELL_TO_DEEP
         first = up(body_left + wells.NWELL_ENCLOSE + 125)
         body_specs = [RowSpec("p", b.order, first, b.edge, b.pads, b.pad_rows, tap=b.tap) for b in plan.body]
-        widest = max(row_length(len(b.order))[1] for b in plan.body)
+        widest = max(row_length(self._widths(b.order))[1] for b in plan.body)
         width = up(first + widest + wells.NWELL_ENCLOSE + wells.BODY_WELL_INSET)
         height = wells.DOUBLE
         self.width = width
@@ -178,6 +181,10 @@ class GlbbCell:
         self.rows = []
         for spec in plan.bbg + island_specs + body_specs:
             self.rows.append(draw_row(layout, router, self.circuit, spec, contacted))
+        for row in self.rows[:len(plan.bbg)]:
+            pads = [other for other in self.rows[:len(plan.bbg)] if other.spec.own_pads and other.spec.pad_rows == row.spec.pad_rows]
+            if not row.spec.own_pads and [x for x, _ in row.gates] != [x for x, _ in pads[0].gates]:
+                raise LayoutError(f"{self.name}: the gates of {row.spec.order} do not meet the pads they run on to")
         island_rows = self.rows[len(plan.bbg):len(plan.bbg) + len(island_specs)]
         for row, (left, right) in zip(island_rows, spans):
             _check_island(self.name, row, (left, deep.hole[1], right, deep.hole[3]))

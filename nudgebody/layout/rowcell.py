@@ -165,7 +165,7 @@ class RowCell:
                     mid.end = "right"
                 gap = WIDE_GAP if "channel" in mid.kind.values() and not mid.end else NORMAL_GAP
                 if position > 0:
-                    x += gap
+                    x += self._step_gap(gap, index, position - 1, position, runs)
                     mid.left = columns[-1]
                 elif index > 0:
                     previous_end = max(mids[-1].x + DIFF_END, columns[-1].x + 75 + self.rules.diff_past_gate)
@@ -178,11 +178,31 @@ class RowCell:
                 mid.x = x
                 mids.append(mid)
                 if position < last:
-                    x += gap
+                    x += self._step_gap(gap, index, position, position - 1, runs)
                     columns.append(Column(x, {side: self.devices[runs[side][index][position]]
                                               for side in "np"}))
                     mid.right = columns[-1]
         self.mids, self.columns = mids, columns
+
+    def _step_gap(self, gap, index, near, far, runs):
+        """The gap between a contact column and the gate of device near in the run.
+
+        Where near is wider than far, its neighbour across the contact column, on either side,
+        the diffusion steps down at the column, and the kit's poly.7 keeps that step 0.25 um past
+        near's gate. The step also keeps the spacing of poly on field to diffusion from far's gate.
+        """
+        if not 0 <= far < len(runs["n"][index]):
+            return gap
+        half = self.rules.gate_length // 2
+        steps = False
+        for side in "np":
+            near_w, far_w = (self.devices[runs[side][index][k]].w for k in (near, far))
+            steps |= near_w > far_w
+        if not steps:
+            return gap
+        if NORMAL_GAP - half < self.rules.diff_poly_space or WIDE_GAP - half < self.rules.diff_past_gate:
+            raise LayoutError(f"{self.name}: no gap keeps a diffusion step clear of both gates")
+        return max(gap, WIDE_GAP)
 
     def columns_width(self):
         """Cell width in whole sites that the contact and gate columns need."""
