@@ -26,7 +26,7 @@ covers it now. Where the covering test does not exist yet, the last column names
        CLASS BLOCK with ``row = false`` is the fallback.
      - ``tests/cases/double_height/run.sh``: OpenROAD placed double-height probes FIRM before
        ``tapcell`` and ``check_placement`` passed, and ``signoff`` passed drc, abutment, lvs and lef
-       on them. ``nb_fa_glbb_1`` came out 31.28 um wide, so it is a CORE cell on ``nb_dbl`` that the
+       on them. ``nb_fa_glbb_1`` is 31.74 um wide, so it is a CORE cell on ``nb_dbl`` that the
        block must place FIXED; the block places it FIRM, pending ``block:column_fixed``
    * - 2
      - The CI budget did not close: about 2,550 delay transients a corner on a 7 by 7 grid plus
@@ -351,7 +351,7 @@ plan's rows 3.1 to 3.5, here 29 to 33):
      - The six-leg twin, 46.46 um wide, could not be placed between taps 26.68 um apart, and it drew
        two tap columns and no VPB or VNB.
      - high
-     - The twin is ``nb_fa_zbb_6``, three legs in each row of a double-height cell, 23.00 um wide, no
+     - The twin is ``nb_fa_zbb_6``, three legs in each row of a double-height cell, 23.46 um wide, no
        tap, VPB and VNB brought out. ``nb_fa_zbb_1`` is one leg again.
      - ``signoff`` drc (the twin between two stacks of ``nb_tap_1``, LU.2 and LU.3 in force),
        abutment, lvs and lef; ``tests/test_taps.py``; the acc16 run, where the floorplan places all 16
@@ -389,6 +389,15 @@ plan's rows 3.1 to 3.5, here 29 to 33):
      - high
      - A ``when`` group per side state, a settled min library, two ``nb_inv_1`` on each ``x``.
      - ``hold_rise`` rows; ``make timing``
+   * - 35
+     - A diffusion step at a contact column sat 0.155 um past the wider gate in both ZBB adders and
+       in the GLBB adder's sum island, under the 0.25 um of the kit's poly.7, which the deck that
+       ``signoff`` runs does not code.
+     - high
+     - Such a column gets the wide gap on the wider device's side in row cells, and one more pitch
+       with the step halfway between the gates in GLBB rows; each adder grew by one site.
+     - ``make poly7``, run by CI, on every cell and the routed block; ``tests/test_poly7.py``, and
+       the diffusion-step tests in ``tests/test_rowcell.py`` and ``tests/test_glbb.py``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

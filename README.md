@@ -12,7 +12,7 @@ On a fresh machine, from the project root:
 
 ```
 make          # layout, LEF, extracted and annotated netlists, Liberty and Verilog of every cell, the routed acc16
-make test     # unit tests, the sizing study, signoff run signoff/nudgebody.toml, then the open items
+make test     # unit tests, the sizing study, signoff run signoff/nudgebody.toml, poly.7, then the open items
 ```
 
 Both targets first create `.venv` and install the Python packages of `pyproject.toml` into it.
@@ -28,15 +28,14 @@ The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
 | ngspice 45 | characterisation, sizing and studies |
 | Magic 8.3 | LEF abstracts (`lef write`), and inside `signoff` for DRC, extraction and LVS |
 | Netgen 1.5 | LVS inside `signoff` |
-| KLayout 0.30 | the kit's DRC deck inside `signoff` |
+| KLayout 0.30 | the kit's DRC deck inside `signoff`, and the kit's rule poly.7 (`make poly7`) |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, OpenROAD 26Q2 and Yosys 0.69 | the routed block `acc16` (`make block`, `block/acc16/README.md`) |
 | Icarus Verilog 13 | the gate-level simulation of the block |
 | sky130A under `$PDK_ROOT` | device models, rule decks, Magic technology |
 
-`signoff run` ended in `SIGNOFF PASS` in the CI runs of the block's landing. Since the hold race
-bench came with the timing study it ends in `SIGNOFF OPEN`, because one of the ten mismatch samples
-of the race margin at tt_027C_0v30 is below zero, and that row is listed in `signoff/pending`
-(Block timing, section Hold race). Only `SIGNOFF PASS` is signed off. `signoff/pending` still lists every figure, cell,
+`signoff run signoff/nudgebody.toml` ends in `SIGNOFF PASS` on the poly.7 landing (14 checks
+passed, goals not applicable), and only that last line is signed off. The settled libraries'
+configuration runs without its routed check and ends in `SIGNOFF PARTIAL` (`views:settled_library`). `signoff/pending` still lists every figure, cell,
 study and fault of the specification that is not met or not built yet, and the project's own
 misses, and no release is cut while it holds a row.
 
@@ -67,9 +66,9 @@ and 17 in Magic's full rules. We therefore draw every cell with gdstk on the can
 |---|---|---|---|
 | `nb_inv_1` | inverter | 1.38 x 6.12 | drawn and model checks pass |
 | `nb_tap_1` | n-well and substrate tap | 0.92 x 6.12 | drawn checks pass |
-| `nb_fa_zbb_1` | mirror full adder, zero body bias, one leg at the library unit | 8.28 x 6.12 | drawn and model checks pass |
-| `nb_fa_zbb_6` | the GLBB adder's twin at equal leakage, six legs of `nb_fa_zbb_1`, three a row | 23.00 x 12.24 | drawn and model checks pass |
-| `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.28 x 12.24 | drawn and model checks pass |
+| `nb_fa_zbb_1` | mirror full adder, zero body bias, one leg at the library unit | 8.74 x 6.12 | drawn and model checks pass |
+| `nb_fa_zbb_6` | the GLBB adder's twin at equal leakage, six legs of `nb_fa_zbb_1`, three a row | 23.46 x 12.24 | drawn and model checks pass |
+| `nb_fa_glbb_1` | mirror full adder, gate-level body bias, four BBGs | 31.74 x 12.24 | drawn and model checks pass |
 | `nb_latch_1` | register-file latch bit, transparent while GATE is high | 5.52 x 6.12 | drawn and model checks pass |
 | `nb_icg_1` | write clock gate, GCLK = CLK and GATE latched while CLK is low | 6.44 x 6.12 | drawn and model checks pass |
 | `nb_aoi22_glbb_1` | read select, Y = !(A1 A2 + B1 B2), gate-level body bias, one BBG | 18.40 x 12.24 | drawn and model checks pass |
@@ -98,10 +97,19 @@ identical legs of `nb_fa_zbb_1`, and in the schematic the devices and internal n
 `_k`. Legs 1 to 3 form one row of the generator in the lower half of a double-height cell on
 `nb_dbl`, and legs 4 to 6 the same row mirrored about VPWR in the upper half. Each shared net is
 joined between the halves by one met2 vertical over the VPWR rail. The cell holds no tap and brings
-VPB and VNB out, so `nb_tap_1` cells beside it tie the bodies, and at 23.00 um every diffusion lies
+VPB and VNB out, so `nb_tap_1` cells beside it tie the bodies, and at 23.46 um every diffusion lies
 within the 15 um of LU.2 and LU.3 of a tap on either side. The rows, the size and the wiring of the
 shared nets are in `cells/nb_fa_zbb_6/README.md`. `tests/test_taps.py` fails when any ZBB cell
 other than `nb_tap_1` draws tap diffusion.
+
+Where two devices of different widths share a contact column, the diffusion steps in width there.
+The kit's poly.7 asks for 0.25 um of diffusion past a gate, and a step counts against it, while
+the narrower gate's poly must keep 0.075 um from the step. The row generator therefore gives the
+wider device's side of such a column the wide gap (0.27 um from the gate's edge to the step), and
+the GLBB generator gives the column one more pitch and puts the step halfway between the gates.
+The deck that `signoff` runs (`sky130A_mr.drc`) does not code poly.7, so `make poly7`, part of
+`make test`, runs it from `scripts/poly7.drc` in KLayout on every cell and on the routed block, and
+fails on any marker. On the poly.7 landing it finds none.
 
 The latch and the clock gate use the same generator. Their input transmission gate and clocked
 feedback inverter need both clock phases on opposite devices, so the two are paired crosswise: the
@@ -216,11 +224,11 @@ Each study prints its table and writes its runs under `build/study/`, after `mak
 | `tests/cases/double_height/run.sh` | `signoff` and OpenROAD on a double-height probe cell |
 | `.venv/bin/python -m nudgebody.sizing` | k for equal rise and fall, the twin widened to the GLBB adder's leakage, the BBG followers swept, and both adders' delays at equal leakage (`make sizing`, run by CI, fails when a schematic does not carry its widths; `--write` rewrites them; `sizing/README.md`) |
 
-The sizing study answers the library's first question. At TT 0.3 V, with the twin `nb_fa_zbb_6`
+The sizing study answers the library's first question. On the poly.7 landing at TT 0.3 V, with the twin `nb_fa_zbb_6`
 widened into six legs to the GLBB adder's leakage (19.9 pW), the GLBB adder's mean delay after H at
-1.2 fF is 0.78 times the twin's, every arc is 12 to 32 % faster and the ripple-carry stage 23 to
-26 % faster. After H/10 the advantage is gone (1.08 times). The GLBB adder takes 1.36 times the
-area (382.9 against 281.5 um2). Drawing the twin in two rows moved its mean delay by 0.3 %, since
+1.2 fF is 0.77 times the twin's, every arc is 11 to 31 % faster and the ripple-carry stage 26 to
+29 % faster. After H/10 the advantage is gone (1.06 times). The GLBB adder takes 1.35 times the
+area (388.5 against 287.2 um2). Drawing the twin in two rows moved its mean delay by 0.2 %, since
 its shared nets kept their wiring. The method and tables are in `sizing/README.md`.
 
 The latch margin study on the sizing landing's extracted `nb_latch_1` at 27 C gave these figures, and `signoff`
@@ -247,7 +255,7 @@ module imports only from its own layer, the layer just above it in this table an
 |---|---|
 | base | `nudgebody/kit.py`, `nudgebody/schematic.py`, `nudgebody/spice/` |
 | layout | `nudgebody/layout/` (template, shapes, router, row generator, GLBB generator, well plan and the loader of `cells/NAME/layout.py`), every `cells/NAME/layout.py` |
-| views | `nudgebody/build.py` (GDS and LEF), `nudgebody/views.py`, `nudgebody/junctions.py` |
+| views | `nudgebody/build.py` (GDS and LEF), `nudgebody/views.py`, `nudgebody/junctions.py`, `nudgebody/poly7.py` |
 | measurement | `nudgebody/characterise/`, `nudgebody/studies/`, `nudgebody/sizing.py`, `nudgebody/resize.py` |
 
 Layout code never imports the ngspice session. Probes that draw a cell outside the library (the

@@ -6,9 +6,9 @@ extraction:
 
 | adder | what it is | area (um2) |
 |---|---|---|
-| `nb_fa_glbb_1` | the GLBB mirror adder with four BBGs, double height | 31.28 x 12.24 = 382.9 |
-| `nb_fa_zbb_6` | its ZBB twin in six parallel legs, at the GLBB adder's leakage (the sizing study) | 23.00 x 12.24 = 281.5 |
-| `nb_fa_zbb_1` | one leg of the twin, the equal-width ZBB adder | 8.28 x 6.12 = 50.7 |
+| `nb_fa_glbb_1` | the GLBB mirror adder with four BBGs, double height | 31.74 x 12.24 = 388.5 |
+| `nb_fa_zbb_6` | its ZBB twin in six parallel legs, at the GLBB adder's leakage (the sizing study) | 23.46 x 12.24 = 287.2 |
+| `nb_fa_zbb_1` | one leg of the twin, the equal-width ZBB adder | 8.74 x 6.12 = 53.5 |
 | `sky130_fd_sc_hd__fa_1` | the kit's full adder, on the netlist that `signoff extract` writes | 7.36 x 2.72 = 20.0 |
 
 The areas are the LEF sizes (`cells/*/*.lef` and the kit's `sky130_fd_sc_hd.lef`). The ratios below
@@ -36,10 +36,10 @@ slowest edge.
 | tt_027C_0v50 | delay (us) | 0.161 | 0.292 | 0.300 | 3.48 | 0.55 | 0.54 | 0.046 |
 | tt_027C_0v50 | leakage (pW) | 123 | 43.0 | 6.66 | 0.0242 | 2.9 | 18 | 5100 |
 | tt_027C_0v50 | energy per operation (fJ) | 4.77 | 9.26 | 1.56 | 0.861 | 0.52 | 3.1 | 5.5 |
-| all | area (um2) | 382.9 | 281.5 | 50.7 | 20.0 | 1.36 | 7.6 | 19 |
+| all | area (um2) | 388.5 | 287.2 | 53.5 | 20.0 | 1.35 | 7.3 | 19 |
 
 At the leakage of its twin the GLBB adder is 11 to 45 % faster and spends 30 to 48 % less energy
-per operation, for 1.36 times the area. At 0.5 V it leaks 2.9 times its twin, because its body
+per operation, for 1.35 times the area. At 0.5 V it leaks 2.9 times its twin, because its body
 nets forward-bias the leaking devices harder as the supply rises (Body swing note). Against the
 equal-width one leg it is faster by 17 to 46 %, but leaks six to eighteen times as much and spends
 3.1 to 4.4 times the energy, because over an 80 FO4 period most of the energy is leakage (4.28 of

@@ -73,14 +73,14 @@ from 0.230 to 0.252.
 The written widths are the same in every single-height cell, `nb_fa_zbb_1` and both GLBB cells,
 apart from the keeper stack of `nb_icg_1` at 1.53 um. The twin `nb_fa_zbb_6` is six legs at a unit
 of 0.43 um (PMOS 0.43, NMOS 1.20, 1.60 and 1.83 um for stacks of one, two and three, the last held
-to the row's limit), 23.00 x 12.24 um, three legs in each row and no tap inside.
+to the row's limit), 23.46 x 12.24 um, three legs in each row and no tap inside.
 
-Equal leakage at TT 0.3 V, from the drawn and extracted cells:
+Equal leakage at TT 0.3 V, from the drawn and extracted cells on the poly.7 landing:
 
 | adder | widening | mean leakage (pW) | area (um2) |
 |---|---|---|---|
-| `nb_fa_zbb_6` | six legs at 0.43 um | 19.89 | 281.5 |
-| `nb_fa_glbb_1` | BBG NMOS 1.26 um, PMOS 0.42 um | 19.85 | 382.9 |
+| `nb_fa_zbb_6` | six legs at 0.43 um | 19.89 | 287.2 |
+| `nb_fa_glbb_1` | BBG NMOS 1.26 um, PMOS 0.42 um | 19.85 | 388.5 |
 
 At equal widths one leg leaks 3.14 pW, so the width ratio of the two adders at equal leakage is
 6.1, six legs at a unit 2 % wider than the GLBB adder's. The drawn legs leak 19.89 pW against
@@ -88,52 +88,53 @@ At equal widths one leg leaks 3.14 pW, so the width ratio of the two adders at e
 extraction.
 
 All 16 follower sizings are drawn clean by the GLBB plans. At equal leakage their GLBB over ZBB mean
-delay in the sweep runs from 1.531 (NMOS 1.68, PMOS 0.42) to 1.669 (0.84, 1.68). The drawn 1.26 and
-0.42 um come within 0.1 % of the best, so they are kept. The kept GLBB body nets swing between 44
+delay in the sweep on the poly.7 landing runs from 1.516 (NMOS 1.26, PMOS 0.42) to 1.654 (0.84,
+1.68). The drawn 1.26 and 0.42 um are the best of the sweep, so they are kept. The kept GLBB body nets swing between 44
 and 60 mV low and 197 and 219 mV high.
 
-Delays of the drawn adders at equal leakage, in ns, the twin as `nb_fa_zbb_6`; the last column
-gives the six-leg single-row twin of the sizing landing (run of `python -m nudgebody.sizing` on
+Delays of the drawn adders at equal leakage, in ns, the twin as `nb_fa_zbb_6`, from
+`python -m nudgebody.sizing` on the poly.7 landing; the last column gives the six-leg single-row
+twin of the sizing landing (run of `python -m nudgebody.sizing` on
 that landing's tree):
 
 | case | arc | ZBB after H | ZBB after H/10 | GLBB after H | GLBB after H/10 | GLBB over ZBB after H | six-leg row after H |
 |---|---|---|---|---|---|---|---|
-| 1.2 fF | A to SUM fall | 7039 | 7041 | 4773 | 6658 | 0.678 | 7102 |
-| 1.2 fF | A to SUM rise | 4180 | 4108 | 3322 | 4580 | 0.795 | 4212 |
-| 1.2 fF | CIN to COUT fall | 4907 | 4900 | 4001 | 5591 | 0.815 | 4829 |
-| 1.2 fF | CIN to COUT rise | 4032 | 4040 | 3539 | 5007 | 0.878 | 3966 |
-| 5 fF | A to SUM fall | 7285 | 7269 | 5092 | 7095 | 0.699 | 7344 |
-| 5 fF | A to SUM rise | 4387 | 4305 | 3612 | 4972 | 0.823 | 4414 |
-| 5 fF | CIN to COUT fall | 5123 | 5121 | 4303 | 6016 | 0.840 | 5050 |
-| 5 fF | CIN to COUT rise | 4257 | 4273 | 3861 | 5450 | 0.907 | 4201 |
-| ripple stage | CIN to COUT fall | 6623 | 6624 | 4891 | 6858 | 0.738 | 6529 |
-| ripple stage | CIN to COUT rise | 5748 | 5763 | 4422 | 6246 | 0.769 | 5670 |
+| 1.2 fF | A to SUM fall | 7038 | 7033 | 4843 | 6652 | 0.688 | 7102 |
+| 1.2 fF | A to SUM rise | 4184 | 4103 | 3243 | 4461 | 0.775 | 4212 |
+| 1.2 fF | CIN to COUT fall | 4909 | 4909 | 3921 | 5445 | 0.799 | 4829 |
+| 1.2 fF | CIN to COUT rise | 4026 | 4054 | 3482 | 4889 | 0.865 | 3966 |
+| 5 fF | A to SUM fall | 7285 | 7285 | 5179 | 7104 | 0.711 | 7344 |
+| 5 fF | A to SUM rise | 4372 | 4311 | 3553 | 4878 | 0.813 | 4414 |
+| 5 fF | CIN to COUT fall | 5126 | 5126 | 4209 | 5846 | 0.821 | 5050 |
+| 5 fF | CIN to COUT rise | 4258 | 4274 | 3780 | 5314 | 0.888 | 4201 |
+| ripple stage | CIN to COUT fall | 6629 | 6632 | 4731 | 6598 | 0.714 | 6529 |
+| ripple stage | CIN to COUT rise | 5753 | 5768 | 4283 | 6035 | 0.744 | 5670 |
 
 In the ripple stage each adder's COUT drives the CIN of a second adder of its own kind, whose
 carry propagates (A high, B low). The ZBB delays after H/10 are within 2 % of those after H. The
-final rise over fall after H at 1.2 fF is 0.594 (A to SUM) and 0.822 (CIN to COUT) for the twin
-and 0.696 and 0.885 for the GLBB adder. A to SUM falls through the three-device PMOS stack of the
+final rise over fall after H at 1.2 fF is 0.595 (A to SUM) and 0.820 (CIN to COUT) for the twin
+and 0.670 and 0.888 for the GLBB adder. A to SUM falls through the three-device PMOS stack of the
 sum gate (B and CIN low) and rises through a stack of two, which the per-stack k cannot balance.
 
 The sweep's ZBB adder runs from its schematic at about half the delay of the drawn one (2552 against
-5040 ns mean). The wiring of the shared nets is what the drawn twin adds: 23.9 fF on A and B, 17.0
-on CIN, 18.3 on cob and 14.7 on sb (`cells/nb_fa_zbb_6/README.md`). Each of those nets still reaches
+5039 ns mean). The wiring of the shared nets is what the drawn twin adds: 24.1 fF on A, 24.0 on B,
+17.0 on CIN, 18.4 on cob and 14.7 on sb (`cells/nb_fa_zbb_6/README.md`). Each of those nets still reaches
 a gate in every leg, and two rows of three legs need as much met1 as one row of six plus a met2
 join, so the double-height twin has as much wiring as the single row had (23.5 fF on A).
 
 ## Conclusion
 
 At TT 0.3 V and equal leakage the GLBB adder is faster than its ZBB twin once its outputs have been
-settled for H. Its mean delay over the four arcs at 1.2 fF is 0.78 times the twin's (3909 against
-5040 ns), 0.80 times at 5 fF, and the ripple-carry stage is 23 to 26 % faster. Every arc is faster,
-by 12 to 32 %. After H/10, the history a gate has when it switches every few tens of microseconds,
-the advantage is gone: the GLBB mean is 1.08 times the twin's after H. The cost is area: the GLBB
-adder is 382.9 um2 against 281.5 um2 for the twin, 1.36 times as much.
+settled for H. Its mean delay over the four arcs at 1.2 fF is 0.77 times the twin's (3872 against
+5039 ns), 0.79 times at 5 fF, and the ripple-carry stage is 26 to 29 % faster. Every arc is faster,
+by 11 to 31 %. After H/10, the history a gate has when it switches every few tens of microseconds,
+the advantage is gone: the GLBB mean is 1.06 times the twin's after H. The cost is area: the GLBB
+adder is 388.5 um2 against 287.2 um2 for the twin, 1.35 times as much.
 
-Drawing the twin compactly changed the comparison by little. Its mean delay at 1.2 fF is 0.3 %
-longer than the six-leg row's (5040 against 5027 ns): the sum arcs are about 1 % faster and the
-carry arcs about 2 % slower, and the ripple stage is 1.4 % slower. Its wiring did not shrink, so
-the GLBB adder's lead stands as it was. What the compact twin changes is the block: at 23.00 um it
+Drawing the twin compactly changed the comparison by little. Its mean delay at 1.2 fF is 0.2 %
+longer than the six-leg row's (5039 against 5027 ns): the sum arcs are about 1 % faster and the
+carry arcs about 2 % slower, and the ripple stage is 1.5 % slower. Its wiring did not shrink, so
+the GLBB adder's lead stands as it was. What the compact twin changes is the block: at 23.46 um it
 fits between taps, and it is tied by the library's tap cells.
 
 ## Not run

@@ -18,11 +18,11 @@ island pads from the schematic's widths.
 
 | cell | width x height (um) | area (um2) | against fa_1 |
 |---|---|---|---|
-| `nb_fa_glbb_1` | 31.28 x 12.24 | 382.9 | 19.1 |
-| `nb_fa_zbb_1` | 8.28 x 6.12 | 50.7 | 2.5 |
+| `nb_fa_glbb_1` | 31.74 x 12.24 | 388.5 | 19.4 |
+| `nb_fa_zbb_1` | 8.74 x 6.12 | 53.5 | 2.7 |
 | `sky130_fd_sc_hd__fa_1` | 7.36 x 2.72 | 20.02 | 1 |
 
-The areas are the `area_um2` figures of `signoff run signoff/nudgebody.toml`, and fa_1's is the
+The areas are the `area_um2` figures of `signoff run signoff/nudgebody.toml` on the poly.7 landing, and fa_1's is the
 kit's LEF size.
 
 ## What sets the size
@@ -39,11 +39,17 @@ The width, from the left:
 |---|---|---|
 | edge to deep n-well, holding the four BBGs | 3.15 | dnwell.2 (half of 6.3) |
 | ring inside the deep n-well | 1.03 | nwell.6 |
-| four islands and three strips | 15.13 | n+ to n-well 0.34 (difftap.9), strip 0.84 (nwell.1), p-tap to n-well 0.13 (difftap.11) |
+| four islands and three strips | 15.59 | n+ to n-well 0.34 (difftap.9), strip 0.84 (nwell.1), p-tap to n-well 0.13 (difftap.11) |
 | ring inside the deep n-well | 1.03 | nwell.6 |
-| deep n-well to the body n-wells | 4.50 | nwell.7 |
+| deep n-well to the body n-wells, with the body rows' first contact column on the router's 0.46 um grid | 4.66 | nwell.7 (4.5) |
 | body n-well column (sum PMOS row and its tap) | 4.48 | p+ in n-well 0.18 (difftap.8) |
-| body n-well to the right edge, and rounding to 68 sites | 1.81 | nwell.2a (1.27 against a neighbour's n-well), at least 1.35 kept |
+| body n-well to the right edge, and rounding to 69 sites | 1.81 | nwell.2a (1.27 against a neighbour's n-well), at least 1.35 kept |
+
+The sum gate's island is one pitch (0.46 um) longer than its seven devices need. Its 1.83 um
+stack meets the 1.55 um XNSX at a contact column, and the kit's poly.7 keeps the step in the
+diffusion 0.25 um past the wider gate while the narrower gate's poly keeps 0.075 um from it, which
+one pitch of 0.46 um between the gates cannot hold. The generator gives that column one more pitch
+and puts the step halfway between the gates, 0.385 um from each.
 
 Two thirds of the width is spacing that the rules ask for and no device uses. A cell that puts
 several GLBB gates on one deep n-well would share it.

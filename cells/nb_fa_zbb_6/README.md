@@ -31,7 +31,7 @@ There is no tap diffusion in the cell. VPB and VNB are pins, labelled in each ro
 single-height ZBB cell (`nwell.pin` beside VPWR, `pwell.pin` beside VGND); both VPB labels sit on
 the one n-well. `nb_tap_1` cells beside the adder tie the bodies, one in each half. `signoff`'s drc
 lays the cell between two stacks of them, the upper one flipped, and Magic's latch-up rules (LU.2,
-LU.3, 15 um from a tap contact) pass: the middle of the cell is 11.96 um from the tap contacts on
+LU.3, 15 um from a tap contact) pass: the middle of the cell is 12.19 um from the tap contacts on
 either side. With the library's tap cell unset, in a scratch configuration, the same check reports
 104 LU.2 and 90 LU.3 markers on the twin, so the rules are in force.
 
@@ -39,9 +39,9 @@ either side. With the library's tap cell unset, in a scratch configuration, the 
 
 | cell | rows | width x height (um) | area (um2) |
 |---|---|---|---|
-| `nb_fa_zbb_6` | 2, three legs each | 23.00 x 12.24 | 281.52 |
+| `nb_fa_zbb_6` | 2, three legs each | 23.46 x 12.24 | 287.15 |
 | six-leg `nb_fa_zbb_1` of e0619a0, two tap columns inside | 1 | 46.46 x 6.12 | 284.34 |
-| `nb_fa_glbb_1` | 2 | 31.28 x 12.24 | 382.87 |
+| `nb_fa_glbb_1` | 2 | 31.74 x 12.24 | 388.50 |
 
 The areas are the `area_um2` figures of the signoff runs named below. The twin needs `nb_tap_1`
 cells beside it, 0.92 um wide in each half, where the old cell had its taps inside.
@@ -53,9 +53,10 @@ The width of a row, from the left:
 | left edge to the first contact column, the first start at which A, B and CIN have a pad on a site track | 0.40 |
 | 42 gates at 0.46 um, contact to contact | 19.32 |
 | 8 contacts of cob, sb, COUT and SUM whose straps cross the channel, 0.23 um wider for the pads beside them | 1.84 |
+| 4 contacts where the diffusion steps in width, 0.115 um wider on the wider device's side for the kit's poly.7 | 0.46 |
 | 2 breaks, 0.52 um of diffusion spacing each | 1.04 |
-| last contact to the right edge: diffusion end 0.125, 0.135 um clear, rounded up to 50 sites | 0.40 |
-| total | 23.00 |
+| last contact to the right edge: diffusion end 0.125, 0.135 um clear, rounded up to 51 sites | 0.40 |
+| total | 23.46 |
 
 ## Wiring
 
@@ -65,39 +66,38 @@ terminals: to the rails and bodies and, whole, to every other net. The netlists 
 
 | net | `nb_fa_zbb_6` (fF) | six-leg `nb_fa_zbb_1` (fF) | `nb_fa_glbb_1` (fF) |
 |---|---|---|---|
-| A | 23.87 | 23.54 | 9.64 |
-| B | 23.95 | 23.73 | 9.84 |
-| CIN | 17.03 | 16.38 | 8.25 |
-| cob | 18.28 | 17.55 | 10.32 |
-| sb | 14.70 | 14.97 | 7.58 |
-| COUT | 3.00 | 2.50 | 5.53 |
-| SUM | 3.10 | 2.56 | 5.79 |
-| all capacitors of the cell | 104.86 | 98.60 | 82.53 |
+| A | 24.10 | 23.54 | 9.86 |
+| B | 24.05 | 23.73 | 8.88 |
+| CIN | 17.02 | 16.38 | 7.68 |
+| cob | 18.38 | 17.55 | 10.56 |
+| sb | 14.72 | 14.97 | 7.49 |
+| COUT | 3.00 | 2.50 | 6.13 |
+| SUM | 3.08 | 2.56 | 5.04 |
+| all capacitors of the cell | 105.72 | 98.60 | 83.68 |
 
-The shared nets of the twin carry 0.2 to 0.7 fF more than in the single row, sb 0.3 fF less, and
-the cell 6.3 % more in all. Each net runs on two met1 tracks of a row of three legs and a met2
+The shared nets of the twin carry 0.3 to 0.8 fF more than in the single row, sb 0.25 fF less, and
+the cell 7.2 % more in all. Each net runs on two met1 tracks of a row of three legs and a met2
 vertical between them, where the single row had one track over six legs and two tap columns:
 
 | net | `nb_fa_zbb_6`: met1 + met2 (um) | six-leg `nb_fa_zbb_1`: met1 (um) |
 |---|---|---|
-| cob | 2 x 18.75 + 6.46 = 43.96 | 40.05 |
-| A | 2 x 17.08 + 5.78 = 39.94 | 36.54 |
-| sb | 2 x 15.81 + 5.10 = 36.73 | 37.52 |
-| B | 2 x 17.08 + 4.42 = 38.58 | 37.46 |
-| CIN | 2 x 17.08 + 3.06 = 37.22 | 35.62 |
+| cob | 2 x 19.10 + 6.46 = 44.65 | 40.05 |
+| A | 2 x 17.43 + 5.78 = 40.63 | 36.54 |
+| sb | 2 x 16.16 + 5.10 = 37.42 | 37.52 |
+| B | 2 x 17.43 + 4.42 = 39.27 | 37.46 |
+| CIN | 2 x 17.43 + 3.06 = 37.91 | 35.62 |
 | COUT, SUM | 2 x 1.21 + 3.74 = 6.15 | 3.52 |
 
 The vertical of a net on a low track is longer, since the two rows mirror each other. The
-GLBB adder has one leg, so its nets carry 40 to 56 % of the twin's; its own figure in `signoff`'s pex
-(134.57 fF) is on its annotated netlist, which adds the well junctions.
+GLBB adder has one leg, so its nets carry 37 to 57 % of the twin's; its own figure in `signoff`'s pex
+(136.64 fF) is on its annotated netlist, which adds the well junctions.
 
 ## How it was measured
 
-- `nb_fa_zbb_6` and `nb_fa_glbb_1`: `make gds lef extract annotate` on this branch, which runs
-  `signoff extract -D annotated= signoff/nudgebody.toml` and writes `build/extracted/CELL.spice`,
-  then `signoff run signoff/nudgebody.toml --only drc,abutment,lvs,pex,lef,original -v`. Its
-  netlist of the twin, `build/signoff/nudgebody/netlists/nb_fa_zbb_6.spice`, holds the same
-  capacitors, and its `nb_fa_zbb_6.wiring_fF` is 104.86.
+- `nb_fa_zbb_6` and `nb_fa_glbb_1`: `make gds lef extract annotate` on the poly.7 landing, which
+  runs `signoff extract -D annotated= signoff/nudgebody.toml` and writes
+  `build/extracted/CELL.spice`, then `signoff run signoff/nudgebody.toml`. Its netlist of the
+  twin holds the same capacitors, and its `nb_fa_zbb_6.wiring_fF` is 105.72.
 - The six-leg cell: `cells/nb_fa_zbb_1/layout.py`, `nb_fa_zbb_1.spice`, `.v` and `.lef` of commit
   e0619a0 in a scratch folder outside the project, built with this branch's `nudgebody`, and
   `signoff extract` and `signoff run --only lvs,pex` there on a configuration of that one cell
