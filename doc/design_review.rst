@@ -174,10 +174,11 @@ A second review read the plan and the specification without simulating. Its case
      - The master row opens only after the gated clocks have fallen, and the hold check covers
        Monte Carlo mismatch at 0.3 V and 0.5 V.
      - ``benches/hold_race.sp`` (spec rows ``hold_race_margin`` and ``hold_race_kept``, ten
-       mismatch samples at tt_027C_0v30 and tt_027C_0v50): every word keeps its value, but the
-       margin is -0.59 us in one sample at 0.3 V, pending ``nudgebody:spec:hold_race_margin``. The
-       master row still opens before the gated clocks fall (Block timing, section The race at the
-       falling clk edge), so the fix is not built
+       mismatch samples at tt_027C_0v30 and tt_027C_0v50): on the poly.7 landing every word keeps
+       its value and the least margin is 0.641 us (sample 4 at 0.3 V), so both rows pass. The
+       master row still opens before the gated clocks fall, by 6.3 us at TT 0.3 V (Block timing,
+       section The race at the falling clk edge), so the fix is not built, and the check is met by
+       the master latch's GATE to Q delay
    * - 13
      - The schematic holds only MOS devices, so an LVS-clean extraction of a GLBB cell carries no
        well junction on its body nets. A 4 by 4 um island adds a few fF, which the BBG moves by
@@ -345,8 +346,9 @@ plan's rows 3.1 to 3.5, here 29 to 33):
      - ``signoff`` ``arcs`` on the new index points at every corner; ``tests/test_load_indexes.py``
        (the committed Liberty against the grid); the H/3 and slew checks at the raised tops in
        ``doc/characterisation.md``; the grid test on the routed block (``python -m nudgebody.timing``,
-       ``doc/timing.md``) finds routed loads past the new tops on 18, 14 and 99 pins at the three
-       corners, with the gated-clock ``nb_buf_8`` at up to 148.6 fF, and stands as ``views:grid_check``
+       ``doc/timing.md``) finds 21, 21 and 121 pins outside the index at the three corners on the
+       poly.7 landing, with the gated-clock ``nb_buf_8`` at up to 144.5 fF, and stands as
+       ``views:grid_check``
    * - 30
      - The six-leg twin, 46.46 um wide, could not be placed between taps 26.68 um apart, and it drew
        two tap columns and no VPB or VNB.
@@ -382,13 +384,16 @@ plan's rows 3.1 to 3.5, here 29 to 33):
      - ``tests/test_block.py`` (1 ``nb_inv_4``, 8 ``nb_icg_1`` and 48 ``nb_buf_8`` in the routed block,
        as in the RTL); setup and hold on the final database (``make timing``, run by CI) are met
        at every corner with the measured GLBB derates, at tt_027C_0v30 only at 120 FO4; the race
-       under mismatch is pending ``nudgebody:spec:hold_race_margin``
+       under mismatch passes ``hold_race_margin`` and ``hold_race_kept`` on the poly.7 landing
    * - 34
      - OpenSTA met hold from ``x[15]`` to ``master[15]`` on slowest-state tables, while the settled
        GLBB sum beat clk_n at 0.3 V.
      - high
      - A ``when`` group per side state, a settled min library, two ``nb_inv_1`` on each ``x``.
-     - ``hold_rise`` rows; ``make timing``
+     - ``hold_rise`` rows, which pass on the poly.7 landing; in sample 4 of ten the sum crosses
+       50 % 0.35 us before clk_n at TT 0.3 V (and 0.66 us at SS, in a sample run outside the rows),
+       and the master keeps its value on the latch's negative hold time; ``make timing`` (hold
+       slack from ``x[15]`` of 5106.3 ns at TT 0.3 V)
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

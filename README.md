@@ -185,18 +185,21 @@ reports apart are in `doc/characterisation.md`.
 `make block` places and routes the accumulator `acc16` (the acc16 note) with every row cell, and
 `make timing` times it in OpenSTA at the three corners (Block timing). Each bit's GLBB
 adder takes `x` through two `nb_inv_1`, so that a new `x` at the rising clk edge cannot reach the
-master row before it has closed. On the hold-repair landing setup and hold are met at every corner,
-at 120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
+master row before it has closed. On the poly.7 landing setup and hold are met at every corner, at
+120 FO4 at tt_027C_0v30 and 80 FO4 at the others:
 
 | corner | least hold slack from x to the master row (ns) | least margin of the rising-edge bench, nominal and 10 samples (us) |
 |---|---|---|
-| tt_027C_0v30 | 5373.4 | 3.885, 0.177 |
-| ss_027C_0v30 | 20644.7 | 17.398, 1.644 |
-| tt_027C_0v50 | 244.3 | 0.326, 0.198 |
+| tt_027C_0v30 | 5106.3, x[15] | 3.507, -0.352 |
+| ss_027C_0v30 | 19529.4, x[15] | 15.514, -0.658 |
+| tt_027C_0v50 | 267.9, x[14] | 0.351, 0.221 |
 
-The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass. The
-slacks are from `make timing` and the margins from `signoff sim signoff/nudgebody.toml hold_rise`
-at each corner, on the hold-repair landing.
+The bench `hold_rise` keeps the master's old value in every case and sample, and its rows pass. In
+one of the ten samples at both 0.3 V corners the sum crosses 50 % before clk_n does, so the least
+margin there is negative, and the master still keeps its value (Block timing, section Hold race at
+the rising clk edge). The falling-edge race passes `hold_race_margin` in every sample, with 0.641 us
+at least. The slacks are from `make timing` and the margins from `signoff sim
+signoff/nudgebody.toml hold_rise` at each corner with 0 and 10 samples, on the poly.7 landing.
 
 ## Studies
 

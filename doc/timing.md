@@ -42,14 +42,14 @@ the file. It exits with 1 when a check fails that `signoff/pending` does not lis
 
 ## Setup and hold
 
-From `make timing` on the hold-repair landing, with the derates above and the routed block of that
-landing (`make block` pinned to cores 6 and 7). Slacks are in ns.
+From `python -m nudgebody.timing`, the run of `make timing`, pinned to cores 6 and 7 on the poly.7
+landing, with the derates above and the routed block of that landing. Slacks are in ns.
 
 | corner | period | setup slack | setup margin to the closing edge | hold slack | race hold slack | hold slack from x to the master row |
 |---|---|---|---|---|---|---|
-| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 12804.8, sum[15] | 5285.4, `write_port[1].clock_gate` GATE | 10160.2 | 5373.4, x[15] |
-| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 203889.8, sum_unit[15] | 20644.7, master[15] | 43017.8 | 20644.7, x[15] |
-| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1305.8, sum_zbb[15] | 194.2, sum_unit[0] | 630.2 | 244.3, x[15] |
+| tt_027C_0v30 | 384480 (120 FO4) | 0.0, master[15] | 20273.8, sum[15] | 4896.5, `write_port[6].clock_gate` GATE | 10187.2 | 5106.3, x[15] |
+| ss_027C_0v30 | 1096000 (80 FO4) | 0.0, master[15] | 206244.2, sum_unit[15] | 19529.4, master[15] | 43098.6 | 19529.4, x[15] |
+| tt_027C_0v50 | 13520 (80 FO4) | 0.0, master[15] | 1352.2, sum_zbb[15] | 168.0, `write_port[6].clock_gate` GATE | 647.7 | 267.9, x[14] |
 
 Setup and hold are met at every corner, but at tt_027C_0v30 only at 120 FO4. With the derate of
 2.925 the GLBB sum of bit 15 misses the closing edge of master[15] at 80, 90, 100 and 110 FO4, so
@@ -65,32 +65,35 @@ The GLBB adder therefore takes `x` through two `nb_inv_1` (`hold_delay_first` an
 `hold_delay_second` of each slice), and the last column gives the least slack of the sixteen paths
 from `x[i]` to the D of `master[i]`. Hold takes the fastest side state of every arc and, for the
 GLBB cells, the settled library, and no derate. The bench of section Hold race at the rising clk
-edge simulates the path from `x[15]`.
+edge simulates the path from `x[15]`. At tt_027C_0v50 the least of the sixteen is that of `x[14]`,
+3.2 ns under the 271.1 ns of `x[15]`.
 
 ## The race at the falling clk edge
 
 At the falling clk edge `nb_inv_4` opens the master row, whose latches then pass the new sum to the
 words, while the gated clock of the written word falls through `nb_icg_1` and `nb_buf_8` and closes
 it. The report picks out these checks as the hold checks whose launching latch has its GATE from
-`nb_inv_4` and whose capturing latch has its GATE from an `nb_buf_8`. The worst of the 128 is bit 1
-of word 3, from `master[1]$_DLATCH_P_` to `words[3].bits[1]$_DLATCH_P_`. Times are in ns from the
-falling clk edge at the port, which comes after the port driver's own delay.
+`nb_inv_4` and whose capturing latch has its GATE from an `nb_buf_8`. The worst of the 128 is bit 10
+of word 2, from `master[10]$_DLATCH_P_` to `words[2].bits[10]$_DLATCH_P_`. Times are in ns from the
+falling clk edge at the port, which comes after the port driver's own delay. The stages are from
+`report_checks -path_delay min` between these two latches, on the inputs of `make timing` on the
+poly.7 landing.
 
 | stage | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
 |---|---|---|---|
-| `master_clock` (`nb_inv_4`) A to Y rising | 6263.4 | 26644.3 | 489.1 |
-| `master[1]` GATE to Q | 13608.8 (rising) | 58546.9 (rising) | 631.8 (falling) |
-| `write_port[3].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5534.6 | 23947.0 | 262.7 |
-| `write_port[3].clock_driver` (`nb_buf_8`) A to X falling | 7157.9 | 30681.7 | 333.4 |
-| hold time of `words[3].bits[1]` D | -2980.5 | -12455.3 | -105.3 |
-| word GATE falls after master GATE rises | 6429.1 | 27984.3 | 106.9 |
-| hold slack | 10160.2 | 43017.8 | 630.2 |
+| `master_clock` (`nb_inv_4`) A to Y rising | 6379.8 | 27125.9 | 500.9 |
+| `master[10]` GATE to Q | 13586.7 (rising) | 58459.0 (rising) | 638.5 (falling) |
+| `write_port[2].clock_gate` (`nb_icg_1`) CLK to GCLK falling | 5499.0 | 23787.4 | 262.3 |
+| `write_port[2].clock_driver` (`nb_buf_8`) A to X falling | 7198.8 | 30852.3 | 334.2 |
+| hold time of `words[2].bits[10]` D | -2918.5 | -12153.5 | -104.8 |
+| word GATE falls after master GATE rises | 6318.0 | 27513.9 | 95.6 |
+| hold slack | 10187.2 | 43098.6 | 647.7 |
 
-The master row therefore opens before the gated clocks have fallen at every corner, by 6.4 us at
-TT 0.3 V, 28.0 us at SS and 0.11 us at TT 0.5 V. The check is met only because the master latch
+The master row therefore opens before the gated clocks have fallen at every corner, by 6.3 us at
+TT 0.3 V, 27.5 us at SS and 0.10 us at TT 0.5 V. The check is met only because the master latch
 takes longer from GATE to Q than that overlap less the word latch's hold time. The nominal slack is
-about 0.7 of the master's GATE to Q delay at 0.3 V and one of its delays at 0.5 V. The race under
-mismatch is simulated in ngspice (section Hold race).
+about three quarters of the master's GATE to Q delay at 0.3 V and one of its delays at 0.5 V. The
+race under mismatch is simulated in ngspice (section Hold race).
 
 ## Hold race
 
@@ -100,9 +103,9 @@ old 0 and the other a new 0 over an old 1. Both pairs share the clock cells, as 
 in the block.
 
 - An `nb_buf_8` drives the clk net from a fast edge, as the SDC's driving cell does, so the clk
-  slew follows the corner. Its 20 to 80 % fall at nominal is 2499 ns at tt_027C_0v30, 10458 ns at
-  ss_027C_0v30 and 72.3 ns at tt_027C_0v50, where OpenSTA gives the clk port 2572.9, 10691.9 and
-  75.0 ns.
+  slew follows the corner. Its 20 to 80 % fall at nominal is 2458 ns at tt_027C_0v30, 10307 ns at
+  ss_027C_0v30 and 72.0 ns at tt_027C_0v50, where OpenSTA gives the clk port 2535.3, 10531.5 and
+  74.8 ns.
 - `nb_inv_4` drives the master GATE net, and `nb_icg_1` with its enable tied high drives the
   `nb_buf_8` of the word GATE net.
 - The master D takes the new value while the master row is closed, and clk falls 12 FO4 after it
@@ -113,11 +116,11 @@ bench leaves out, as Liberty capacitances of tt_027C_0v30.
 
 | net (SPEF) | wire, fF | pins left out |
 |---|---|---|
-| `clk` | 15.46 | 7 `nb_icg_1` CLK |
-| `clk_n` | 44.39 | 14 `nb_latch_1` GATE |
-| `gated_clock[0]` | 2.92 | none |
-| `word_gate[0]` | 59.74 | 14 `nb_latch_1` GATE |
-| `master[4]`, on both master Q nets | 4.69 | 7 `nb_latch_1` D |
+| `clk` | 14.10 | 7 `nb_icg_1` CLK |
+| `clk_n` | 48.00 | 14 `nb_latch_1` GATE |
+| `gated_clock[0]` | 1.02 | none |
+| `word_gate[0]` | 57.17 | 14 `nb_latch_1` GATE |
+| `master[4]`, on both master Q nets | 3.88 | 7 `nb_latch_1` D |
 
 The bench prints two figures:
 
@@ -133,34 +136,37 @@ tt_027C_0v30 and tt_027C_0v50 with 10 mismatch samples, which `signoff` runs wit
 
 ### Figures
 
-From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N` on the hold-repair
-landing's bench and routed block, with N = 0 for nominal and 10 for mismatch. Margins are in us.
+From `signoff sim signoff/nudgebody.toml hold_race --corner CORNER --samples N`, pinned to cores
+6 and 7, on the poly.7 landing's bench and routed block, with N = 0 for nominal and 10 for
+mismatch. Margins are in us.
 
 | corner | nominal, Q rising | nominal, Q falling | least of 10 samples | samples under 0 | `kept` |
 |---|---|---|---|---|---|
-| tt_027C_0v30 | 7.78 | 6.54 | -0.25 (sample 4, Q falling) | 1 | 1 in every run |
-| tt_027C_0v50 | 0.831 | 0.544 | 0.262 | 0 | 1 in every run |
-| ss_027C_0v30 | 33.04 | 27.79 | not run | not run | 1 |
+| tt_027C_0v30 | 8.51 | 7.25 | 0.641 (sample 4, Q falling) | 0 | 1 in every run |
+| tt_027C_0v50 | 0.848 | 0.571 | 0.288 (sample 4, Q falling) | 0 | 1 in every run |
+| ss_027C_0v30 | 36.22 | 30.85 | not run | not run | 1 |
 
-The spread is wide at 0.3 V, from -0.25 to 11.63 us over the ten samples. An earlier landing's
-runs of 20 samples found the same least margin in sample 4 at both supplies.
+The spread is wide at 0.3 V, from 0.641 to 12.565 us over the ten samples, and 0.288 to 1.016 us
+at 0.5 V. A run of 20 samples at both supplies on the same landing found the same least margin in
+sample 4 at each.
 
-`signoff run signoff/nudgebody.toml --only spec` therefore fails `hold_race_margin` at
-tt_027C_0v30 and passes `hold_race_kept`, and the miss is listed in `signoff/pending`. In sample 4
-the master Q falls 0.25 us before the word GATE has fallen through 50 %, yet the word keeps its
-value, which agrees with the Liberty's negative hold time for a falling D of this latch.
+`signoff run signoff/nudgebody.toml --only spec`, run on the same landing, therefore passes
+`hold_race_margin` with 0.641 us at tt_027C_0v30 (sample 4) and `hold_race_kept` with 1 in every
+sample. The falling master Q gives the smaller margin in every sample at 0.5 V and in seven of the
+ten at 0.3 V.
 
 ### Comparison with OpenSTA
 
 The margin of OpenSTA's race path is the `nb_inv_4` delay plus the master's GATE to Q delay, less
 the `nb_icg_1` and `nb_buf_8` delays, for each edge of the master Q (`report_checks -path_delay min`
-from `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`).
+from `master[4]` to `words[0].bits[4]`, on the inputs of `make timing`, against the nominal runs
+above, both on the poly.7 landing). Margins are in us.
 
 | corner | Q rising, OpenSTA | Q rising, ngspice | Q falling, OpenSTA | Q falling, ngspice |
 |---|---|---|---|---|
-| tt_027C_0v30 | 7.34 | 7.78 (+6.0 %) | 6.16 | 6.54 (+6.1 %) |
-| ss_027C_0v30 | 31.29 | 33.04 (+5.6 %) | 25.73 | 27.79 (+8.0 %) |
-| tt_027C_0v50 | 0.800 | 0.831 (+3.9 %) | 0.526 | 0.544 (+3.5 %) |
+| tt_027C_0v30 | 8.01 | 8.51 (+6.2 %) | 6.83 | 7.25 (+6.1 %) |
+| ss_027C_0v30 | 34.24 | 36.22 (+5.8 %) | 28.66 | 30.85 (+7.6 %) |
+| tt_027C_0v50 | 0.817 | 0.848 (+3.9 %) | 0.552 | 0.571 (+3.6 %) |
 
 Both agree that the falling Q is the tighter edge at every corner. The bench is 3 to 8 % above
 OpenSTA for three reasons:
@@ -172,24 +178,29 @@ OpenSTA for three reasons:
 - OpenSTA interpolates delays in the Liberty tables at its 20 to 80 % slews, where the bench
   simulates whole waveforms.
 
-The wire resistance is left out, because it is far below every figure here (on the earlier
-landing's block the largest, 623 ohm on `word_gate[0]`, was about 0.1 ns against its load).
+The wire resistance is left out, because it is far below every figure here. Of the bench's nets,
+`clk_n` has the most in the poly.7 landing's SPEF, 606 ohm over all its segments, which gives under
+0.1 ns against its 127 fF.
 
 ### Run time
 
-On two cores (`taskset -c 6,7`):
+On two cores (`taskset -c 6,7`). The first four rows are from the poly.7 landing, where each
+`signoff sim` run also extracts its netlists and the spec rows include `hold_rise`. The last three
+are from the landing that brought this bench, before `hold_rise`, and were not run again.
 
-| run | wall, s | CPU, s |
-|---|---|---|
-| `hold_race`, 10 samples at tt_027C_0v30 | 17.2 | 27.6 |
-| `hold_race`, 10 samples at tt_027C_0v50 | 18.7 | 31.1 |
-| `hold_race`, 20 samples, both corners | 60.5 | 105.4 |
-| `signoff run --only spec` with `hold_race`, first run | 124.5 | 241.9 |
-| `signoff run --only spec` with `hold_race`, second run | 142.7 | 254.7 |
-| `signoff run --only spec` without `hold_race` | 104.1 | 201.9 |
+| run | landing | wall, s | CPU, s |
+|---|---|---|---|
+| `hold_race`, 10 samples at tt_027C_0v30 | poly.7 | 8.6 | 13.6 |
+| `hold_race`, 10 samples at tt_027C_0v50 | poly.7 | 11.1 | 17.1 |
+| `hold_race`, 20 samples, both corners | poly.7 | 26.1 | 47.5 |
+| `signoff run --only spec` | poly.7 | 143.3 | 280.7 |
+| `signoff run --only spec` with `hold_race`, first run | the bench's | 124.5 | 241.9 |
+| `signoff run --only spec` with `hold_race`, second run | the bench's | 142.7 | 254.7 |
+| `signoff run --only spec` without `hold_race` | the bench's | 104.1 | 201.9 |
 
-The bench therefore adds 40 to 53 s of CPU to signoff. Twenty samples would about double that, so
-the rows keep ten.
+On the bench's landing the bench added 40 to 53 s of CPU to signoff, and twenty samples would have
+about doubled that, so the rows keep ten. On the poly.7 landing twenty samples at both supplies
+took 47.5 s of CPU against 30.7 s for the two runs of ten.
 
 ## Hold race at the rising clk edge
 
@@ -220,16 +231,16 @@ bench leaves out, as Liberty capacitances of tt_027C_0v30.
 
 | net (SPEF) | wire, fF | pins left out |
 |---|---|---|
-| `clk` | 15.46 | 7 `nb_icg_1` CLK |
-| `clk_n` | 44.39 | 8 `nb_latch_1` GATE |
-| `gated_clock[0]` | 2.92 | `nb_buf_8` A |
-| `x[15]` | 3.77 | none |
-| `slices[15].late_n` and `slices[15].late` | 0.29 and 2.88 | none |
-| `sum[15]` | 11.44 | none |
-| `cout` | 3.94 | none |
-| `sum_unit[15]` and `cout_unit` | 1.63 and 1.70 | none |
-| `slices[15].twin_b` | 0.47 | `nb_fa_zbb_6` B |
-| `master[15]` | 16.90 | 8 `nb_latch_1` D |
+| `clk` | 14.10 | 7 `nb_icg_1` CLK |
+| `clk_n` | 48.00 | 8 `nb_latch_1` GATE |
+| `gated_clock[0]` | 1.02 | `nb_buf_8` A |
+| `x[15]` | 6.61 | none |
+| `slices[15].late_n` and `slices[15].late` | 0.76 and 1.44 | none |
+| `sum[15]` | 10.62 | none |
+| `cout` | 3.60 | none |
+| `sum_unit[15]` and `cout_unit` | 1.12 and 1.36 | none |
+| `slices[15].twin_b` | 1.83 | `nb_fa_zbb_6` B |
+| `master[15]` | 13.88 | 8 `nb_latch_1` D |
 
 The bench prints these figures:
 
@@ -246,44 +257,55 @@ at tt_027C_0v30 with 10 mismatch samples (seeds 1 to 10).
 
 ### Figures
 
-From `signoff sim signoff/nudgebody.toml hold_rise --corner CORNER` on the hold-repair landing,
-each run with its 10 mismatch samples. Margins are in us, and every case keeps its old value in
-every run.
+From `signoff sim signoff/nudgebody.toml hold_rise --corner CORNER --samples N`, pinned to cores
+6 and 7, on the poly.7 landing, with N = 0 for nominal and 10 for mismatch at each corner. The case
+rows are nominal. The spec rows take mismatch at tt_027C_0v30 only, so the sample runs at the other
+two corners go beyond them. Margins are in us, and every case keeps its old value in every run and
+sample.
 
 | case | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 |
 |---|---|---|---|
-| `x[15]` rising, A = 0, CIN = 0 | 4.173 | 17.398 | 0.440 |
-| `x[15]` rising, A = 0, CIN = 1 | 7.675 | 33.019 | 0.633 |
-| `x[15]` rising, A = 1, CIN = 0 | 6.912 | 29.531 | 0.570 |
-| `x[15]` rising, A = 1, CIN = 1 | 4.508 | 18.309 | 0.443 |
-| `x[15]` falling, A = 0, CIN = 0 | 4.626 | 22.169 | 0.401 |
-| `x[15]` falling, A = 0, CIN = 1 | 6.966 | 31.665 | 0.473 |
-| `x[15]` falling, A = 1, CIN = 0 | 6.411 | 28.877 | 0.436 |
-| `x[15]` falling, A = 1, CIN = 1 | 3.885 | 18.385 | 0.326 |
-| clk_n after clk, us | 11.454 | 48.308 | 0.382 |
-| least `margin_us` of 10 samples | 0.177 | 1.644 | 0.198 |
-| `kept` | 1 | 1 | 1 |
+| `x[15]` rising, A = 0, CIN = 0 | 3.699 | 15.514 | 0.394 |
+| `x[15]` rising, A = 0, CIN = 1 | 7.290 | 31.566 | 0.597 |
+| `x[15]` rising, A = 1, CIN = 0 | 6.602 | 28.384 | 0.538 |
+| `x[15]` rising, A = 1, CIN = 1 | 4.126 | 16.820 | 0.400 |
+| `x[15]` falling, A = 0, CIN = 0 | 4.332 | 20.914 | 0.433 |
+| `x[15]` falling, A = 0, CIN = 1 | 6.627 | 30.108 | 0.496 |
+| `x[15]` falling, A = 1, CIN = 0 | 6.138 | 27.625 | 0.462 |
+| `x[15]` falling, A = 1, CIN = 1 | 3.507 | 16.637 | 0.351 |
+| clk_n after clk, us | 11.545 | 48.701 | 0.378 |
+| least `margin_us` of 10 samples | -0.352 (sample 4) | -0.658 (sample 4) | 0.221 (sample 5) |
+| `kept` | 1 in every run | 1 in every run | 1 in every run |
 
-The cases with A equal to CIN have the fastest sum. The least margin over the samples is 0.18 us at
-tt_027C_0v30, where clk_n falls 9.05 to 13.22 us after clk, and the hold time of `nb_latch_1` is
-negative for both edges of D, so every sample keeps its value.
+The cases with A equal to CIN have the fastest sum. In sample 4 the margin is negative at both 0.3 V
+corners, in the case with `x[15]` falling and A and CIN at 1. The sum crosses 50 % 0.352 us before
+clk_n does at tt_027C_0v30, and 0.658 us before it at ss_027C_0v30. The master still keeps its old
+value in that sample at both corners, and the rows pass, because they judge the value kept and not
+the margin. In that sample clk_n falls 13.35 us after clk at TT (9.11 to 13.35 us over the ten) and
+56.72 us at SS (37.73 to 56.72 us), the latest of the ten at both, and the sum comes about 2.1 us
+(TT) and 9.3 us (SS) earlier than at nominal. The Liberty gives `master[15]` a hold time of
+-4350 ns for a falling D at TT 0.3 V and -19657 ns at SS (OpenSTA, `report_checks -path_delay min
+-fall_to` on its D), so a sum that comes 0.35 or 0.66 us ahead of clk_n lies well inside the
+latch's own hold time. The bench does not measure how much earlier the sum could come before the
+master takes it.
 
-Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5373.4 ns at
-tt_027C_0v30, 20644.7 ns at ss_027C_0v30 and 244.3 ns at tt_027C_0v50 (section Setup and hold),
-which includes the latch's hold time, so both find that bit 15 keeps its value at every corner.
-OpenSTA's slack plus that hold time, which is negative, is the D arrival less the GATE arrival, the
-counterpart of the bench's margin. The table gives it for the edge of SUM on OpenSTA's worst path
+Beside these, OpenSTA gives the path from `x[15]` to `master[15]` a hold slack of 5106.3 ns at
+tt_027C_0v30, 19529.4 ns at ss_027C_0v30 and 271.1 ns at tt_027C_0v50 (section Setup and hold
+gives the least of the sixteen bits), which includes the latch's hold time, so both find that bit
+15 keeps its value at every corner. OpenSTA's slack plus that hold time, which is negative, is the
+D arrival less the GATE arrival, the counterpart of the bench's margin. The table gives it for the edge of SUM on OpenSTA's worst path
 (`report_checks -path_delay min -from x[15]` on the inputs of `make timing`), against the least
-nominal margin of the bench's cases with the same SUM edge:
+nominal margin of the bench's cases with the same SUM edge, both on the poly.7 landing:
 
 | corner | SUM edge | OpenSTA D less GATE, us | bench, us | OpenSTA less bench |
 |---|---|---|---|---|
-| tt_027C_0v30 | rising | 3.700 | 4.173 | -11 % |
-| ss_027C_0v30 | rising | 15.269 | 17.398 | -12 % |
-| tt_027C_0v50 | falling | 0.155 | 0.326 | -52 % |
+| tt_027C_0v30 | rising | 3.403 | 3.699 | -8 % |
+| ss_027C_0v30 | rising | 14.049 | 15.514 | -9 % |
+| tt_027C_0v50 | falling | 0.181 | 0.351 | -48 % |
 
-OpenSTA gives the sum earlier at every corner, which is the safe side for hold. The gap at 0.5 V,
-half of the bench's margin, was not traced.
+OpenSTA gives the sum earlier at every corner, which is the safe side for hold against the nominal
+bench. The gap at 0.5 V, about half of the bench's margin, was not traced. OpenSTA has no mismatch,
+so it does not see the negative margin of sample 4 at 0.3 V.
 
 ## Grid test
 
@@ -297,27 +319,29 @@ index (`lib/grid.toml`):
 - each input port's load against the index of its `nb_buf_8` driver.
 
 Pins held by `nb_tie_1` are not judged, because a tie has no timing arc and their slew of zero is
-that of a net that never switches. The same run as above found 22 pins outside the index at
-tt_027C_0v30, 20 at ss_027C_0v30 and 118 at tt_027C_0v50. No slew lies over the top of its index.
+that of a net that never switches. The run of section Setup and hold found 21 pins outside the
+index at tt_027C_0v30, 21 at ss_027C_0v30 and 121 at tt_027C_0v50. No slew lies over the top of its
+index.
 
 | outside the index | tt_027C_0v30 | ss_027C_0v30 | tt_027C_0v50 | top |
 |---|---|---|---|---|
-| gated-clock `nb_buf_8` X load, fF | 7 pins, up to 138.4 | 6, up to 136.9 | 7, up to 140.7 | 120 |
-| read-select `nb_buf_8` X load, fF | 2, up to 127.4 | 2, up to 126.2 | 2, up to 130.8 | 120 |
-| `nb_inv_4` Y load, fF | 123.0 | 121.5 | 125.3 | 120 |
-| read-select `nb_aoi22_glbb_1` Y load, fF | 6, up to 41.1 | 6, up to 41.2 | 6, up to 41.2 | 30 |
-| read-merge `nb_nand2_1` Y load, fF | 3, up to 37.0 | 3, up to 36.9 | 3, up to 37.1 | 30 |
-| `nb_fa_glbb_1` SUM load, fF | 2, up to 36.5 | 2, up to 36.6 | 2, up to 36.3 | 30 |
-| read-merge `nb_inv_1` Y load, fF | 60.7 | inside | 62.2 | 60 |
-| input slew under the index, ns | none | none | 96 pins, 12.6 to 42.99 | 43 (bottom) |
+| gated-clock `nb_buf_8` X load, fF | 6 pins, up to 142.2 | 6, up to 140.6 | 7, up to 144.5 | 120 |
+| read-select `nb_buf_8` X load, fF | 3, up to 127.5 | 3, up to 126.3 | 4, up to 130.9 | 120 |
+| `nb_inv_4` Y load, fF | 126.7 | 125.1 | 129.0 | 120 |
+| read-select `nb_aoi22_glbb_1` Y load, fF | 7, up to 43.7 | 7, up to 43.8 | 7, up to 43.7 | 30 |
+| read-merge `nb_nand2_1` Y load, fF | 36.6 | 36.5 | 36.7 | 30 |
+| `nb_fa_glbb_1` SUM load, fF | 2, up to 41.3 | 2, up to 41.4 | 2, up to 41.2 | 30 |
+| word `nb_latch_1` Q load, fF | 63.6 | 63.6 | 63.6 | 60 |
+| input slew under the index, ns | none | none | 98 pins, 12.5 to 42.73 | 43 (bottom) |
 
-The loads come from wire. `slices[4].pairs[0].read_select_gate` drives one `nb_nand2_1` input of
-about 2 fF and about 39 fF of routed wire to that gate, which the placer puts outside the column.
-The gated-clock drivers over the top carry their 16 latch GATEs, 78.6 fF, and 43 to 62 fF of routed
-word line. At tt_027C_0v50 the inputs of the read merge, the decoders, the select drivers, the
-second hold delay of each bit and two master latches switch in 13 to 43 ns, faster than the index's
-43 ns (0.25 FO4), because the NMOS at 0.5 V is much the stronger device and these gates drive a few
-fF. Both are listed under
+The loads come from wire. `slices[6].pairs[0].read_select_gate` drives one `nb_nand2_1` input of
+about 2 fF and about 42 fF of routed wire to that gate, which the placer puts outside the column.
+`words[1].bits[8]` drives 60 fF of routed wire to the B1 pin of its read select in the column. The
+gated-clock drivers over the top at tt_027C_0v30 carry their 16 latch GATEs, 78.6 fF, and 45 to 64
+fF of routed word line. At tt_027C_0v50 the inputs of the read merge, the decoders, the select
+drivers, the second hold delay of each bit, two gated-clock `nb_buf_8` and the enables of two clock
+gates switch in 13 to 43 ns, faster than the index's 43 ns (0.25 FO4), because the NMOS at 0.5 V is
+much the stronger device and most of these gates drive a few fF. Both are listed under
 `views:grid_check` in `signoff/pending`, and the index is left as it is.
 
 ## Checks of the run
@@ -328,8 +352,8 @@ either order), the worst slack picked from either order, and a missing or garble
 Liberty, grid and report. Two cases check the figures against hand values at tt_027C_0v30:
 
 - The race slack of the table above, from the Liberty tables by bilinear interpolation at the
-  slews and loads that OpenSTA gives, is 9807.6 ns against 9760.4 ns (0.5 %), and the GATE overlap
-  6621.8 ns against 6621.7 ns. The test allows 2 %.
+  slews and loads that OpenSTA gives, is 10235.4 ns against 10187.2 ns (0.5 %), and the GATE overlap
+  6317.1 ns against 6318.0 ns, on the poly.7 landing's block. The test allows 2 %.
 - The load on `slices[4].pairs[0].read_select_gate/Y` equals the SPEF's total capacitance of the net
   plus the Liberty capacitance of the `nb_nand2_1` A pin within 2 %.
 

@@ -40,17 +40,16 @@ The flow needed these settings, each explained where it is set:
 
 ## Figures
 
-From `make block` pinned to cores 6 and 7 on the hold-repair landing, beside ngspice runs on other
-cores.
+From `make block` on the poly.7 landing, as its flow reports them.
 
 | figure | value |
 |---|---|
 | die area | 250.24 um x 232.56 um, 58,195.8 um2 |
 | core area | 230.00 um x 208.08 um, 47,858.4 um2 |
-| utilisation after clock tree synthesis (cells and taps, before fill) | 74.3 % |
-| detailed-route wire length | 39,391 um |
+| utilisation after clock tree synthesis (cells and taps, before fill) | 74.7 % |
+| detailed-route wire length | 40,066 um |
 | router DRC violations after the last iteration | 0 |
-| antenna violations reported by the flow | 1 net after global routing, none after detailed routing |
+| antenna violations reported by the flow | 3 nets after global routing, 2 after detailed routing (side-area ratio 433 on met3 of `word[1][7]` and 545 on met4 of `word[1][8]`, against 400) |
 
 | cell | instances |
 |---|---|
@@ -67,24 +66,28 @@ cores.
 | `nb_inv_4` | 1 |
 | `nb_tie_1` | 1 |
 | `nb_tap_1` | 204 |
-| `nb_fill_1` | 4,373 |
+| `nb_fill_1` | 4,293 |
 
-| stage | 2 cores (s) |
-|---|---|
-| synthesis | 4.0 |
-| floorplan | 5.5 |
-| placement | 7.5 |
-| clock tree | 2.7 |
-| routing | 52.0 |
-| finish | 8.7 |
-| total | 80.4 |
+The stage times of the poly.7 landing's run were taken on four cores. The run on two cores is the
+hold-repair landing's, pinned to cores 6 and 7 beside ngspice runs on other cores, and was not
+repeated.
 
-The library has no antenna diode, so the flow could not repair an antenna net that detailed routing left, and `signoff` does not judge antennas.
+| stage | 4 cores, poly.7 landing (s) | 2 cores, hold-repair landing (s) |
+|---|---|---|
+| synthesis | 4.8 | 4.0 |
+| floorplan | 7.2 | 5.5 |
+| placement | 8.6 | 7.5 |
+| clock tree | 3.0 | 2.7 |
+| routing | 75.8 | 52.0 |
+| finish | 10.2 | 8.7 |
+| total | 109.6 | 80.4 |
+
+The library has no antenna diode, so the flow could not repair the two antenna nets that detailed routing left, and `signoff` does not judge antennas.
 
 ## Verification
 
-`signoff run signoff/nudgebody.toml --only routed` passes on this run: the block uses every row cell as drawn, Magic and KLayout find no DRC violation, and LVS matches 7,572 devices.
+`signoff run signoff/nudgebody.toml --only routed`, pinned to cores 6 and 7, passes on the poly.7 landing's block: the block uses every row cell as drawn, Magic and KLayout find no DRC violation, and LVS matches 7,572 devices.
 
-`tests/test_block.py` compares the routed block's count of `nb_inv_4` (1), `nb_icg_1` (8) and `nb_buf_8` (48) with the RTL's, and simulates both the synthesised netlist and the final routed netlist in iverilog with the cells' Verilog models and their typical delays. The testbench `acc16_tb.v` loads each word from seed 19, applies 400 vectors of writes, reads and sums at a 256 us clock, and compares all three sums and carries with a cycle model of the RTL before each rising edge. One vector in five reads and writes the same word. Both netlists match on every vector (320 writes, 116 of them to the word read).
+`tests/test_block.py` compares the routed block's count of `nb_inv_4` (1), `nb_icg_1` (8) and `nb_buf_8` (48) with the RTL's, and simulates both the synthesised netlist and the final routed netlist in iverilog with the cells' Verilog models and their typical delays. The testbench `acc16_tb.v` loads each word from seed 19, applies 400 vectors of writes, reads and sums at a 256 us clock, and compares all three sums and carries with a cycle model of the RTL before each rising edge. One vector in five reads and writes the same word. On the poly.7 landing's block both netlists match on every vector (320 writes, 116 of them to the word read).
 
 `make timing` times the routed block in OpenSTA at the three corners, with the hold race at the falling clk edge, the hold of every master latch against its bit of `x`, and the grid test of loads and slews (`doc/timing.md`).
