@@ -30,8 +30,8 @@ corner it writes an SDC and a Tcl script into `build/timing/CORNER/` and runs `s
 The GLBB derate of each corner comes from the timing study (section GLBB derate). It was measured
 on the adder's carry chain only and is applied to `nb_aoi22_glbb_1` as well.
 
-The FO4 figures were run again on this landing (25 s on two cores) and match the characterisation
-note, section FO4, to the nanosecond. The inputs are driven by `nb_buf_8` because an ideal port has
+The FO4 figures were run again on the poly.7 landing (`python -m nudgebody.studies.fo4`, 9 s on
+two cores) and match the characterisation note, section FO4, to the nanosecond. The inputs are driven by `nb_buf_8` because an ideal port has
 a slew of zero, which lies under every slew index and would time the first gate of each input path
 outside its table.
 

@@ -82,7 +82,7 @@ repeated.
 | finish | 10.2 | 8.7 |
 | total | 109.6 | 80.4 |
 
-The library has no antenna diode, so the flow could not repair the two antenna nets that detailed routing left, and `signoff` does not judge antennas.
+The library has no antenna diode, so the flow could not repair the two antenna nets that detailed routing left, and `signoff` does not judge antennas. The two nets are listed in `signoff/pending` as `block:antennas`.
 
 ## Verification
 
