@@ -180,3 +180,13 @@ def test_followers_whose_gates_miss_their_pads_are_refused():
     cell.circuit = circuit
     with pytest.raises(LayoutError, match=r"gates of \['XBPC', 'XBPS'\] do not meet the pads"):
         cell.build()
+
+
+def test_followers_with_no_pads_to_run_on_to_are_refused():
+    module = generator("nb_fa_glbb_1")
+    lower = follower_rows(read("cells/nb_fa_glbb_1/nb_fa_glbb_1.spice").devices, ["XBNC", "XBNS"], ["XBPC", "XBPS"])
+    orphan = dataclasses.replace(lower[1], pad_rows=(2, 4))
+    cell = GlbbCell("nb_fa_glbb_1", "cells/nb_fa_glbb_1/nb_fa_glbb_1.spice",
+                    dataclasses.replace(module.PLAN, bbg=[lower[0], orphan] + module.PLAN.bbg[2:]))
+    with pytest.raises(LayoutError, match=r"gates of \['XBPC', 'XBPS'\] do not meet the pads"):
+        cell.build()

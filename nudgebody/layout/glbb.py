@@ -183,7 +183,7 @@ class GlbbCell:
             self.rows.append(draw_row(layout, router, self.circuit, spec, contacted))
         for row in self.rows[:len(plan.bbg)]:
             pads = [other for other in self.rows[:len(plan.bbg)] if other.spec.own_pads and other.spec.pad_rows == row.spec.pad_rows]
-            if not row.spec.own_pads and [x for x, _ in row.gates] != [x for x, _ in pads[0].gates]:
+            if not row.spec.own_pads and (not pads or [x for x, _ in row.gates] != [x for x, _ in pads[0].gates]):
                 raise LayoutError(f"{self.name}: the gates of {row.spec.order} do not meet the pads they run on to")
         island_rows = self.rows[len(plan.bbg):len(plan.bbg) + len(island_specs)]
         for row, (left, right) in zip(island_rows, spans):
