@@ -270,9 +270,11 @@ imports a layout generator.
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
 each stage with the core count. `make test` builds the layouts and netlists, then runs the
 characterisation, the sizing study and the block's flow side by side, and then the unit tests, both
-`signoff run`s and the block's timing side by side, so the stage times overlap and the total is less
-than their sum. The hold-repair landing (at ee04615) ran on a clean clone pinned to cores 0 and 1,
-alone on the machine, and ended green in 2129 s. The runs of the timing study's landing and the
+`signoff run`s, the block's timing and `make poly7` side by side, so the stage times overlap and the
+total is less than their sum. The hold-repair landing (at ee04615) ran on a clean clone pinned to
+cores 0 and 1, alone on the machine, and ended green in 2129 s. The poly.7 landing's code (at
+74f825c) ran green in 2739 s on a clean clone pinned to cores 0 and 1 while other runs used the
+other cores (characterise 2008, signoff 678, block 470, unit 431, sizing 226, poly7 78 s). The runs of the timing study's landing and the
 block's landing are given for comparison, as they were reported then.
 
 | stage | 2 cores, hold-repair landing (s) | 2 cores, timing study's landing (s) | 2 cores, block's landing (s) |
