@@ -8,7 +8,6 @@ that is missing or cannot be parsed are errors, never a clean result.
 import argparse
 import subprocess
 import sys
-import tempfile
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path

@@ -85,6 +85,7 @@ def test_report_with_a_marker(tmp_path):
     (["poly.7"], [_item("edge: (1,2;1,3)")], "marker not understood"),
     (["poly.7"], [_item("polygon: (1,2;x,3)")], "marker not understood"),
     (["poly.7"], [_item("box: (1,2;1,3)", "'poly.8'")], "unknown category"),
+    (["poly.7"], [_item("box: (1,2;1,3)</value><value>box: (1,2;1,3)")], "item with 2 values"),
 ])
 def test_garbled_report_fails(tmp_path, categories, items, message):
     with pytest.raises(Poly7Error, match=message):
@@ -109,3 +110,11 @@ def test_command_fails_on_a_marker_and_on_an_error(tmp_path, capsys):
     assert "FAIL  " + str(short) + ": 1 of poly.7" in capsys.readouterr().out
     assert poly7.main([str(clean), str(tmp_path / "absent.gds"), "--out", out]) == 1
     assert "ERROR " in capsys.readouterr().out
+
+
+def test_deck_that_klayout_refuses_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "broken.drc"
+    deck.write_text("source($input, $top_cell)\nreport('x', $report)\nno_such_command(1)\n")
+    monkeypatch.setattr(poly7, "DECK", deck)
+    with pytest.raises(Poly7Error, match="case.gds: KLayout failed"):
+        check(write(tmp_path / "case.gds", transistor(0.25, 0.25)), tmp_path)
