@@ -19,7 +19,7 @@ SETTLED := $(CORNERS:%=build/lib/nudgebody__%_settled.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard nudgebody/layout/*.py) nudgebody/build.py nudgebody/schematic.py nudgebody/kit.py
 
-.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement body_swing supply unit signoff poly7 test bench clean
+.PHONY: all venv gds lef extract annotate characterise views sizing block timing agreement body_swing supply unit signoff feol test bench clean
 .DELETE_ON_ERROR:
 
 all: gds lef extract annotate characterise block
@@ -118,14 +118,15 @@ signoff: all
 	$(TIMED) signoff signoff run $(CONFIG)
 	$(TIMED) signoff signoff run $(SETTLED_CONFIG) --only $(SETTLED_CHECKS)
 
-# the kit's rule poly.7, which the deck that signoff runs does not code, on every cell and the routed block
-poly7: $(GDS) build/block/results/6_final.gds
-	$(TIMED) poly7 $(PY) -m nudgebody.poly7 $(GDS) build/block/results/6_final.gds
+# the kit's front-end rules poly.7 and npc.4, which the deck that signoff runs does not code, on every
+# cell and the routed block
+feol: $(GDS) build/block/results/6_final.gds
+	$(TIMED) feol $(PY) -m nudgebody.feol $(GDS) build/block/results/6_final.gds
 
 # the sizing study reads only the extracted netlists, so it runs beside the characterisation, and
 # the unit tests and signoff follow once the views are built, and the block's timing once it is routed
 test: venv
-	$(MAKE) -j3 unit sizing signoff timing poly7
+	$(MAKE) -j3 unit sizing signoff timing feol
 	@echo "--- sizing study (build/sizing/table.md)"
 	@cat build/sizing/table.md
 	@echo "--- signoff/pending"

@@ -157,7 +157,7 @@ def test_island_step_lies_halfway_between_its_gates():
 def test_island_steps_keep_the_kits_poly7(tmp_path, monkeypatch):
     from nudgebody.layout import blocks
     from nudgebody.layout.drawing import write_gds
-    from nudgebody.poly7 import check
+    from nudgebody.feol import check
 
     def markers(name):
         layout = generator("nb_fa_glbb_1").draw()
@@ -168,7 +168,7 @@ def test_island_steps_keep_the_kits_poly7(tmp_path, monkeypatch):
     # a copy of the cell drawn with the step at the contact column, as before the steps were given room
     monkeypatch.setattr(blocks, "stepping", lambda widths, index: False)
     monkeypatch.setattr("nudgebody.layout.glbb.stepping", lambda widths, index: False)
-    assert len(markers("unstepped")) == 1
+    assert [m.rule for m in markers("unstepped")] == ["poly.7"]
 
 
 def test_followers_whose_gates_miss_their_pads_are_refused():

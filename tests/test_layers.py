@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # LAYERS, LOWEST FIRST
 BASE = ("nudgebody.kit", "nudgebody.schematic", "nudgebody.spice")
 LAYOUT = ("nudgebody.layout",)
-VIEWS = ("nudgebody.build", "nudgebody.views", "nudgebody.junctions", "nudgebody.block", "nudgebody.poly7")
+VIEWS = ("nudgebody.build", "nudgebody.views", "nudgebody.junctions", "nudgebody.block", "nudgebody.feol")
 MEASUREMENT = ("nudgebody.characterise", "nudgebody.studies", "nudgebody.sizing", "nudgebody.resize", "nudgebody.timing")
 
 # Layout never simulates, so it stays clear of the ngspice session although that is a base module.

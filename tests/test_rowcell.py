@@ -239,22 +239,22 @@ def test_twin_joins_the_shared_nets_of_its_rows_on_met2():
 
 # DIFFUSION STEPS
 
-def _poly7_markers(layout, tmp_path):
-    from nudgebody.poly7 import check
+def _feol_markers(layout, tmp_path):
+    from nudgebody.feol import check
     path = tmp_path / f"{layout.name}.gds"
     write_gds([layout], path)
     return check(path, tmp_path)
 
 
 def test_diffusion_steps_keep_the_kits_poly7(tmp_path):
-    assert _poly7_markers(build(adder_plan()), tmp_path) == []
+    assert _feol_markers(build(adder_plan()), tmp_path) == []
 
 
 def test_steps_at_the_contact_column_alone_break_poly7(tmp_path, monkeypatch):
     # a copy of the cell drawn with every gap as it was before the steps were given room
     monkeypatch.setattr(RowCell, "_step_gap", lambda self, gap, *rest: gap)
-    markers = _poly7_markers(build(adder_plan()), tmp_path)
-    assert len(markers) == 2
+    markers = _feol_markers(build(adder_plan()), tmp_path)
+    assert [m.rule for m in markers] == ["poly.7"] * 2
 
 
 def test_gap_too_narrow_for_a_step_is_refused(monkeypatch):
