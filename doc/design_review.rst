@@ -401,8 +401,14 @@ plan's rows 3.1 to 3.5, here 29 to 33):
      - high
      - Such a column gets the wide gap on the wider device's side in row cells, and one more pitch
        with the step halfway between the gates in GLBB rows; each adder grew by one site.
-     - ``make poly7``, run by CI, on every cell and the routed block; ``tests/test_poly7.py``, and
+     - ``make feol``, run by CI, on every cell and the routed block; ``tests/test_feol.py``, and
        the diffusion-step tests in ``tests/test_rowcell.py`` and ``tests/test_glbb.py``
+   * - 36
+     - NPC in ``nb_latch_1`` lay 0.075 um from two gates, under the kit's npc.4 (0.09 um), which
+       the deck of ``signoff`` lacks.
+     - high
+     - The row generator steps NPC back from gates.
+     - ``make feol``, run by CI; NPC tests in ``tests/test_rowcell.py``
 
 Items no reviewer reached, which the plan adds as checks: the hold race at the falling clk edge
 between the master row and the gated clocks, double-height cells in OpenROAD and in sign-off's

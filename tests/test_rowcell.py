@@ -5,8 +5,8 @@ import pytest
 
 from nudgebody.layout.cells import generator
 from nudgebody.layout.drawing import write_gds
-from nudgebody.layout.rowcell import BREAK, TAP, LayoutError, Plan, RowCell
-from nudgebody.layout.template import ROW
+from nudgebody.layout.rowcell import BREAK, TAP, LayoutError, Plan, RowCell, npc_band
+from nudgebody.layout.template import ROW, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -262,3 +262,117 @@ def test_gap_too_narrow_for_a_step_is_refused(monkeypatch):
     monkeypatch.setattr(rowcell, "WIDE_GAP", 320)       # 245 nm past the gate, under poly.7's 250
     with pytest.raises(LayoutError, match="no gap keeps a diffusion step clear"):
         build(adder_plan())
+
+
+# NPC AND THE GATES
+
+NPC_RULES = rules()
+
+
+def band(pads, gates, left=135, right=3000):
+    return npc_band("case", pads, gates, left, right, NPC_RULES)
+
+
+def test_npc_steps_back_from_a_gate_below_it():
+    # the pad at y = 2210 puts the band's lower edge at 2025, 0.075 um above a gate that ends at 1950,
+    # as in nb_latch_1; the band steps up to 2040 over the gate and 0.09 um either side of it
+    spans = band([(2070, 2210, "a")], [(615, 400, 765, 1950, "n")])
+    assert spans == [(135, 525, 2025, 2395), (525, 855, 2040, 2395), (855, 3000, 2025, 2395)]
+
+
+@pytest.mark.parametrize("gate_top, steps", [(1935, False), (1940, True)])
+def test_npc_steps_only_within_the_gate_space(gate_top, steps):
+    # the band's lower edge is at 2025: 0.09 um from a gate ending at 1935 keeps, 0.085 um does not
+    spans = band([(2070, 2210, "a")], [(615, 400, 765, gate_top, "n")])
+    assert (len(spans) > 1) == steps
+    assert min(s[2] for s in spans) == 2025
+
+
+def test_npc_steps_down_from_a_gate_above_it():
+    spans = band([(2070, 4250, "a")], [(615, 4500, 765, 5720, "p")])
+    assert spans == [(135, 525, 4065, 4435), (525, 855, 4065, 4410), (855, 3000, 4065, 4435)]
+
+
+def bottom_at(spans, x):
+    [bottom] = [s[2] for s in spans if s[0] <= x < s[1]]
+    return bottom
+
+
+@pytest.mark.parametrize("gap, filled", [(265, True), (270, False)])
+@pytest.mark.parametrize("order", ["higher_left", "higher_right"])
+def test_npc_tooth_between_two_steps(gap, filled, order):
+    # two gates whose cleared boxes lie gap apart leave a tooth of NPC between them; under the least
+    # NPC width (0.27 um) the tooth is filled in to the lower of the two steps, whichever side it is on
+    tops = [1950, 1945] if order == "higher_left" else [1945, 1950]
+    first = (615, 400, 765, tops[0], "n")
+    x = 765 + 90 + gap + 90
+    second = (x, 400, x + 150, tops[1], "n")
+    spans = band([(2070, 2210, "a")], [first, second])
+    assert bottom_at(spans, 860) == (2035 if filled else 2025)
+    assert (bottom_at(spans, 600), bottom_at(spans, x)) == (tops[0] + 90, tops[1] + 90)
+
+
+@pytest.mark.parametrize("gap, filled", [(265, True), (270, False)])
+def test_npc_tooth_at_the_end_of_the_band(gap, filled):
+    gate = (135 + gap + 90, 400, 135 + gap + 240, 1950, "n")
+    spans = band([(2070, 2210, "a")], [gate])
+    assert spans[0][2] == (2040 if filled else 2025)
+
+
+# the contact of pad a at x = 690 needs the band down to y = 2025 from x = 505 to 875; pad b makes the
+# band tall enough that only the enclosure can fail
+@pytest.mark.parametrize("gate, bared", [
+    ((615, 400, 765, 1935, "n"), False),      # under the pad, its step 0.09 um above the gate is at 2025
+    ((615, 400, 765, 1940, "n"), True),       # 2030
+    ((965, 400, 1115, 1950, "n"), False),     # beside the pad, its step begins at x = 875
+    ((960, 400, 1110, 1950, "n"), True),      # 870
+])
+def test_npc_step_that_bares_a_pad_is_refused(gate, bared):
+    pads = [(690, 2210, "a"), (2500, 3570, "b")]
+    if bared:
+        with pytest.raises(LayoutError, match="cannot enclose the contact of the a pad at x=690, y=2210"):
+            band(pads, [gate])
+    else:
+        assert bottom_at(band(pads, [gate]), 690) == 2025
+
+
+@pytest.mark.parametrize("x, bared", [(320, False), (315, True)])
+def test_npc_band_ends_enclose_the_pads(x, bared):
+    if bared:
+        with pytest.raises(LayoutError, match="cannot enclose the contact of the a pad at x=315"):
+            band([(x, 2210, "a")], [])
+    else:
+        assert band([(x, 2210, "a")], []) == [(135, 3000, 2025, 2395)]
+
+
+@pytest.mark.parametrize("p_bottom, thin", [(2400, False), (2395, True)])
+def test_npc_too_thin_between_gates_is_refused(p_bottom, thin):
+    # an n gate ending at 1950 and a p gate beginning at p_bottom in one column leave the band
+    # p_bottom - 0.09 - 2040 between their cleared boxes: 0.27 um keeps, 0.265 um does not
+    gates = [(615, 400, 765, 1950, "n"), (615, p_bottom, 765, 5720, "p")]
+    if thin:
+        with pytest.raises(LayoutError, match="265 nm high, under 270 nm"):
+            band([(2070, 2210, "a")], gates)
+    else:
+        assert band([(2070, 2210, "a")], gates)[1] == (525, 855, 2040, 2310)
+
+
+def test_latch_npc_keeps_the_kits_npc4(tmp_path):
+    layout = generator("nb_latch_1").draw()
+    assert _feol_markers(layout, tmp_path) == []
+    assert sorted(layout.shapes["npc"]) == [(135, 2025, 525, 4435), (525, 2040, 855, 4435),
+                                            (855, 2025, 1215, 4435), (1215, 2040, 1545, 4435),
+                                            (1545, 2025, 5385, 4435)]
+
+
+def test_latch_npc_as_one_band_breaks_npc4(tmp_path, monkeypatch):
+    # a copy of the cell drawn with the NPC band as it was before it kept clear of the gates
+    def whole_band(self):
+        low = min(y for _, y, _ in self.pads) - 185
+        high = max(y for _, y, _ in self.pads) + 185
+        self.layout.rect("npc", 135, low, self.width - 135, high)
+
+    monkeypatch.setattr(RowCell, "_npc", whole_band)
+    markers = _feol_markers(generator("nb_latch_1").draw(), tmp_path)
+    assert sorted((m.rule, m.box) for m in markers) == [("npc.4", (0.565, 1.95, 0.815, 2.025)),
+                                                        ("npc.4", (1.255, 1.95, 1.505, 2.025))]

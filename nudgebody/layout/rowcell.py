@@ -306,9 +306,22 @@ class RowCell:
                 layout.rect("poly", xa, ya - 165, xb, ya + 165)
         boxes = [((x - 135, y - 165, x + 135, y + 165), net) for x, y, net in self.pads]
         _keep_apart(self.name, "pads", boxes, r.poly_space)
-        low = min(y for _, y, _ in self.pads) - 85 - r.npc_enclose_contact
-        high = max(y for _, y, _ in self.pads) + 85 + r.npc_enclose_contact
-        layout.rect("npc", 135, low, self.width - 135, high)
+        self._npc()
+
+    def _gate_boxes(self):
+        """Each gate, the diffusion under a column's poly, as (x0, y0, x1, y1, side)."""
+        half = self.rules.gate_length // 2
+        boxes = []
+        for column in self.columns:
+            for side in "np":
+                y0, y1 = self._diff_span(side, column.device[side])
+                boxes.append((column.x - half, y0, column.x + half, y1, side))
+        return boxes
+
+    def _npc(self):
+        for x0, x1, bottom, top in npc_band(self.name, self.pads, self._gate_boxes(), 135, self.width - 135,
+                                            self.rules):
+            self.layout.rect("npc", x0, bottom, x1, top)
 
     def _channel_x(self, index):
         mid = self.mids[index]
@@ -466,6 +479,85 @@ class RowCell:
                     raise LayoutError(f"{self.name}: input {port} has no pad on a track")
                 x, y = places[0]
             layout.pin("li", port, x - 85, y - 85, x + 85, y + 85)
+
+
+def npc_band(cell, pads, gates, left, right, r):
+    """NPC over the gate pads as rectangles (x0, x1, bottom, top): one band from x = left to right and
+    from the lowest pad's contact to the highest's, enclosing each by npc_enclose_contact.
+
+    pads are (x, y, net) at the contacts' centres and gates (x0, y0, x1, y1, side). Where the band
+    comes nearer a gate than the kit's npc.4 allows, its edge steps back over the gate and npc_gate_space
+    either side of it: the lower edge from an n gate, the upper from a p gate. A step that would leave a
+    tooth of NPC narrower than its least width fills the tooth in, and a band that would bare a pad's
+    contact or grow thinner than that width is refused.
+    """
+    reach = 85 + r.npc_enclose_contact
+    low = min(y for _, y, _ in pads) - reach
+    high = max(y for _, y, _ in pads) + reach
+    space = r.npc_gate_space
+    bottoms, tops = [], []
+    for x0, y0, x1, y1, side in gates:
+        if x1 + space <= left or x0 - space >= right or y1 + space <= low or y0 - space >= high:
+            continue
+        if side == "n":
+            bottoms.append((x0 - space, x1 + space, y1 + space))
+        else:
+            tops.append((x0 - space, x1 + space, y0 - space))
+    xs = sorted({left, right} | {min(max(x, left), right) for cut in bottoms + tops for x in cut[:2]})
+    spans = []
+    for x0, x1 in zip(xs, xs[1:]):
+        bottom = max([low] + [y for a, b, y in bottoms if a < x1 and b > x0])
+        top = min([high] + [y for a, b, y in tops if a < x1 and b > x0])
+        spans.append([x0, x1, bottom, top])
+    _fill_teeth(spans, 2, max, r.npc_width)
+    _fill_teeth(spans, 3, min, r.npc_width)
+    for x0, x1, bottom, top in spans:
+        if top - bottom < r.npc_width:
+            raise LayoutError(f"{cell}: NPC between x={x0} and {x1} is {top - bottom} nm high, under "
+                              f"{r.npc_width} nm, to keep clear of the gates")
+    for x, y, net in pads:
+        bared = x - reach < left or x + reach > right
+        for x0, x1, bottom, top in spans:
+            bared |= x0 < x + reach and x1 > x - reach and (bottom > y - reach or top < y + reach)
+        if bared:
+            raise LayoutError(f"{cell}: NPC cannot enclose the contact of the {net} pad at x={x}, y={y} "
+                              f"and keep {space} nm from every gate")
+    return [tuple(span) for span in _merge_spans(spans)]
+
+
+def _fill_teeth(spans, edge, recede, width):
+    """Along one edge of a band of spans [x0, x1, bottom, top], fills in each run of spans that stands
+    out past both of its neighbours over less than width; recede picks the edge that lies further in
+    (max for the bottom, min for the top). A run at an end of the band has the band's end for its
+    other neighbour."""
+    changed = True
+    while changed:
+        changed = False
+        start = 0
+        while start < len(spans):
+            end = start
+            while end + 1 < len(spans) and spans[end + 1][edge] == spans[start][edge]:
+                end += 1
+            level = spans[start][edge]
+            sides = [spans[k][edge] for k in (start - 1, end + 1) if 0 <= k < len(spans)]
+            beyond = [s for s in sides if recede(s, level) != level]
+            if len(beyond) == len(sides) and sides and spans[end][1] - spans[start][0] < width:
+                new = min(sides) if recede is max else max(sides)
+                for k in range(start, end + 1):
+                    spans[k][edge] = new
+                changed = True
+            start = end + 1
+
+
+def _merge_spans(spans):
+    """Neighbouring spans of one height joined into one rectangle."""
+    merged = []
+    for span in spans:
+        if merged and merged[-1][1] == span[0] and merged[-1][2:] == span[2:]:
+            merged[-1][1] = span[1]
+        else:
+            merged.append(list(span))
+    return merged
 
 
 def _keep_apart(cell, what, boxes, space):

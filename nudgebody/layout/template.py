@@ -53,6 +53,8 @@ class Rules:
     poly_contact_diff_space: int = 190
     poly_contact_pdiff_space: int = 235
     npc_enclose_contact: int = 100
+    npc_width: int = 270
+    npc_gate_space: int = 90
     li_width: int = 170
     li_space: int = 170
     li_enclose_contact_end: int = 80

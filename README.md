@@ -12,7 +12,7 @@ On a fresh machine, from the project root:
 
 ```
 make          # layout, LEF, extracted and annotated netlists, Liberty and Verilog of every cell, the routed acc16
-make test     # unit tests, the sizing study, signoff run signoff/nudgebody.toml, poly.7, then the open items
+make test     # unit tests, the sizing study, signoff run signoff/nudgebody.toml, the kit's poly.7 and npc.4, then the open items
 ```
 
 Both targets first create `.venv` and install the Python packages of `pyproject.toml` into it.
@@ -28,7 +28,7 @@ The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
 | ngspice 45 | characterisation, sizing and studies |
 | Magic 8.3 | LEF abstracts (`lef write`), and inside `signoff` for DRC, extraction and LVS |
 | Netgen 1.5 | LVS inside `signoff` |
-| KLayout 0.30 | the kit's DRC deck inside `signoff`, and the kit's rule poly.7 (`make poly7`) |
+| KLayout 0.30 | the kit's DRC deck inside `signoff`, and the kit's rules poly.7 and npc.4 (`make feol`) |
 | OpenROAD-flow-scripts at `$FLOW_HOME`, OpenROAD 26Q2 and Yosys 0.69 | the routed block `acc16` (`make block`, `block/acc16/README.md`) |
 | Icarus Verilog 13 | the gate-level simulation of the block |
 | sky130A under `$PDK_ROOT` | device models, rule decks, Magic technology |
@@ -107,9 +107,18 @@ The kit's poly.7 asks for 0.25 um of diffusion past a gate, and a step counts ag
 the narrower gate's poly must keep 0.075 um from the step. The row generator therefore gives the
 wider device's side of such a column the wide gap (0.27 um from the gate's edge to the step), and
 the GLBB generator gives the column one more pitch and puts the step halfway between the gates.
-The deck that `signoff` runs (`sky130A_mr.drc`) does not code poly.7, so `make poly7`, part of
-`make test`, runs it from `scripts/poly7.drc` in KLayout on every cell and on the routed block, and
-fails on any marker. On the poly.7 landing it finds none.
+
+The row generator draws NPC as one band over the gate pads, 0.1 um past each pad's contact. The
+kit's npc.4 keeps NPC 0.09 um from every gate, so where the band would come nearer a gate its edge
+steps back over that gate and 0.09 um either side. A step that would leave a tooth of NPC narrower
+than its least width of 0.27 um fills the tooth in, and one that would bare a pad's contact is
+refused. The GLBB generator draws its NPC band without steps, and on the two cells it draws the band
+keeps 0.09 um from every gate.
+
+The deck that `signoff` runs (`sky130A_mr.drc`) codes neither poly.7 nor npc.4, so `make feol`,
+part of `make test`, runs both from `scripts/feol.drc`, as the kit's own KLayout deck codes them in
+its front-end section, on every cell and on the routed block, and fails on any marker. On the npc.4
+landing it finds none.
 
 The latch and the clock gate use the same generator. Their input transmission gate and clocked
 feedback inverter need both clock phases on opposite devices, so the two are paired crosswise: the
@@ -258,7 +267,7 @@ module imports only from its own layer, the layer just above it in this table an
 |---|---|
 | base | `nudgebody/kit.py`, `nudgebody/schematic.py`, `nudgebody/spice/` |
 | layout | `nudgebody/layout/` (template, shapes, router, row generator, GLBB generator, well plan and the loader of `cells/NAME/layout.py`), every `cells/NAME/layout.py` |
-| views | `nudgebody/build.py` (GDS and LEF), `nudgebody/views.py`, `nudgebody/junctions.py`, `nudgebody/poly7.py` |
+| views | `nudgebody/build.py` (GDS and LEF), `nudgebody/views.py`, `nudgebody/junctions.py`, `nudgebody/feol.py` |
 | measurement | `nudgebody/characterise/`, `nudgebody/studies/`, `nudgebody/sizing.py`, `nudgebody/resize.py` |
 
 Layout code never imports the ngspice session. Probes that draw a cell outside the library (the
@@ -270,7 +279,7 @@ imports a layout generator.
 `.ci/run` checks for the tools, runs `make test` with an empty HOME, and prints the wall time of
 each stage with the core count. `make test` builds the layouts and netlists, then runs the
 characterisation, the sizing study and the block's flow side by side, and then the unit tests, both
-`signoff run`s, the block's timing and `make poly7` side by side, so the stage times overlap and the
+`signoff run`s, the block's timing and `make feol` side by side, so the stage times overlap and the
 total is less than their sum. The hold-repair landing (at ee04615) ran on a clean clone pinned to
 cores 0 and 1, alone on the machine, and ended green in 2129 s. The poly.7 landing's code (at
 74f825c) ran green in 2739 s on a clean clone pinned to cores 0 and 1 while other runs used the

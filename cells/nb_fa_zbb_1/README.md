@@ -19,5 +19,5 @@ wider device's side and the step lies 0.27 um past that gate. The narrower gate 
 the step, over the 0.075 um of poly on field to diffusion. The two steps cost the cell one site.
 
 `signoff run signoff/nudgebody.toml` passes these checks on it on the poly.7 landing: drc with no
-violation between taps, 28 devices and 9 ports in lvs, and 18.61 fF of wiring in pex. `make poly7`
-finds no poly.7 marker in it.
+violation between taps, 28 devices and 9 ports in lvs, and 18.61 fF of wiring in pex. `make feol`
+finds no poly.7 or npc.4 marker in it on the npc.4 landing.

@@ -4,7 +4,9 @@ The register-file latch bit is transparent while GATE is high. A local inverter 
 GATE. The input transmission gate passes D to the storage node m, the forward inverter drives qb
 from m, and the output inverter drives Q from qb. The feedback inverter drives m from qb through
 a clock device on each side, so that it is off while GATE is high and the input never fights it.
-The cell is 5.52 by 6.12 um, one row.
+The cell is 5.52 by 6.12 um, one row. Its NPC band over the gate pads steps up from y = 2.025 to
+2.04 um over the gates of XNK1 and XNK2, so that it keeps the 0.09 um of the kit's npc.4 from
+their tops at 1.95 um.
 
 | devices | job | gate | NMOS W (um) | PMOS W (um) |
 |---|---|---|---|---|
