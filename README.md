@@ -33,7 +33,7 @@ The project needs these tools from the machine, on `PATH` or under `$PDK_ROOT`:
 | Icarus Verilog 13 | the gate-level simulation of the block |
 | sky130A under `$PDK_ROOT` | device models, rule decks, Magic technology |
 
-`signoff run signoff/nudgebody.toml` ends in `SIGNOFF PASS` on the poly.7 landing (14 checks
+`signoff run signoff/nudgebody.toml` ends in `SIGNOFF PASS` on the npc.4 landing (14 checks
 passed, goals not applicable), and only that last line is signed off. The settled libraries'
 configuration runs without its routed check and ends in `SIGNOFF PARTIAL` (`views:settled_library`). `signoff/pending` still lists every figure, cell,
 study and fault of the specification that is not met or not built yet, and the project's own
@@ -281,9 +281,10 @@ each stage with the core count. `make test` builds the layouts and netlists, the
 characterisation, the sizing study and the block's flow side by side, and then the unit tests, both
 `signoff run`s, the block's timing and `make feol` side by side, so the stage times overlap and the
 total is less than their sum. The hold-repair landing (at ee04615) ran on a clean clone pinned to
-cores 0 and 1, alone on the machine, and ended green in 2129 s. The poly.7 landing's code (at
-74f825c) ran green in 2739 s on a clean clone pinned to cores 0 and 1 while other runs used the
-other cores (characterise 2008, signoff 678, block 470, unit 431, sizing 226, poly7 78 s). The runs of the timing study's landing and the
+cores 0 and 1, alone on the machine, and ended green in 2129 s. The npc.4 landing's code (at
+7d7917a) ran green in 2668 s on a clean clone pinned to cores 0 and 1, while for its first quarter
+hour other runs used other cores (characterise 2039, signoff 567, block 456, unit 400, sizing 241,
+feol 65 s). The runs of the timing study's landing and the
 block's landing are given for comparison, as they were reported then.
 
 | stage | 2 cores, hold-repair landing (s) | 2 cores, timing study's landing (s) | 2 cores, block's landing (s) |
